@@ -1,0 +1,43 @@
+# dobgain build
+
+# an EN low from time zero must reset the logic: Verilator sees no edge otherwise
+COSIM_FLAGS = --x-initial-edge --top-module sar_cosim
+
+CONFIGS = $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all cosim top pytest signoff test clean
+
+all: cosim
+
+cosim: build/cosim/sar_cosim.so
+
+# ngspice's vlnggen exits 0 on failure, and names its library after a .v
+# source: from .sv sources it writes ".so", renamed here
+build/cosim/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- $(COSIM_FLAGS) \
+		$(abspath rtl/sar_cosim.sv) $(abspath rtl/sar.sv) > vlnggen.log 2>&1
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# the whole circuit at tt: gain, LO feedthrough and supply power
+top: cosim
+	signoff sim signoff/dobgain.toml top --corner tt --samples 0
+
+pytest:
+	python3 -m pytest -q tests
+
+# every configuration whole; only SIGNOFF PASS is signed off, OPEN lists signoff/pending
+signoff: cosim
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: pytest signoff
+
+clean:
+	rm -rf build

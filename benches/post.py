@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Bench figures from wrdata files"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+# The script is started as benches/post.py, so the project root is put on the path.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dobgain.measure import (
+    MeasurementError,
+    bandwidth_3db,
+    compression_db,
+    conversion_gain_db,
+    gain_at_output,
+    oip3_dbm,
+    source_amplitude,
+    spread_pct,
+    step_differences,
+    tone_power,
+)
+from dobgain.wrdata import WrdataError, read_ac, read_transient
+
+STEPS = 4
+
+
+class PostError(Exception):
+    """A run folder or option set that the figures cannot come from."""
+
+
+def progress(message):
+    print(f"post: {message}", file=sys.stderr, flush=True)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        raise PostError(f"SIGNOFF_DIR {folder} is not a folder")
+    return Path(folder)
+
+
+def tones(path, options, frequencies):
+    time, value = read_transient(path)
+    length = options.periods / options.fif
+    progress(f"{path.name}: {len(time)} points, window {options.t0:g} s + {length:g} s")
+    return tone_power(time, value, options.t0, length, frequencies)
+
+
+def top(options, folder):
+    upper, carrier = tones(folder / "rfout.txt", options,
+                           [options.flo + options.fif, options.flo])
+    return [
+        ("gain_db", conversion_gain_db(upper.power_dbm, options.pin_dbm)),
+        ("lo_ft_dbm", carrier.power_dbm),
+    ]
+
+
+def gain(options, folder):
+    gains = []
+    for step in range(STEPS):
+        (upper,) = tones(folder / f"rfout_g{step}.txt", options, [options.flo + options.fif])
+        gains.append(conversion_gain_db(upper.power_dbm, options.pin_dbm))
+    steps = [("step_db", difference) for difference in step_differences(gains)]
+    return [("gain_max_db", gains[-1])] + steps
+
+
+def ifbw(options, folder):
+    bandwidths = []
+    for step in reversed(range(STEPS)):
+        path = folder / f"ifbw_g{step}.txt"
+        frequency, response = read_ac(path)
+        progress(f"{path.name}: {len(frequency)} points, "
+                 f"{frequency[0]:g} Hz to {frequency[-1]:g} Hz")
+        bandwidths.append(bandwidth_3db(frequency, response, options.fref) / 1e6)
+    return [("bw_mhz", bandwidth) for bandwidth in bandwidths] + [
+        ("spread_pct", spread_pct(bandwidths))]
+
+
+def comp(options, folder):
+    levels = options.pin_dbm
+    surplus = folder / f"comp_{len(levels)}.txt"
+    if surplus.exists():
+        raise PostError(f"{surplus.name} exists but --pin-dbm gives {len(levels)} levels")
+
+    # measure the sideband at each level
+    outputs = []
+    for index in range(len(levels)):
+        (upper,) = tones(folder / f"comp_{index}.txt", options, [options.flo + options.fif])
+        outputs.append(upper.power_dbm)
+
+    # compare with the lowest level
+    lowest = levels.index(min(levels))
+    small_signal = conversion_gain_db(outputs[lowest], levels[lowest])
+    compression = compression_db(levels, outputs, small_signal, options.target_dbm)
+    target_gain = gain_at_output(levels, outputs, options.target_dbm)
+    drive = source_amplitude(options.target_dbm - target_gain, options.source_ohm)
+    return [("compression_db", compression), ("if_peak_mv", float(drive) * 1e3)]
+
+
+def twotone(options, folder):
+    first, second, lo = options.fif, options.fif2, options.flo
+    frequencies = [lo + first, lo + second, lo + 2 * first - second, lo + 2 * second - first]
+    upper_first, upper_second, lower_product, upper_product = tones(
+        folder / "twotone.txt", options, frequencies)
+    intercept = oip3_dbm([upper_first.power_dbm, upper_second.power_dbm],
+                         [lower_product.power_dbm, upper_product.power_dbm])
+    return [("oip3_dbm", intercept)]
+
+
+def parser():
+    main = argparse.ArgumentParser(
+        description="Print bench figures as 'name = value' from the wrdata files in $SIGNOFF_DIR.")
+    commands = main.add_subparsers(dest="command", required=True)
+
+    def window(command, help_text):
+        sub = commands.add_parser(command, help=help_text)
+        sub.add_argument("--t0", type=float, required=True, help="window start (s)")
+        sub.add_argument("--periods", type=int, required=True,
+                         help="window length in IF periods")
+        sub.add_argument("--fif", type=float, default=10e6, help="IF (Hz)")
+        sub.add_argument("--flo", type=float, default=2.43e9, help="LO (Hz)")
+        return sub
+
+    sub = window("top", "gain_db and lo_ft_dbm from rfout.txt")
+    sub.add_argument("--pin-dbm", type=float, required=True, help="available IF power (dBm)")
+    sub.set_defaults(handler=top)
+
+    sub = window("gain", "gain_max_db and step_db from rfout_g0.txt to rfout_g3.txt")
+    sub.add_argument("--pin-dbm", type=float, required=True, help="available IF power (dBm)")
+    sub.set_defaults(handler=gain)
+
+    sub = commands.add_parser("ifbw", help="bw_mhz and spread_pct from ifbw_g0.txt to ifbw_g3.txt")
+    sub.add_argument("--fref", type=float, default=10e6, help="reference frequency (Hz)")
+    sub.set_defaults(handler=ifbw)
+
+    sub = window("comp", "compression_db and if_peak_mv from comp_0.txt, comp_1.txt, ...")
+    sub.add_argument("--pin-dbm", type=float, nargs="+", required=True,
+                     help="available IF power of each file in order (dBm)")
+    sub.add_argument("--target-dbm", type=float, default=-18.0, help="output power (dBm)")
+    sub.add_argument("--source-ohm", type=float, default=50.0, help="IF source resistance")
+    sub.set_defaults(handler=comp)
+
+    sub = window("twotone", "oip3_dbm from twotone.txt")
+    sub.add_argument("--fif2", type=float, default=15e6, help="second IF tone (Hz)")
+    sub.set_defaults(handler=twotone)
+    return main
+
+
+def main():
+    options = parser().parse_args()
+    try:
+        figures = options.handler(options, run_folder())
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise PostError(f"{name} is {value}")
+    except (PostError, WrdataError, MeasurementError) as error:
+        print(f"post {options.command}: error: {error}", file=sys.stderr)
+        return 1
+
+    # print only once every figure is known
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

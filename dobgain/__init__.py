@@ -1,0 +1,1 @@
+"""dobgain measurements and models"""

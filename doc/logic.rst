@@ -1,0 +1,203 @@
+Calibration logic
+=================
+
+The module ``sar`` (``rtl/sar.sv``) runs the start-up search of the trim code that nulls
+the carrier leakage. It drives the trim DAC, the half-LSB cell, the hold and swap
+switches, the equaliser of the sense node and the comparator strobe, and it reads one
+comparator decision a bit. On transistors it runs inside ngspice through ``d_cosim``
+(``ip/logic.sp``), behind kit standard cells.
+
+Sequence
+--------
+
+1. EN low resets the logic asynchronously: ``trim`` = 128 (mid-scale, no differential
+   current) and every other output low. The release of the reset passes through two
+   flip-flops on ``clk``, so a slow EN edge is safe.
+2. The logic waits 40 clocks with ``done`` low. The analog side uses the low ``done`` to
+   short its slow bias filters.
+3. ``hold`` and ``half`` rise together and stay high through the whole search. The sense
+   node settles for 4 clocks with ``trim`` at 128.
+4. A 7-bit search gives the direct code :math:`c_1` with ``swap`` low. During a search
+   the DAC sees ``trim`` = :math:`2c`, where :math:`c` is the 7-bit trial code, first
+   64 (``trim`` = 128). A bit is kept when ``cmp`` is 1.
+5. ``swap`` rises, ``trim`` returns to 128 and the node settles for 4 clocks.
+6. A second 7-bit search gives :math:`c_2` with ``swap`` high. The decision is inverted:
+   a bit is kept when ``cmp`` is 0.
+7. One clock later ``trim`` = :math:`c_1 + c_2`, ``hold``, ``half`` and ``swap`` fall and
+   ``done`` rises. The result stays until EN falls.
+
+Each bit takes three clocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock of the bit
+     - Outputs
+     - Purpose
+   * - 1
+     - trial bit set in ``trim``, ``eq`` = 1
+     - the DAC moves, the high-gain node is equalised
+   * - 2
+     - ``eq`` = 0
+     - the node settles
+   * - 3
+     - ``strobe`` = 1
+     - the comparator decides; ``cmp`` is sampled at the edge that ends this clock
+
+Result and offset
+-----------------
+
+With the sense direct, the comparator sees the branch error :math:`d` plus its own offset
+:math:`e`; with the sense swapped it sees :math:`-d + e`. The direct search settles at
+:math:`d \approx -e` and the swapped one at :math:`d \approx +e`, so the sum
+:math:`c_1 + c_2` cancels :math:`e`. Each search resolves 2 LSB of the 8-bit code, and a
+SAR that keeps a bit on "go up" rounds down: without correction :math:`c_1 + c_2` lies
+between 2 LSB and 0 LSB below the target. The half-LSB cell removes that bias. It must
+act as half a 7-bit step, one LSB of the 8-bit code, in the direction of a lower code,
+and only while ``half`` is high. The result then lies within 1 LSB of the target:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator offset
+     - Half cell
+     - Error of :math:`c_1 + c_2`, 200 targets
+   * - -6 to +6 LSB
+     - on
+     - mean +0.05 LSB, worst 0.94 LSB
+   * - -6 to +6 LSB
+     - off
+     - mean -1.01 LSB, worst 1.84 LSB
+
+Within about the offset of either end of the range, one search saturates at 0 or 127
+and the sum no longer cancels the offset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - clock, 20 MHz, rising edges
+   * - ``en``
+     - in
+     - asynchronous reset when low, active high
+   * - ``cmp``
+     - in
+     - comparator decision; 1 means the code must go up in the direct search
+   * - ``trim[7:0]``
+     - out
+     - DAC code, offset binary, 128 = no differential current
+   * - ``half``
+     - out
+     - half-LSB cell on, during the search
+   * - ``hold``
+     - out
+     - quad gates low and sense switches on, during the search
+   * - ``swap``
+     - out
+     - sense reversed, during the second search
+   * - ``eq``
+     - out
+     - equalise the high-gain sense node, first clock of each bit
+   * - ``strobe``
+     - out
+     - comparator clock, third clock of each bit
+   * - ``done``
+     - out
+     - result valid; low from reset to the end of the search
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Clocks
+     - At 20 MHz
+   * - EN rising to the release of the reset
+     - 1 to 2
+     - 100 ns at most
+   * - wait, ``done`` low
+     - 40
+     - 2.0 us
+   * - settle, direct
+     - 4
+     - 200 ns
+   * - search of :math:`c_1`
+     - 21
+     - 1.05 us
+   * - settle, swapped
+     - 4
+     - 200 ns
+   * - search of :math:`c_2`
+     - 21
+     - 1.05 us
+   * - sum
+     - 1
+     - 50 ns
+   * - ``hold`` rising to ``done`` rising
+     - 51
+     - 2.55 us (the specification's limit is 64)
+
+Every output comes straight from a flip-flop, so no output glitches.
+
+Co-simulation
+-------------
+
+``rtl/sar_cosim.sv`` wraps ``sar`` with one input vector and one output vector, because
+ngspice's ``vlnggen`` reorders ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vector bits
+     - Signals
+   * - ``din[0]``, ``din[1]``, ``din[2]``
+     - ``clk``, ``en``, ``cmp``
+   * - ``dout[7:0]``
+     - ``trim``
+   * - ``dout[8]`` to ``dout[13]``
+     - ``half``, ``hold``, ``swap``, ``eq``, ``strobe``, ``done``
+
+``make cosim`` builds ``build/cosim/sar_cosim.so`` with Verilator from the sources. The
+subcircuit ``logic`` in ``ip/logic.sp`` has the ports
+
+``clki en cmpq t7 t6 t5 t4 t3 t2 t1 t0 half hold swap eq strobe done VDD VSS``
+
+Each input passes through a ``sky130_fd_sc_hd__buf_1`` and an ``adc_bridge`` into
+``d_cosim``. Each output passes through a ``dac_bridge`` with 100 ps edges and a
+``sky130_fd_sc_hd__buf_2``, whose output is the port. An output follows the rising edge
+of ``clki`` by about 0.55 ns at tt. The clock comes from ``clkbuf`` (``ip/clkbuf.sp``),
+two kit inverters that square up the CLK pin.
+
+Every deck that instantiates ``logic`` holds its ``d_cosim`` model, because signoff
+replaces ``$ROOT`` in a deck and not in a cell's schematic:
+
+.. code-block:: spice
+
+   .model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=300p
+
+The delay of 300 ps stands for the clock-to-output delay of a flip-flop.
+
+Hazards
+-------
+
+- ``vlnggen`` names its library after a ``.v`` source. Given ``.sv`` sources it writes a
+  file named ``.so``, which the makefile renames. It also exits 0 when Verilator fails,
+  so the makefile checks for the file.
+- Verilator starts every flip-flop at zero and sees no edge on an EN that is low from
+  time zero. ``--x-initial-edge`` makes that first low level reset the logic, so
+  ``trim`` reads 128 from the start of a run.
+- After ``reset`` and a second ``tran`` in one ngspice session, the co-simulated outputs
+  that equal their last value of the previous run are not sent again: ``trim`` read 0
+  in place of 128. Run one transient for each ngspice session, and repeat a search
+  within it by taking EN low and high again.
+- ``eq`` is an operator in ngspice's control language. In ``let``, ``wrdata`` and
+  ``print``, write the vector as ``"v(eq)"``, in double quotes.

@@ -1,0 +1,10 @@
+* up-converter core
+.include vtoi.sp
+.subckt core ifg a b lgp lgn outp outn G1 G0 vref vcas ib_ssf ib_mix ib_op VDD VSS
+xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op VDD VSS vtoi
+xquad a b lgp lgn outp outn VSS quad
+
+* wire loads, estimated
+CWP outp VSS 20f
+CWN outn VSS 20f
+.ends core

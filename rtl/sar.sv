@@ -1,0 +1,140 @@
+// Offset calibration sequencer
+module sar (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cmp,
+    output logic [7:0] trim,
+    output logic       half,
+    output logic       hold,
+    output logic       swap,
+    output logic       eq,
+    output logic       strobe,
+    output logic       done
+);
+
+    localparam int WAIT_CLOCKS   = 40;
+    localparam int SETTLE_CLOCKS = 4;
+    localparam logic [7:0] MID_SCALE = 8'd128;
+    localparam logic [6:0] FIRST_TRIAL = 7'b100_0000;
+
+    typedef enum logic [2:0] {WAIT, SETTLE, SEARCH, RESULT, IDLE} state_t;
+    // one bit: set trial and equalise, settle, strobe and keep
+    typedef enum logic [1:0] {TRIAL, RELEASE, DECIDE} beat_t;
+
+    // reset release synchroniser
+    logic [1:0] release_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge en)
+        if (!en) release_sync <= 2'b00;
+        else     release_sync <= {release_sync[0], 1'b1};
+
+    assign reset_n = release_sync[1];
+
+    state_t     state;
+    beat_t      beat;
+    logic [5:0] count;
+    logic [2:0] bit_index;
+    logic [6:0] code;
+    logic [6:0] direct_code;
+    logic       keep;
+    logic [6:0] trial_bit;
+    logic [6:0] decided;
+    logic [6:0] next_trial;
+
+    // swapped sense: decision inverted
+    assign keep       = swap ? !cmp : cmp;
+    assign trial_bit  = 7'd1 << bit_index;
+    assign decided    = keep ? code : code & ~trial_bit;
+    assign next_trial = decided | trial_bit >> 1;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state       <= WAIT;
+            beat        <= TRIAL;
+            count       <= '0;
+            bit_index   <= 3'd6;
+            code        <= FIRST_TRIAL;
+            direct_code <= '0;
+            trim        <= MID_SCALE;
+            half        <= 1'b0;
+            hold        <= 1'b0;
+            swap        <= 1'b0;
+            eq          <= 1'b0;
+            strobe      <= 1'b0;
+            done        <= 1'b0;
+        end else begin
+            unique case (state)
+                WAIT: begin
+                    count <= count + 6'd1;
+                    if (count == 6'(WAIT_CLOCKS - 1)) begin
+                        count <= '0;
+                        hold  <= 1'b1;
+                        half  <= 1'b1;
+                        state <= SETTLE;
+                    end
+                end
+
+                SETTLE: begin
+                    count <= count + 6'd1;
+                    if (count == 6'(SETTLE_CLOCKS - 1)) begin
+                        count <= '0;
+                        eq    <= 1'b1;
+                        state <= SEARCH;
+                    end
+                end
+
+                SEARCH: begin
+                    unique case (beat)
+                        TRIAL: begin
+                            eq   <= 1'b0;
+                            beat <= RELEASE;
+                        end
+                        RELEASE: begin
+                            strobe <= 1'b1;
+                            beat   <= DECIDE;
+                        end
+                        DECIDE: begin
+                            strobe <= 1'b0;
+                            beat   <= TRIAL;
+                            if (bit_index != 3'd0) begin
+                                code      <= next_trial;
+                                trim      <= {next_trial, 1'b0};
+                                bit_index <= bit_index - 3'd1;
+                                eq        <= 1'b1;
+                            end else begin
+                                bit_index <= 3'd6;
+                                if (!swap) begin
+                                    direct_code <= decided;
+                                    code        <= FIRST_TRIAL;
+                                    trim        <= MID_SCALE;
+                                    swap        <= 1'b1;
+                                    state       <= SETTLE;
+                                end else begin
+                                    code  <= decided;
+                                    trim  <= {decided, 1'b0};
+                                    state <= RESULT;
+                                end
+                            end
+                        end
+                        default: beat <= TRIAL;
+                    endcase
+                end
+
+                RESULT: begin
+                    trim  <= {1'b0, direct_code} + {1'b0, code};
+                    hold  <= 1'b0;
+                    half  <= 1'b0;
+                    swap  <= 1'b0;
+                    done  <= 1'b1;
+                    state <= IDLE;
+                end
+
+                IDLE: ;
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

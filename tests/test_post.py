@@ -1,0 +1,193 @@
+"""Bench post script tests"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+POST = ROOT / "benches" / "post.py"
+
+LO = 2.43e9
+IF = 10e6
+WINDOW = ["--t0", "20e-9", "--periods", "1"]
+
+# 100 mV open circuit behind 50 ohm
+SOURCE = 0.1
+PIN_DBM = 10 * np.log10(SOURCE**2 / (8 * 50) / 1e-3)
+
+
+def uneven_time(end, seed=1):
+    steps = np.random.default_rng(seed).uniform(4e-12, 12e-12, int(end / 4e-12))
+    time = np.concatenate([[0], np.cumsum(steps)])
+    return time[time <= end + 12e-12]
+
+
+def peak(power_dbm):
+    return np.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def write_transient(path, time, value):
+    np.savetxt(path, np.column_stack([time, value]), fmt="%.12e",
+               header="time v(rfout)", comments=" ")
+
+
+def write_ac(path, frequency, response):
+    data = np.column_stack([frequency, response.real, response.imag])
+    np.savetxt(path, data, fmt="%.12e", header="frequency idiff idiff", comments=" ")
+
+
+def sideband(time, amplitude, carrier=1e-3):
+    return (0.9
+            + amplitude * np.cos(2 * np.pi * (LO + IF) * time + 0.4)
+            + 0.3 * amplitude * np.cos(2 * np.pi * (LO - IF) * time)
+            + carrier * np.sin(2 * np.pi * LO * time))
+
+
+def run_post(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    print("post.py", " ".join(arguments))
+    return subprocess.run([sys.executable, str(POST), *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(run):
+    assert run.returncode == 0, run.stderr
+    printed = {}
+    for line in run.stdout.splitlines():
+        name, value = line.split(" = ")
+        printed.setdefault(name, []).append(float(value))
+    return printed
+
+
+def assert_failed(run, message):
+    assert run.returncode != 0
+    assert " = " not in run.stdout
+    assert message in run.stderr
+
+
+def test_top(tmp_path):
+    time = uneven_time(125e-9)
+    write_transient(tmp_path / "rfout.txt", time, sideband(time, 0.03, carrier=1.5e-3))
+    printed = figures(run_post(tmp_path, "top", *WINDOW, "--pin-dbm", str(PIN_DBM)))
+    assert printed["gain_db"] == pytest.approx([10 * np.log10(4 * (0.03 / SOURCE) ** 2)], abs=0.02)
+    assert printed["lo_ft_dbm"] == pytest.approx([10 * np.log10(1.5e-3**2 / 100 / 1e-3)], abs=0.02)
+
+
+def test_gain(tmp_path):
+    time = uneven_time(125e-9)
+    gains = [-14.2, -11.0, -8.1, -5.0]
+    for step, gain in enumerate(gains):
+        write_transient(tmp_path / f"rfout_g{step}.txt", time, sideband(time, peak(PIN_DBM + gain)))
+    printed = figures(run_post(tmp_path, "gain", *WINDOW, "--pin-dbm", str(PIN_DBM)))
+    assert printed["gain_max_db"] == pytest.approx([-5.0], abs=0.02)
+    assert printed["step_db"] == pytest.approx([3.1, 2.9, 3.2], abs=0.002)
+
+
+def test_ifbw(tmp_path):
+    frequency = np.logspace(5, 10, 251)
+    corners = [150e6, 130e6, 110e6, 95e6]
+    for step, corner in enumerate(corners):
+        write_ac(tmp_path / f"ifbw_g{step}.txt", frequency, 2e-3 / (1 + 1j * frequency / corner))
+    printed = figures(run_post(tmp_path, "ifbw"))
+    expected = [corner * np.sqrt(1 + 2 * (IF / corner) ** 2) / 1e6 for corner in corners[::-1]]
+    assert printed["bw_mhz"] == pytest.approx(expected, rel=2e-3)
+    spread = (max(expected) - min(expected)) / min(expected) * 100
+    assert printed["spread_pct"] == pytest.approx([spread], abs=0.3)
+
+
+def test_comp(tmp_path):
+    # gains -5.8, -5.0, -5.3 dB, small-signal level second
+    time = uneven_time(125e-9)
+    levels = [-12.0, -40.0, -14.0]
+    outputs = [-17.8, -45.0, -19.3]
+    for index, output in enumerate(outputs):
+        write_transient(tmp_path / f"comp_{index}.txt", time, sideband(time, peak(output)))
+    printed = figures(run_post(tmp_path, "comp", *WINDOW, "--pin-dbm", *map(str, levels)))
+    target_gain = -5.3 + (1.3 / 1.5) * -0.5
+    assert printed["compression_db"] == pytest.approx([-5.0 - target_gain], abs=0.01)
+    drive = np.sqrt(8 * 50 * 1e-3 * 10 ** ((-18.0 - target_gain) / 10)) * 1e3
+    assert printed["if_peak_mv"] == pytest.approx([drive], rel=5e-3)
+
+
+def test_twotone(tmp_path):
+    # cubic y = x - a x^3 of two tones of amplitude A
+    amplitude, cubic = 0.05, 4.0
+    time = uneven_time(230e-9)
+    tones = amplitude * (np.cos(2 * np.pi * (LO + IF) * time)
+                         + np.cos(2 * np.pi * (LO + 1.5 * IF) * time))
+    write_transient(tmp_path / "twotone.txt", time, tones - cubic * tones**3)
+    printed = figures(run_post(tmp_path, "twotone", "--t0", "20e-9", "--periods", "2"))
+
+    # fundamental A - 9/4 a A^3, products 3/4 a A^3
+    fundamental = amplitude - 9 / 4 * cubic * amplitude**3
+    product = 3 / 4 * cubic * amplitude**3
+    intercept = 10 * np.log10(fundamental**3 / product / 100 / 1e-3)
+    assert printed["oip3_dbm"] == pytest.approx([intercept], abs=0.03)
+
+
+@pytest.mark.parametrize("fundamentals, products", [
+    ((0.04, 0.05), (2e-4, 5e-4)),
+    ((0.05, 0.04), (5e-4, 2e-4)),
+])
+def test_twotone_takes_worst_case(tmp_path, fundamentals, products):
+    time = uneven_time(230e-9)
+    frequencies = [LO + IF, LO + 1.5 * IF, LO + 0.5 * IF, LO + 2 * IF]
+    value = sum(amplitude * np.cos(2 * np.pi * frequency * time)
+                for amplitude, frequency in zip(fundamentals + products, frequencies))
+    write_transient(tmp_path / "twotone.txt", time, value)
+    printed = figures(run_post(tmp_path, "twotone", "--t0", "20e-9", "--periods", "2"))
+
+    # weaker fundamental 40 mV, worse product 0.5 mV
+    fundamental = 10 * np.log10(0.04**2 / 100 / 1e-3)
+    product = 10 * np.log10(5e-4**2 / 100 / 1e-3)
+    intercept = fundamental + (fundamental - product) / 2
+    assert printed["oip3_dbm"] == pytest.approx([intercept], abs=0.03)
+
+
+def test_twotone_needs_whole_periods(tmp_path):
+    time = uneven_time(125e-9)
+    write_transient(tmp_path / "twotone.txt", time, sideband(time, 0.03))
+    assert_failed(run_post(tmp_path, "twotone", *WINDOW), "not a whole number")
+
+
+def test_missing_file(tmp_path):
+    time = uneven_time(125e-9)
+    for step in range(3):
+        write_transient(tmp_path / f"rfout_g{step}.txt", time, sideband(time, 0.03))
+    assert_failed(run_post(tmp_path, "gain", *WINDOW, "--pin-dbm", "-16"),
+                  "rfout_g3.txt: no such file")
+
+
+def test_garbled_file(tmp_path):
+    frequency = np.logspace(5, 10, 51)
+    for step in range(4):
+        write_ac(tmp_path / f"ifbw_g{step}.txt", frequency, 1 / (1 + 1j * frequency / 1e8))
+    path = tmp_path / "ifbw_g1.txt"
+    path.write_text(path.read_text().replace("e+07 ", "e+07 nan ", 1))
+    assert_failed(run_post(tmp_path, "ifbw"), "ifbw_g1.txt:")
+
+
+def test_flat_response(tmp_path):
+    frequency = np.logspace(5, 10, 51)
+    for step in range(4):
+        write_ac(tmp_path / f"ifbw_g{step}.txt", frequency, np.ones(51) + 0j)
+    assert_failed(run_post(tmp_path, "ifbw"), "never falls")
+
+
+def test_surplus_level(tmp_path):
+    time = uneven_time(125e-9)
+    for index in range(3):
+        write_transient(tmp_path / f"comp_{index}.txt", time, sideband(time, 0.03))
+    assert_failed(run_post(tmp_path, "comp", *WINDOW, "--pin-dbm", "-40", "-14"),
+                  "comp_2.txt exists")
+
+
+def test_no_run_folder(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    run = subprocess.run([sys.executable, str(POST), "ifbw"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=60)
+    assert_failed(run, "SIGNOFF_DIR is not set")

@@ -1,0 +1,63 @@
+# dobgain
+
+dobgain is a self-calibrating variable-gain up-converter for the 2.44 GHz transmit path of
+a low-power radio, built on SKY130 (sky130A). A 10 MHz IF from a 50 ohm source is
+up-converted with a 2.43 GHz differential LO to the upper sideband at 2.44 GHz into 50 ohm.
+Four gain steps 3 dB apart are set by the pins G1:G0 at constant IF bandwidth, and the carrier
+leakage is nulled at start-up by an 8-bit current trim found by a SAR search. It runs from
+1.62 to 1.98 V over -20 to 85 C.
+
+The IF input drives a super source follower whose output current goes through a switched
+res_high_po ladder into the low-impedance node X of a micromixer input stage. Node X is held
+by a two-stage op-amp acting on a common-gate device (branch a) and by a regulating amplifier
+acting on a mirrored device (branch b), so the difference of the two branch currents is the
+ladder current and the gain changes with the resistor only. A Gilbert quad switches the
+branch currents, an LC current combiner (coils modelled as L with series R, Q = 10) adds the
+two halves, and a resistive shunt-feedback buffer drives the 50 ohm load.
+
+```
+            +------ bias (constant-gm, start-up): block currents, vifb, vref, vcas, vlob
+            |
+IFIN -Cin-+-SSF--ladder R(G1:G0)--X--micromixer--a--+   +--quad--outp--+ L1
+ (50 ohm)  Rb                      | (M5 + op-amp)   |   |   |          C        (coils outside
+                                   | (M3/M4 + amp)   b--+   |   outn----+ L2      the core)
+                                   |                 |  |   |          |
+                          trim DAC (8 bit) -> a, b   sense -+  LOP/LON  +-Cc- outbuf -Cdc- RFOUT
+                                                     StrongARM
+CLK (50 ohm) -> clkbuf -> SAR logic (d_cosim, Verilator) -> trim, hold, swap, eq, strobe, DONE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the design machines, together
+with ngspice 45 (with XSPICE d_cosim), Verilator, Python 3 with numpy and pytest, and the
+sky130A PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification on the
+transistor benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+every failing item stands in `signoff/pending`, which CI prints.
+
+## Running
+
+Set up a fresh machine and run the whole circuit at tt (start-up, calibration through the SAR,
+then gain, LO feedthrough and supply power):
+
+    bash .ci/install && make top
+
+Run the tests (the measurement tests, then every sign-off configuration whole):
+
+    make test
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| ip/ | one subcircuit a file; vtoi, core, txpath and dobgain are the parents |
+| rtl/ | calibration logic in SystemVerilog and its co-simulation wrapper |
+| benches/ | ngspice decks, the loop-gain script and the post-processing script |
+| dobgain/ | Python measurement code |
+| tests/ | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
+| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
+| doc/ | design review, block notes, measurement definitions, design failures |
