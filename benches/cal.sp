@@ -2,7 +2,7 @@ Calibration residual at the IF input
 .include ip/dobgain.sp
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=300p
 .param vif=5m
-.param tif=6.3u
+.param tif=7.2u
 
 * supply ramp from zero, EN after the ramp, highest step
 vdd VDD 0 pwl(0 0 1u {vdd})
@@ -31,7 +31,7 @@ rload RFOUT 0 50
 + @m.xdut.xtxpath.xcore.xquad.xm7.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xtxpath.xcore.xquad.xm8.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xtxpath.xcore.xquad.xm9.msky130_fd_pr__nfet_01v8[id]
-.tran 10p 6.7u 0 1n
+.tran 10p 7.6u 0 1n
 .control
 set num_threads=1
 run
@@ -53,15 +53,15 @@ echo "cycles = $&cycles"
 
 * transconductance at 10 MHz: one-bin DFT over two IF periods
 * (tif and vif repeated: .param values are not vectors here)
-let cosine = idiff * cos(2*pi*10e6*(time - 6.3e-6))
-let sine = idiff * sin(2*pi*10e6*(time - 6.3e-6))
-meas tran cos_int integ cosine from=6.5u to=6.7u
-meas tran sin_int integ sine from=6.5u to=6.7u
+let cosine = idiff * cos(2*pi*10e6*(time - 7.2e-6))
+let sine = idiff * sin(2*pi*10e6*(time - 7.2e-6))
+meas tran cos_int integ cosine from=7.4u to=7.6u
+meas tran sin_int integ sine from=7.4u to=7.6u
 let gm = sqrt(cos_int^2 + sin_int^2) / 100n / 5m
 
 * offsets in operation: before the search at mid-scale, and after it
 meas tran pre avg idiff from=3.0u to=3.2u
-meas tran post avg idiff from=6.1u to=6.3u
+meas tran post avg idiff from=7.0u to=7.2u
 let offset_pre_mv = 1e3 * abs(pre) / gm
 let residual_mv = 1e3 * abs(post) / gm
 let gm_ms = 1e3 * gm

@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 let level = 0
-foreach pin -40 -16 -13 -10
+foreach pin -40 -16 -13 -10 -7
   alterparam pif = $pin
   reset
   run

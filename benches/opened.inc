@@ -1,4 +1,4 @@
-* transmit path opened between the branches and the quad for current meters
+* transmit path opened at the quad sources for current meters
 .include ip/vtoi.sp
 xbias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob VDD 0 bias
 xifin IFIN ifg vifb fast 0 ifin
@@ -10,5 +10,5 @@ xlobias LOP LON lgp lgn hold vlob VDD 0 lobias
 xcombiner outp outn VDD combiner
 xoutbuf outn RFOUT VDD 0 outbuf
 rload RFOUT 0 50
-xtrimdac t7 t6 t5 t4 t3 t2 t1 t0 half ib_dac aq bq VDD 0 trimdac
-xsense aq bq hold swap eq sp sn VDD 0 sense
+xtrimdac t7 t6 t5 t4 t3 t2 t1 t0 half ib_dac a b VDD 0 trimdac
+xsense a b hold swap eq sp sn VDD 0 sense

@@ -3,7 +3,7 @@ Whole circuit: start-up, calibration, up-conversion
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=300p
 .param pif=-30
 .param vif={2*sqrt(2*50*1e-3*10**(pif/10))}
-.param tlo=6.2u
+.param tlo=7.0u
 
 * supply ramp from zero, EN after the ramp
 vdd VDD 0 pwl(0 0 1u {vdd})
@@ -30,9 +30,9 @@ rload RFOUT 0 50
 
 
 .save v(rfout) v(DONE) v(VDD) i(vdd)
-* a tight truncation error keeps the LO-rate steps under 15 ps without breakpoints
-.option trtol=0.5
-.tran 10p 6.505u 0 1n
+* a tight truncation error keeps the LO-rate steps well under 20 ps without breakpoints
+.option trtol=0.3
+.tran 10p 7.305u 0 1n
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,11 +41,11 @@ set numdgt=12
 run
 let tdone = -1
 meas tran tdone when v(done)=0.9 rise=1
-if tdone < 0 | tdone > 6.2e-6
+if tdone < 0 | tdone > 6.0e-6
   echo "error: DONE did not rise before the LO started"
   quit 1
 end
-meas tran idd avg i(vdd) from=6.4u to=6.5u
+meas tran idd avg i(vdd) from=7.2u to=7.3u
 let power_mw = -1e3 * idd * v(vdd)[length(v(vdd)) - 1]
 echo "power_mw = $&power_mw"
 wrdata rfout.txt v(rfout)

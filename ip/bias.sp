@@ -25,16 +25,20 @@ XO2 ib_mix vbn VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58
 XO3 ib_op vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XO4 ib_dac vbn VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* follower replica, vref at its source, vifb at its gate; 20% narrower than
-* the follower density to match its VGS at the lower VDS the follower sees
+* IF bias: a follower-density diode over a resistor, vifb at its gate
 XP3 vifb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRF1 vifb vifb vref vref sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 m=2 ad=0.96 as=0.96 pd=7.18 ps=7.18
-XRV vref VSS VSS sky130_fd_pr__res_high_po_1p41 l=38
+XRF1 vifb vifb vfs vfs sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 m=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XRV vfs VSS VSS sky130_fd_pr__res_high_po_1p41 l=38
 
-* cascode replica: M4 drain sits at vref like M3's
+* follower replica at one twelfth of ssf, driven from vifb: vref tracks ssfo at every corner
+XPR rnd vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XR1 rnd vifb vref vref sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 m=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XR2 vref rnd VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 m=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XRS vref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* cascode replica on vref: M4's drain sits at X like M3's
 XP4 vcas vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRC1 vcas vcas nc VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18
-XRVC nc VSS VSS sky130_fd_pr__res_high_po_1p41 l=38
+XRC1 vcas vcas vref VSS sky130_fd_pr__nfet_01v8 w=2.67 l=0.15 ad=0.77 as=0.77 pd=5.92 ps=5.92
 
 * quad replica: branch nodes near 0.8 V
 XP5 vlob vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -14,8 +14,9 @@ XID directn VSS VSS VDD VDD direct sky130_fd_sc_hd__inv_1
 XIX crossn VSS VSS VDD VDD cross sky130_fd_sc_hd__inv_1
 XIE eq VSS VSS VDD VDD eqn sky130_fd_sc_hd__inv_1
 
-* transmission gates: the pfet carries the current at tt and ff,
-* the nfet helps at ss_cold where sn falls to 0.8 V
+* transmission gates: the pfet carries the current at tt and ff, the nfet
+* at ss_cold where sn falls to 0.8 V; regular-VT pfet at L 0.2 because an lvt
+* or L 0.15 switch leaks 0.3 to 2 uA into a and b at ff_hot when released
 XPAD a directn sn VDD sky130_fd_pr__pfet_01v8 w=100 l=0.2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 XNAD a direct sn VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 XPBO b directn sp VDD sky130_fd_pr__pfet_01v8 w=100 l=0.2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48

@@ -1,13 +1,12 @@
 * trim current DAC
 .subckt trimdac t7 t6 t5 t4 t3 t2 t1 t0 half ib a b VDD VSS
 
-* reference: Iref into 64 units of 3/12
+* reference: Iref into 64 units; unit 3/12 sets the MSB step error to
+* about 0.4 LSB at 3 sigma
 XMR x ib VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=12 nf=64 ad=27.84 as=28.71 pd=210.56 ps=217.14
-* replica cascode: half the output cascode at half its mid-code current
+* cascoded diode: replica at the output cascodes' mid-code density, so the
+* reference sees the VSD of the bit sources
 XMRC ib ib x VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* lifts the cascode gate Iref*R above ib; lvt cascode under a
-* regular-VT source leaves the source about 0.3 V of VSD
-
 
 * bit sources: one device a bit, 2^k fingers of the unit
 XM7 d7 ib VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=12 nf=128 ad=55.68 as=56.55 pd=421.12 ps=427.7
@@ -48,10 +47,12 @@ XS1A na n1 d1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 
 XS1B nb t1 d1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS0A na n0 d0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS0B nb t0 d0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSHA na nh dh VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSHB nb half dh VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* half cell: to b while searching, half a 7-bit step towards a lower code
+XSHA na half dh VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSHB nb nh dh VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* shared output cascodes
+* shared output cascodes: lvt on regular-VT sources, so one gate node (ib)
+* leaves the sources 0.4 to 0.6 V of VSD and a and b may rise to VDD - 0.5 V
 XCA a ib na VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 XCB b ib nb VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 .ends trimdac
