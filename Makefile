@@ -6,7 +6,7 @@ COSIM_FLAGS = --x-initial-edge --top-module sar_cosim
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim top pytest signoff test clean
+.PHONY: all cosim top design pytest signoff test clean
 
 all: cosim
 
@@ -25,6 +25,12 @@ build/cosim/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
 # the whole circuit at tt: gain, LO feedthrough and supply power
 top: cosim
 	signoff sim signoff/dobgain.toml top --corner tt --samples 0
+
+# one block design bench, e.g. make design BENCH=sense CORNER=ss_cold
+BENCH ?= trimdac
+CORNER ?= tt
+design: cosim
+	signoff sim benches/design/design.toml $(BENCH) --corner $(CORNER)
 
 pytest:
 	python3 -m pytest -q tests

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases by hand
-against the specification. Each finding below gives the failing case, its severity, the
-fix built into the circuit or the reason for none, and the bench or run that covers it.
+The findings below come from working concrete cases by hand through the plan before any
+circuit was drawn (R1 to R12), and from a second reading of the plan (S1 to S3). Each gives
+the failing case, its severity, the fix built into the circuit or the reason for none, and
+the bench or run that covers it.
 A finding whose check has not been run yet says so. Figures name the run that made them
 and are schematic unless marked otherwise.
 

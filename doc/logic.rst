@@ -195,9 +195,9 @@ Hazards
 - Verilator starts every flip-flop at zero and sees no edge on an EN that is low from
   time zero. ``--x-initial-edge`` makes that first low level reset the logic, so
   ``trim`` reads 128 from the start of a run.
-- After ``reset`` and a second ``tran`` in one ngspice session, the co-simulated outputs
+- After ``reset`` and a second ``tran`` in one ngspice process, the co-simulated outputs
   that equal their last value of the previous run are not sent again: ``trim`` read 0
-  in place of 128. Run one transient for each ngspice session, and repeat a search
+  in place of 128. Run one transient in each ngspice process, and repeat a search
   within it by taking EN low and high again.
 - ``eq`` is an operator in ngspice's control language. In ``let``, ``wrdata`` and
   ``print``, write the vector as ``"v(eq)"``, in double quotes.

@@ -30,9 +30,15 @@ XP3 vifb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58
 XRF1 vifb vifb vfs vfs sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 m=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XRV vfs VSS VSS sky130_fd_pr__res_high_po_1p41 l=38
 
-* follower replica at one twelfth of ssf, driven from vifb: vref tracks ssfo at every corner
+* vifb carries the IF through the 20 kohm input bias resistor: the decoupling holds it to
+* a few percent at 10 MHz, and the RC ahead of the replica keeps the rest out of vref
+XCF0 vifb VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XRR vifb vrin VSS sky130_fd_pr__res_high_po_0p35 l=54
+XCR vrin VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* follower replica at one twelfth of ssf: vref tracks ssfo at every corner
 XPR rnd vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XR1 rnd vifb vref vref sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 m=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XR1 rnd vrin vref vref sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 m=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XR2 vref rnd VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 m=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XRS vref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

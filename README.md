@@ -56,7 +56,8 @@ Run the tests (the measurement tests, then every sign-off configuration whole):
 |---|---|
 | ip/ | one subcircuit a file; vtoi, core, txpath and dobgain are the parents |
 | rtl/ | calibration logic in SystemVerilog and its co-simulation wrapper |
-| benches/ | ngspice decks, the loop-gain script and the post-processing script |
+| benches/ | ngspice decks of the specification's figures, the loop-gain script and the post-processing script |
+| benches/design/ | block design benches, run one at a time with `make design BENCH=name CORNER=tt` |
 | dobgain/ | Python measurement code |
 | tests/ | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
