@@ -27,16 +27,16 @@ Findings
        set points moves the branch current by about 0.8 mA and one loop rails.
      - One DC controller a node. The op-amp alone sets X. M3 and M4 take their gate DC from
        a reference diode through a 50 kohm resistor, and the regulating amplifier reaches
-       that gate through a 1.9 pF coupling capacitor (corner 1.6 MHz). See the loop table.
+       that gate through a 2 pF coupling capacitor (corner 1.6 MHz). See the loop table.
      - ``top`` and ``cal`` operating points from a transient; the loop table below. The
        20-sample operating-point check at ss_cold is not run yet.
    * - R2
      - major
      - X at 0.70 V puts the M5 gate and the IF bias at or above VDD at ss_cold, and a
        bulk-tied follower loses 0.9 dB.
-     - X sits at vref, about 0.39 V at tt. The follower body is tied to its source
-       (isolated p-well in layout), giving a follower gain of 0.915 at tt (run
-       ``dc`` of the design bench below).
+     - X sits at vref, 0.38 V at tt and 0.29 V at ss_cold, made by a replica of the
+       follower. The follower body is tied to its source (isolated p-well in layout),
+       giving a follower gain of 0.914 at tt (``trim`` bench, AC at 10 MHz).
      - Headroom margins printed at tt and ss_cold: not run yet (listed as pending).
    * - R3
      - critical

@@ -25,10 +25,11 @@ XO2 ib_mix vbn VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58
 XO3 ib_op vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XO4 ib_dac vbn VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* IF bias: a follower-density diode over a resistor, vifb at its gate
-XP3 vifb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRF1 vifb vifb vfs vfs sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 m=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XRV vfs VSS VSS sky130_fd_pr__res_high_po_1p41 l=38
+* IF bias: a follower-density diode over a resistor, vifb at its gate; 120 uA so the
+* decoupled vifb comes up well inside the start-up time
+XP3 vifb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRF1 vifb vifb vfs vfs sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 m=6 ad=0.93 as=0.93 pd=6.98 ps=6.98
+XRV vfs VSS VSS sky130_fd_pr__res_high_po_1p41 l=11.8
 
 * vifb carries the IF through the 20 kohm input bias resistor: the decoupling holds it to
 * a few percent at 10 MHz, and the RC ahead of the replica keeps the rest out of vref
