@@ -73,8 +73,10 @@ Findings
      - Compression at ss_cold: -18 dBm out needs 189 mV at the input and 351 uA in the
        ladder, close to the follower's current.
      - Follower 0.5 mA in M1 and 1.5 mA sink, so the shunt device carries 1 mA at rest.
-     - ``comp`` prints the least follower device current (``ssf_min_ua``) at every
-       corner.
+     - ``comp`` at every corner: 0.56 dB at ss_cold with 164 mV of IF amplitude. It
+       prints the least follower device current (``ssf_min_ua``) at its largest input
+       level, -7 dBm, well past the -18 dBm output point, where the follower starves at
+       ss_cold; at the -18 dBm point itself it is not printed yet.
    * - R8
      - major
      - A re-search on a gain-step change with IF and LO live gives a code about 21 LSB off.
