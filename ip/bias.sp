@@ -47,7 +47,7 @@ XRS vref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 m=6 ad=2.9 as=2.9 pd=20.58
 XP4 vcas vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRC1 vcas vcas vref VSS sky130_fd_pr__nfet_01v8 w=2.67 l=0.15 ad=0.77 as=0.77 pd=5.92 ps=5.92
 
-* quad replica: branch nodes near 0.8 V
+* quad replica: branch nodes near 0.7 V
 XP5 vlob vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRQ1 vlob vlob nq VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18
 XRVQ nq VSS VSS sky130_fd_pr__res_high_po_1p41 l=68

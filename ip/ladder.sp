@@ -15,7 +15,7 @@ XR2 t3 t2 VSS sky130_fd_pr__res_high_po_5p73 l=1.63
 XR1 t2 t1 VSS sky130_fd_pr__res_high_po_5p73 l=2.86
 XR0 t1 t0 VSS sky130_fd_pr__res_high_po_5p73 l=4.53
 
-* tap switches: Ron about 12 ohm at VGS 1.3 V
+* tap switches: Ron about 23 ohm at VGS 1.4 V
 XS3 t3 s3 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XS2 t2 s2 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XS1 t1 s1 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
