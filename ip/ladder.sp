@@ -16,8 +16,8 @@ XR1 t2 t1 VSS sky130_fd_pr__res_high_po_5p73 l=2.86
 XR0 t1 t0 VSS sky130_fd_pr__res_high_po_5p73 l=4.53
 
 * tap switches: Ron about 23 ohm at VGS 1.4 V
-XS3 t3 s3 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XS2 t2 s2 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XS1 t1 s1 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XS0 t0 s0 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XS3 t3 s3 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XS2 t2 s2 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XS1 t1 s1 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XS0 t0 s0 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends ladder
