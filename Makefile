@@ -6,7 +6,7 @@ COSIM_FLAGS = --x-initial-edge --top-module sar_cosim
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim top design pytest signoff test clean
+.PHONY: all cosim layout top design pytest signoff test clean
 
 all: cosim
 
@@ -22,6 +22,22 @@ build/cosim/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# the drawn core: one Magic cell and its GDS a block, with Magic's own DRC count
+LAYOUT_CELLS = quad ladder ssf
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/.done
+
+build/layout/.done: layout/core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole \
+		-rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	grep -h "Magic DRC" build/layout/magic.log
+	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
+	touch $@
+
 # the whole circuit at tt: gain, LO feedthrough and supply power
 top: cosim
 	signoff sim signoff/dobgain.toml top --corner tt --samples 0
@@ -36,7 +52,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # every configuration whole; only SIGNOFF PASS is signed off, OPEN lists signoff/pending
-signoff: cosim
+signoff: cosim layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
