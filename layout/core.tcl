@@ -8,6 +8,10 @@ tech unlock *
 snap internal
 set gencells [dict create]
 
+# the generators' finger pitch by gate length; below 0.185 um a multi-finger
+# device is drawn at the pitch of 0.185 um
+set fingerpitch {0.15 0.48 0.5 0.79}
+
 # paint one rectangle
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -35,15 +39,18 @@ proc pin {net layer x0 y0 x1 y1} {
     port make
 }
 
-# place a kit device with its origin at x y
+# place a kit device with its origin at x y. The generator runs once for
+# each set of parameters, under a name of its own: given the name of an
+# instance that exists, gencell redraws that instance instead.
 proc device {name type x y orient args} {
     global gencells
     set key [list $type {*}$args]
     if {![dict exists $gencells $key]} {
+        set scratch gen[dict size $gencells]
         box values 0 0 0 0
-        magic::gencell sky130::$type $name {*}$args
-        dict set gencells $key [instance list celldef $name]
-        select cell $name
+        magic::gencell sky130::$type $scratch {*}$args
+        dict set gencells $key [instance list celldef $scratch]
+        select cell $scratch
         delete
     }
     box values ${x}um ${y}um ${x}um ${y}um
@@ -75,8 +82,9 @@ proc ring {x y w h type {sides {t b}}} {
 # even and odd (the generator puts a drain on column 0), and bands maps
 # a net to its band's y span about y
 proc fingers {name type x y w l nf even odd bands} {
+    global fingerpitch
     device $name $type $x $y 0 w $w l $l nf $nf guard 0
-    set pitch [dict get {0.15 0.48 0.5 0.79} $l]
+    set pitch [dict get $fingerpitch $l]
     for {set j 0} {$j <= $nf} {incr j} {
         set net [expr {$j % 2 ? $odd : $even}]
         if {![dict exists $bands $net]} continue
@@ -84,6 +92,41 @@ proc fingers {name type x y w l nf even odd bands} {
         set xc [expr {$x + ($j - $nf / 2.0) * $pitch}]
         via via1 [expr {$xc - 0.16}] [expr {$y + $b0}] [expr {$xc + 0.16}] [expr {$y + $b1}]
     }
+}
+
+# kit cell with its lower left corner at x y
+proc stdcell {name cell x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# contact from a kit cell's li pin at x y up to a metal2 stub
+# reaching y1
+proc pinstub {x y y1} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via via1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect metal2 [expr {$x - 0.1}] [expr {min($y, $y1)}] [expr {$x + 0.1}] [expr {max($y, $y1)}]
+}
+
+# gate contacts of a multi-finger device at x y strapped on metal1; with
+# l < 0.26 the generator puts them on alternate sides (odd fingers on
+# top), so both sides are strapped and joined at xjoin. Returns the y
+# span of the two straps.
+proc gates {x y w l nf ypad xjoin} {
+    global fingerpitch
+    set pitch [dict get $fingerpitch $l]
+    set x0 [expr {$x - ($nf - 1) / 2.0 * $pitch}]
+    set x1 [expr {$x + ($nf - 1) / 2.0 * $pitch}]
+    set yt0 [expr {$y + $ypad - 0.115}]
+    set yt1 [expr {$y + $ypad + 0.115}]
+    set yb0 [expr {$y - $ypad - 0.115}]
+    set yb1 [expr {$y - $ypad + 0.115}]
+    rect metal1 [expr {min($x0, $xjoin) - 0.145}] $yt0 [expr {max($x1, $xjoin) + 0.145}] $yt1
+    rect metal1 [expr {min($x0, $xjoin) - 0.145}] $yb0 [expr {max($x1, $xjoin) + 0.145}] $yb1
+    rect metal1 [expr {$xjoin - 0.15}] $yb0 [expr {$xjoin + 0.15}] $yt1
+    return [list $yb0 $yb1 $yt0 $yt1]
 }
 
 # Gilbert quad: two rows of nf=2 units in one diffusion strip each,
@@ -143,7 +186,7 @@ proc quad {} {
 
         # source and drain bands, one via on each column of the band's net
         foreach {net b0 b1} [dict get $bands $src] {
-            set xend [expr {$net eq $src ? [dict get $xcap $src] - 12.5 : \
+            set xend [expr {$net eq $src ? [dict get $xcap $src] - 13.1 : \
                 [dict get $xout $net] + 0.3}]
             rect metal2 -0.61 [expr {$y + $b0}] $xend [expr {$y + $b1}]
             for {set u 0} {$u < [llength $units]} {incr u} {
@@ -241,40 +284,6 @@ proc quad {} {
     }
 }
 
-# kit cell with its lower left corner at x y
-proc stdcell {name cell x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-}
-
-# contact from a kit cell's li pin at x y up to a metal2 stub
-# reaching y1
-proc pinstub {x y y1} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    via via1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
-    rect metal2 [expr {$x - 0.1}] [expr {min($y, $y1)}] [expr {$x + 0.1}] [expr {max($y, $y1)}]
-}
-
-# gate contacts of a multi-finger device at x y strapped on metal1; with
-# l < 0.26 the generator puts them on alternate sides (odd fingers on
-# top), so both sides are strapped and joined at xjoin. Returns the y
-# span of the two straps.
-proc gates {x y w l nf ypad xjoin} {
-    set pitch [dict get {0.15 0.48 0.5 0.79} $l]
-    set x0 [expr {$x - ($nf - 1) / 2.0 * $pitch}]
-    set x1 [expr {$x + ($nf - 1) / 2.0 * $pitch}]
-    set yt0 [expr {$y + $ypad - 0.115}]
-    set yt1 [expr {$y + $ypad + 0.115}]
-    set yb0 [expr {$y - $ypad - 0.115}]
-    set yb1 [expr {$y - $ypad + 0.115}]
-    rect metal1 [expr {min($x0, $xjoin) - 0.145}] $yt0 [expr {max($x1, $xjoin) + 0.145}] $yt1
-    rect metal1 [expr {min($x0, $xjoin) - 0.145}] $yb0 [expr {max($x1, $xjoin) + 0.145}] $yb1
-    rect metal1 [expr {$xjoin - 0.15}] $yb0 [expr {$xjoin + 0.15}] $yt1
-    return [list $yb0 $yb1 $yt0 $yt1]
-}
-
 # gain ladder: four res_high_po bars of one width side by side with a
 # dummy at each end, the tap switches below them and the decoder from
 # kit cells below the switches. The bars' lengths share no unit and a
@@ -334,8 +343,6 @@ proc ladder {} {
         set xs($sname) $x
         incr k
     }
-    # extend the t3 and t1 joins under the gaps
-    rect metal1 [expr {$xs(S3) - 0.3}] $t3 [expr {$xs(S3) + 0.3}] [expr {$t3 + 0.8}]
 
     # ssfo from R3's top end, up over the ring
     via via1 [expr {$xr(R3) - 1.0}] [expr {$top(1) - 1.0}] [expr {$xr(R3) + 1.0}] [expr {$top(1) - 0.2}]
@@ -345,16 +352,9 @@ proc ladder {} {
     set y $yswitch
     foreach {sname drain gnet} $switches {
         set x $xs($sname)
-        device $sname sky130_fd_pr__nfet_01v8 $x $y 0 w 5 l 0.15 nf 8 guard 0
+        fingers $sname sky130_fd_pr__nfet_01v8 $x $y 5 0.15 8 X $drain \
+            [dict create X {-2.2 -1.1} $drain {1.1 2.2}]
         rect metal2 [expr {$x - 2.1}] [expr {$y + 1.0}] [expr {$x + 2.1}] [expr {$y + 2.3}]
-        for {set j 0} {$j < 9} {incr j} {
-            set xc [expr {$x + ($j - 4) * 0.48}]
-            if {$j % 2} {
-                via via1 [expr {$xc - 0.16}] [expr {$y + 1.1}] [expr {$xc + 0.16}] [expr {$y + 2.2}]
-            } else {
-                via via1 [expr {$xc - 0.16}] [expr {$y - 2.2}] [expr {$xc + 0.16}] [expr {$y - 1.1}]
-            }
-        }
         set span [gates $x $y 5 0.15 8 2.775 [expr {$x + 2.6}]]
         set ygate($sname) [lindex $span 0]
     }
@@ -447,11 +447,12 @@ proc ssf {} {
     # PMOS mirror: gates on a strap over the top contacts, ib diode to it
     set x 0.0
     set first {}
+    set k 0
     foreach {name n} $pmirror {
         set width [expr {$n * 0.79 + 0.29}]
         set xd [expr {$x + $width / 2.0}]
         set net [expr {$name eq "dummy" ? "VDD" : [dict get $pdrain $name]}]
-        fingers ${name}_$x sky130_fd_pr__pfet_01v8 $xd $yp 4 0.5 $n $net VDD \
+        fingers P$name[incr k] sky130_fd_pr__pfet_01v8 $xd $yp 4 0.5 $n $net VDD \
             [dict create VDD $A nd $B nbias $C]
         set x0 [expr {$xd - ($n - 1) * 0.395}]
         set x1 [expr {$xd + ($n - 1) * 0.395}]
@@ -493,11 +494,12 @@ proc ssf {} {
     # NMOS mirror: gates on a strap over the top contacts, nbias diode to it
     set x 0.0
     set first {}
+    set k 0
     foreach {name n} $nmirror {
         set width [expr {$n * 0.79 + 0.29}]
         set xd [expr {$x + $width / 2.0}]
         set net [expr {$name eq "dummy" ? "VSS" : [dict get $ndrain $name]}]
-        fingers ${name}_$x sky130_fd_pr__nfet_01v8 $xd $yn 4 0.5 $n $net VSS \
+        fingers N$name[incr k] sky130_fd_pr__nfet_01v8 $xd $yn 4 0.5 $n $net VSS \
             [dict create VSS $A ssfo $B nbias $C]
         set x0 [expr {$xd - ($n - 1) * 0.395}]
         set x1 [expr {$xd + ($n - 1) * 0.395}]
@@ -528,7 +530,6 @@ proc ssf {} {
     ring [expr {($pl + $pr) / 2.0}] $yf [expr {$pr - $pl}] 7.6 p {l r t b}
     box values [expr {$pl - 2.2}]um [expr {$yf - 6.0}]um [expr {$pr + 2.2}]um [expr {$yf + 6.0}]um
     sky130::deep_nwell_draw
-    rect pwell [expr {$pl - 0.6}] [expr {$yf - 4.4}] [expr {$pr + 0.6}] [expr {$yf + 4.4}]
     set nr [expr {$nend + 0.6}]
     ring [expr {($xl + $nr) / 2.0}] $yn [expr {$nr - $xl}] 7.2 p {l r t b}
 
