@@ -1,5 +1,5 @@
-IF bandwidth of the branch currents
-.param gain1=1 gain0=1
+IF bandwidth and balance of the branch currents
+.param gain1=1 gain0=1 rtank=1e12
 
 * supplies and pins
 vdd VDD 0 {vdd}
@@ -32,6 +32,11 @@ rif ifs IFIN 50
 
 .include benches/opened.inc
 
+* combiner shorted in AC for the second sweep of each step, to show that the
+* output tank does not set the bandwidth
+rtankp outp VDD {rtank}
+rtankn outn VDD {rtank}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -54,10 +59,23 @@ foreach step 3 2 1 0
     alterparam gain1 = 0
     alterparam gain0 = 0
   end
+
+  * loaded as in operation: difference current and branch ratio
+  alterparam rtank = 1e12
   reset
   ac dec 40 1e6 20e9
   let idiff = i(vma) - i(vmb)
+  let ratio = i(vma) / i(vmb)
   wrdata ifbw_g{$step}.txt idiff
+  wrdata ifbw_ratio_g{$step}.txt ratio
+  destroy all
+
+  * combiner shorted
+  alterparam rtank = 1e-3
+  reset
+  ac dec 40 1e6 20e9
+  let idiff = i(vma) - i(vmb)
+  wrdata ifbw_short_g{$step}.txt idiff
   destroy all
 end
 .endc

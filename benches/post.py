@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # The script is started as benches/post.py, so the project root is put on the path.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -70,15 +72,52 @@ def gain(options, folder):
 
 
 def ifbw(options, folder):
-    bandwidths = []
+    """Bandwidth of the difference current, and balance of the two branch currents."""
+
+    def response_at(frequency, value, point):
+        # interpolate log magnitude and unwrapped phase against log frequency
+        if not frequency[0] <= point <= frequency[-1]:
+            raise PostError(f"{point:g} Hz is outside the sweep "
+                            f"{frequency[0]:g} Hz to {frequency[-1]:g} Hz")
+        if np.any(value == 0):
+            raise PostError("branch ratio is zero at some frequency")
+        log_frequency = np.log10(frequency)
+        magnitude = np.interp(np.log10(point), log_frequency, np.log(np.abs(value)))
+        phase = np.interp(np.log10(point), log_frequency, np.unwrap(np.angle(value)))
+        return np.exp(magnitude + 1j * phase)
+
+    bandwidths, ratios, phases = [], [], []
     for step in reversed(range(STEPS)):
+        # bandwidth loaded as in operation, checked against the combiner shorted
         path = folder / f"ifbw_g{step}.txt"
         frequency, response = read_ac(path)
         progress(f"{path.name}: {len(frequency)} points, "
                  f"{frequency[0]:g} Hz to {frequency[-1]:g} Hz")
-        bandwidths.append(bandwidth_3db(frequency, response, options.fref) / 1e6)
-    return [("bw_mhz", bandwidth) for bandwidth in bandwidths] + [
-        ("spread_pct", spread_pct(bandwidths))]
+        bandwidth = bandwidth_3db(frequency, response, options.fref)
+        frequency, response = read_ac(folder / f"ifbw_short_g{step}.txt")
+        shorted = bandwidth_3db(frequency, response, options.fref)
+        progress(f"step {step}: -3 dB at {bandwidth / 1e6:.1f} MHz, "
+                 f"{shorted / 1e6:.1f} MHz with the combiner shorted")
+        if abs(bandwidth / shorted - 1) > options.tank_tolerance:
+            raise PostError(
+                f"step {step}: the -3 dB point moves from {shorted / 1e6:.1f} MHz with the "
+                f"combiner shorted to {bandwidth / 1e6:.1f} MHz with it in place, so the "
+                "output tank sets it, not the V-to-I stage")
+        bandwidths.append(bandwidth / 1e6)
+
+        # branch ratio i(a)/i(b), ideally -1
+        path = folder / f"ifbw_ratio_g{step}.txt"
+        frequency, ratio = read_ac(path)
+        for point in options.balance_mhz:
+            value = response_at(frequency, ratio, point * 1e6)
+            ratios.append(abs(20 * math.log10(abs(value))))
+            phases.append(180.0 - abs(math.degrees(np.angle(value))))
+            progress(f"step {step}, {point:g} MHz: |i(a)/i(b)| {20 * math.log10(abs(value)):+.3f} dB, "
+                     f"{phases[-1]:.2f} deg from antiphase")
+    return ([("bw_mhz", bandwidth) for bandwidth in bandwidths]
+            + [("spread_pct", spread_pct(bandwidths))]
+            + [("ratio_db", ratio) for ratio in ratios]
+            + [("phase_deg", phase) for phase in phases])
 
 
 def comp(options, folder):
@@ -134,8 +173,14 @@ def parser():
     sub.add_argument("--pin-dbm", type=float, required=True, help="available IF power (dBm)")
     sub.set_defaults(handler=gain)
 
-    sub = commands.add_parser("ifbw", help="bw_mhz and spread_pct from ifbw_g0.txt to ifbw_g3.txt")
+    sub = commands.add_parser(
+        "ifbw", help="bw_mhz, spread_pct, ratio_db and phase_deg from ifbw_g*.txt, "
+        "ifbw_short_g*.txt and ifbw_ratio_g*.txt (steps 0 to 3)")
     sub.add_argument("--fref", type=float, default=10e6, help="reference frequency (Hz)")
+    sub.add_argument("--balance-mhz", type=float, nargs="+", default=[10.0, 80.0, 160.0],
+                     help="frequencies of the branch balance figures (MHz)")
+    sub.add_argument("--tank-tolerance", type=float, default=0.02,
+                     help="largest relative move of the -3 dB point when the combiner is shorted")
     sub.set_defaults(handler=ifbw)
 
     sub = window("comp", "compression_db and if_peak_mv from comp_0.txt, comp_1.txt, ...")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop stability"""
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,16 +13,27 @@ from dobgain.wrdata import read_ac  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 STEPS = (3, 2, 1, 0)
 
-# Each loop: where it is broken (subcircuit, instance, terminal index) and which other
-# amplifier output is held in AC while it is measured.
+# Each loop: where it is broken (subcircuit, instance, terminal index) and which amplifier
+# drives are held in AC while it is measured. The branch loops are broken at the input
+# ports of mixin, the load of each op-amp output, and the other branch's drive is held
+# there: its port is fed the same DC through a large inductor and held in AC by a large
+# capacitor, so the op-amp and its common-mode loop run as in operation. These cuts are on
+# instance ports in vtoi and hold for drawn blocks; the follower, common-mode and buffer
+# loops close inside their leaves and are cut at a device of the schematic.
 LOOPS = {
     "ssf": {"cut": ("ssf", "XM2", 1), "hold": []},
-    "cascode": {"cut": ("vtoi", "xmixin", 3), "hold": [("mixin", "ra")]},
-    "diode": {"cut": ("mixin", "XCG", 0), "hold": [("vtoi", "g5")]},
+    # M5 gate drive, branch-b drive held
+    "cascode": {"cut": ("vtoi", "xmixin", 3), "hold": [("vtoi", "xmixin", 4)]},
+    # branch-b drive, M5 gate held
+    "diode": {"cut": ("vtoi", "xmixin", 4), "hold": [("vtoi", "xmixin", 3)]},
+    # both branch loops at once: the op-amp input is moved off X
+    "joint": {"cut": ("vtoi", "xopamp", 1), "hold": []},
+    # output common mode of the op-amp, at the sense input of its common-mode amplifier
+    "cm": {"cut": ("opamp", "XMC1", 1), "hold": []},
     "outbuf": {"cut": ("outbuf", "XM1", 1), "hold": []},
-    # both X loops at once: both amplifier inputs are moved off X
-    "joint": {"cut": ("vtoi", "xopamp", 1), "hold": [], "also": ("mixin", "XMA1", 1)},
 }
+
+SCOPE = {"ssf": "xvtoi.xssf", "vtoi": "xvtoi", "opamp": "xvtoi.xopamp", "outbuf": "xoutbuf"}
 
 BODY = """
 * supplies and pins
@@ -68,48 +78,42 @@ def split_subcircuits(text):
     return blocks
 
 
-def cut_terminal(lines, instance, index, tag):
+def cut_terminal(lines, instance, index):
     """Move one terminal of an instance to a new node and add a Tian probe there."""
     for number, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() == instance.lower():
             node = words[1 + index]
-            words[1 + index] = f"brk{tag}"
+            words[1 + index] = "brk0"
             lines[number] = " ".join(words)
-            probe = [f"vbrk{tag} brk{tag} {node} dc 0 ac {{vinj}}",
-                     f"ibrk{tag} 0 {node} dc 0 ac {{iinj}}"]
-            lines[-1:-1] = probe
+            lines[-1:-1] = [f"vbrk0 brk0 {node} dc 0 ac {{vinj}}",
+                            f"ibrk0 0 {node} dc 0 ac {{iinj}}"]
             return node
     raise SystemExit(f"stab: no instance {instance} to cut")
 
 
-def hold_node(lines, node):
-    """Hold a node in AC with a large capacitor."""
-    lines[-1:-1] = [f"chold_{node} {node} 0 1"]
+def hold_terminal(lines, instance, index, tag):
+    """Feed one terminal of an instance its DC through an inductor and hold it in AC."""
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            node = words[1 + index]
+            words[1 + index] = f"hold{tag}"
+            lines[number] = " ".join(words)
+            lines[-1:-1] = [f"lhold{tag} hold{tag} {node} 1e6", f"chold{tag} hold{tag} 0 1"]
+            return
+    raise SystemExit(f"stab: no instance {instance} to hold")
 
 
 def deck_for(loop, cells, parents):
     blocks = split_subcircuits(cells)
     blocks.update(split_subcircuits(parents))
     cell, instance, index = LOOPS[loop]["cut"]
-    node = cut_terminal(blocks[cell], instance, index, "0")
-    if "also" in LOOPS[loop]:
-        # the regulating amplifier's input gets a port of its own, tied to the probe
-        inner, inner_instance, inner_index = LOOPS[loop]["also"]
-        lines = blocks[inner]
-        for number, line in enumerate(lines):
-            words = line.split()
-            if words and words[0].lower() == inner_instance.lower():
-                words[1 + inner_index] = "xamp"
-                lines[number] = " ".join(words)
-        lines[0] = lines[0].replace(f".subckt {inner} ", f".subckt {inner} xamp ")
-        outer = blocks[cell]
-        for number, line in enumerate(outer):
-            words = line.split()
-            if words and words[-1] == inner and words[0].lower().startswith("x"):
-                outer[number] = " ".join([words[0], "brk0"] + words[1:])
-    for hold_cell, hold in LOOPS[loop]["hold"]:
-        hold_node(blocks[hold_cell], hold)
+    if cell not in blocks:
+        raise SystemExit(f"stab: no subcircuit {cell} to cut")
+    node = cut_terminal(blocks[cell], instance, index)
+    for tag, (hold_cell, hold_instance, hold_index) in enumerate(LOOPS[loop]["hold"]):
+        hold_terminal(blocks[hold_cell], hold_instance, hold_index, tag)
     netlist = "\n".join("\n".join(lines) for lines in blocks.values())
     return netlist, (cell, node)
 
@@ -121,18 +125,19 @@ def main():
     parents = (ROOT / "ip" / "vtoi.sp").read_text()
     figures = {}
     for loop in LOOPS:
-        netlist, probe = deck_for(loop, cells, parents)
+        netlist, (cell, node) = deck_for(loop, cells, parents)
+        scope = SCOPE[cell]
         control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
         for step in STEPS:
             control += [
                 f"alterparam gain1 = {step >> 1}", f"alterparam gain0 = {step & 1}",
                 "alterparam vinj = 1", "alterparam iinj = 0", "reset",
                 "ac dec 40 1e4 20e9",
-                f"let tv = -v({path_of(probe)})/v({path_of(probe, brk=True)})",
+                f"let tv = -v({scope}.{node})/v({scope}.brk0)",
                 f"wrdata {loop}_v{step}.txt tv", "destroy all",
                 "alterparam vinj = 0", "alterparam iinj = 1", "reset",
                 "ac dec 40 1e4 20e9",
-                f"let ti = (1 + i({branch_of(probe)}))/(-i({branch_of(probe)}))",
+                f"let ti = (1 + i(v.{scope}.vbrk0))/(-i(v.{scope}.vbrk0))",
                 f"wrdata {loop}_i{step}.txt ti", "destroy all",
             ]
         deck = "\n".join([f"stability of the {loop} loop", header, netlist,
@@ -147,7 +152,8 @@ def main():
         if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
             raise SystemExit(f"stab: ngspice failed on the {loop} loop, see stab_{loop}.log")
         figures[loop] = [margin(folder, loop, step) for step in STEPS]
-    # Each X loop is also judged by the return ratio at X with both loops closed.
+
+    # Each branch loop is also judged by the return ratio at X with both loops closed.
     joint = figures.pop("joint")
     for name, values in figures.items():
         if name in ("cascode", "diode"):
@@ -156,20 +162,6 @@ def main():
             print(f"pm_{name}_deg = {value:.2f}")
     for value in joint:
         print(f"pm_joint_deg = {value:.2f}")
-
-
-def path_of(probe, brk=False):
-    cell, node = probe
-    scope = {"ssf": "xvtoi.xssf", "mixin": "xvtoi.xmixin", "vtoi": "xvtoi",
-             "outbuf": "xoutbuf"}[cell]
-    return f"{scope}.brk0" if brk else f"{scope}.{node}"
-
-
-def branch_of(probe):
-    cell, _ = probe
-    scope = {"ssf": "xvtoi.xssf", "mixin": "xvtoi.xmixin", "vtoi": "xvtoi",
-             "outbuf": "xoutbuf"}[cell]
-    return f"v.{scope}.vbrk0"
 
 
 def margin(folder, loop, step):

@@ -1,30 +1,51 @@
 * micromixer input
-.subckt mixin X a b g5 vref vcas ib VDD VSS
+.subckt mixin X a b g5 gb vcas ib VDD VSS
 
-* bias mirror, 50 uA in at ib, 10 uA a unit
-XMP0 ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1 dref ib VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 tail ib VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias mirror, 50 uA in at ib, 10 uA a unit; 4/1 units keep the branch bias within
+* about 1 % of the reference, since the branch balance follows gm R of M5
+XMP0 ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1 dref ib VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* reference diode: 20 uA, one thirtieth of M3 and M4
-XMR dref dref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* DC path to the branch gates; the amplifier has no DC authority here
-XRG dref g3 VSS sky130_fd_pr__res_high_po_0p35 l=54
+* reference diode, 80 uA at the density of the M3 and M4 halves (1:3.5 each)
+XMR dref dref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* DC to both branch-b gates: 200 kohm on 2.2 pF, a 0.36 MHz corner, 2 deg at 10 MHz
+XRGX dref g3x VSS sky130_fd_pr__res_high_po_0p35 l=200
+XRGG dref g3g VSS sky130_fd_pr__res_high_po_0p35 l=200
 
-* branch a: common gate, its gate driven by the op-amp
-XM5 a g5 X VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* branch a: common gate, body on its source (isolated p-well), 530 uA, gm/Id 11
+XM5 a g5 s5 s5 sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 116 ohm, gm5 R = 0.7: brings gm5 down to the gm of one M4 half times the 0.91 of
+* its coupling capacitor; gm R tracks over corners with the constant-gm bias
+XRS5 s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.8
+XRS5B s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.8
 
-* branch b: regulated device at X mirrored 1:1, long L for matching
-XM3 X g3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=30 mult=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 m4d g3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=30 mult=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cascode holds M4 drain near X; same device as M5 so a and b load the quad alike
-XM4C b vcas m4d VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* branch b: the diode at X in two halves of 270 uA, gm/Id 15, each mirrored 1:1;
+* the X half is the unit term of the branch admittance, the G half the amplified term
+XM3X X g3x VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3G X g3g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4X m4d g3x VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4G m4d g3g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode built like M5 and degenerated like it, so a and b load the quad alike,
+* M4 drains sit at X and vcas sits at the DC level of g5
+XM4C b vcas s4c s4c sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRS4C s4c m4d VSS sky130_fd_pr__res_high_po_5p73 l=2.8
+XRS4CB s4c m4d VSS sky130_fd_pr__res_high_po_5p73 l=2.8
 
-* regulating amplifier: PMOS pair, X on the diode side (non-inverting)
-XMA1 da X tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2 ra vref tail VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA3 da da VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA4 ra da VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* AC coupling: corner 1.6 MHz with the 50 kohm gate resistor
-XCG ra g3 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* gate drive, 2 pF each against 0.2 pF of gates: X on one half, the op-amp's
+* branch-b output on the other
+XCX X g3x sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCG gb g3g sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* dummy on g5: the two op-amp outputs see about 0.2 pF each
+XCD g5 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* start-up: the branch-b gates are tied to the reference diode until 0.3 uA into
+* 0.5 pF trips the inverter, 2 to 2.6 us after the bias starts. Through the RC alone the
+* gates settle in about 6 us, because the op-amp output that drives XCG moves with them.
+XMT tmr ib VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCT tmr VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XIT tmr VSS VSS VDD VDD settle sky130_fd_sc_hd__inv_1
+* lvt: a regular switch at 0.77 V barely conducts at ss_cold
+XSX dref settle g3x VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSG dref settle g3g VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends mixin

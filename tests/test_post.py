@@ -87,16 +87,81 @@ def test_gain(tmp_path):
     assert printed["step_db"] == pytest.approx([3.1, 2.9, 3.2], abs=0.002)
 
 
-def test_ifbw(tmp_path):
+def write_ifbw(folder, corners, ratios=None, shorted=None):
+    """Difference currents of single-pole roll-off, and a branch ratio for each step."""
     frequency = np.logspace(5, 10, 251)
-    corners = [150e6, 130e6, 110e6, 95e6]
     for step, corner in enumerate(corners):
-        write_ac(tmp_path / f"ifbw_g{step}.txt", frequency, 2e-3 / (1 + 1j * frequency / corner))
+        response = 2e-3 / (1 + 1j * frequency / corner)
+        write_ac(folder / f"ifbw_g{step}.txt", frequency, response)
+        short_corner = corner if shorted is None else shorted[step]
+        write_ac(folder / f"ifbw_short_g{step}.txt", frequency,
+                 2e-3 / (1 + 1j * frequency / short_corner))
+        ratio = -np.ones(len(frequency)) if ratios is None else ratios[step](frequency)
+        write_ac(folder / f"ifbw_ratio_g{step}.txt", frequency, ratio + 0j)
+    return frequency
+
+
+def test_ifbw(tmp_path):
+    corners = [150e6, 130e6, 110e6, 95e6]
+    write_ifbw(tmp_path, corners)
     printed = figures(run_post(tmp_path, "ifbw"))
     expected = [corner * np.sqrt(1 + 2 * (IF / corner) ** 2) / 1e6 for corner in corners[::-1]]
     assert printed["bw_mhz"] == pytest.approx(expected, rel=2e-3)
     spread = (max(expected) - min(expected)) / min(expected) * 100
     assert printed["spread_pct"] == pytest.approx([spread], abs=0.3)
+    assert printed["ratio_db"] == pytest.approx([0.0] * 12, abs=1e-9)
+    assert printed["phase_deg"] == pytest.approx([0.0] * 12, abs=1e-9)
+
+
+def test_ifbw_spread_takes_both_ends(tmp_path):
+    # the widest step first, then the narrowest first
+    for corners in ([95e6, 150e6, 130e6, 110e6], [150e6, 95e6, 110e6, 130e6]):
+        write_ifbw(tmp_path, corners)
+        printed = figures(run_post(tmp_path, "ifbw"))
+        widest = 150e6 * np.sqrt(1 + 2 * (IF / 150e6) ** 2)
+        narrowest = 95e6 * np.sqrt(1 + 2 * (IF / 95e6) ** 2)
+        assert printed["spread_pct"] == pytest.approx(
+            [(widest - narrowest) / narrowest * 100], abs=0.3)
+
+
+def test_ifbw_balance(tmp_path):
+    # branch a 10 % strong with a 0.1 ns delay, branch b 10 % strong with a 0.1 ns lead:
+    # both give 0.828 dB, and 0.36, 2.88, 5.76 deg from antiphase at 10, 80, 160 MHz
+    def strong_a(frequency):
+        return -1.1 * np.exp(-2j * np.pi * frequency * 0.1e-9)
+
+    def strong_b(frequency):
+        return -np.exp(2j * np.pi * frequency * 0.1e-9) / 1.1
+
+    write_ifbw(tmp_path, [150e6] * 4, ratios=[strong_a, strong_b, strong_a, strong_b])
+    printed = figures(run_post(tmp_path, "ifbw"))
+    assert printed["ratio_db"] == pytest.approx([20 * np.log10(1.1)] * 12, abs=1e-3)
+    assert printed["phase_deg"] == pytest.approx([0.36, 2.88, 5.76] * 4, abs=0.01)
+
+
+def test_ifbw_in_phase_branches(tmp_path):
+    # equal currents in phase are 180 deg from antiphase, not 0
+    write_ifbw(tmp_path, [150e6] * 4, ratios=[lambda f: np.ones(len(f))] * 4)
+    printed = figures(run_post(tmp_path, "ifbw"))
+    assert printed["phase_deg"] == pytest.approx([180.0] * 12, abs=1e-6)
+
+
+def test_ifbw_tank_limited(tmp_path):
+    # the -3 dB point moves when the combiner is shorted: not a bandwidth of the stage
+    write_ifbw(tmp_path, [150e6] * 4, shorted=[150e6, 150e6, 150e6, 300e6])
+    assert_failed(run_post(tmp_path, "ifbw"), "output tank sets it")
+
+
+def test_ifbw_missing_ratio(tmp_path):
+    write_ifbw(tmp_path, [150e6] * 4)
+    (tmp_path / "ifbw_ratio_g2.txt").unlink()
+    assert_failed(run_post(tmp_path, "ifbw"), "ifbw_ratio_g2.txt: no such file")
+
+
+def test_ifbw_balance_outside_sweep(tmp_path):
+    write_ifbw(tmp_path, [150e6] * 4)
+    assert_failed(run_post(tmp_path, "ifbw", "--balance-mhz", "10", "20000"),
+                  "outside the sweep")
 
 
 def test_comp(tmp_path):
@@ -163,18 +228,24 @@ def test_missing_file(tmp_path):
 
 
 def test_garbled_file(tmp_path):
-    frequency = np.logspace(5, 10, 51)
-    for step in range(4):
-        write_ac(tmp_path / f"ifbw_g{step}.txt", frequency, 1 / (1 + 1j * frequency / 1e8))
+    write_ifbw(tmp_path, [100e6] * 4)
     path = tmp_path / "ifbw_g1.txt"
     path.write_text(path.read_text().replace("e+07 ", "e+07 nan ", 1))
     assert_failed(run_post(tmp_path, "ifbw"), "ifbw_g1.txt:")
 
 
+def test_garbled_ratio(tmp_path):
+    write_ifbw(tmp_path, [100e6] * 4)
+    path = tmp_path / "ifbw_ratio_g3.txt"
+    path.write_text(path.read_text().replace("e+07 ", "e+07 x ", 1))
+    assert_failed(run_post(tmp_path, "ifbw"), "ifbw_ratio_g3.txt:")
+
+
 def test_flat_response(tmp_path):
     frequency = np.logspace(5, 10, 51)
     for step in range(4):
-        write_ac(tmp_path / f"ifbw_g{step}.txt", frequency, np.ones(51) + 0j)
+        for name in ("ifbw", "ifbw_short", "ifbw_ratio"):
+            write_ac(tmp_path / f"{name}_g{step}.txt", frequency, np.ones(51) + 0j)
     assert_failed(run_post(tmp_path, "ifbw"), "never falls")
 
 
