@@ -46,7 +46,7 @@ XRV2 vrs VSS VSS sky130_fd_pr__res_high_po_1p41 l=40
 XPR rnd vbp VDD VDD sky130_fd_pr__pfet_01v8 w=14.3 l=2 m=2 mult=2 ad=4.15 as=4.15 pd=29.18 ps=29.18
 XR1 rnd vrin vref vref sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XR2 vref rnd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 m=2 mult=2 ad=1.22 as=1.22 pd=8.98 ps=8.98
-XSR vref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 m=10 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSR vref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascode replica on vref at the density of M4C, its degeneration scaled up 15x:
 * M4's drain sits at X like M3's, and vcas at the DC level of the M5 gate
@@ -54,13 +54,17 @@ XP4 vcas vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 m=2 mult=2 ad=5.8 as=5.8 p
 XRC1 vcas vcas rcs rcs sky130_fd_pr__nfet_01v8 w=3.74 l=0.3 ad=1.08 as=1.08 pd=8.26 ps=8.26
 XRCS rcs vref VSS sky130_fd_pr__res_high_po_0p69 l=2.7
 
-* quad replica stacked on vref: the branch nodes follow X; its source runs from a wide
+* quad replica stacked on a copy of vref: the branch nodes follow X; its source runs from a wide
 * diode in weak inversion so that vlob can come within 0.15 V of VDD at ss, 85 C
 XNL vbpl vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPL vbpl vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XP5 vlob vbpl VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRQ1 vlob vlob nq VSS sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18
-XRVQ nq vref VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRVQ nq vrq VSS sky130_fd_pr__res_high_po_1p41 l=30
+* the stack returns into its own follower from vrin, not into vref: the search's hold
+* loads vlob, and 40 uA less into vref moved X by 3.6 mV between the search and operation
+XRQF VDD vrin vrq vrq sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSQ vrq vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * reference filters
 XCF2 vref VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
