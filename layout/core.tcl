@@ -10,7 +10,7 @@ set gencells [dict create]
 
 # the generators' finger pitch by gate length; below 0.185 um a multi-finger
 # device is drawn at the pitch of 0.185 um
-set fingerpitch {0.15 0.48 0.5 0.79}
+set fingerpitch {0.15 0.48 0.3 0.59 0.35 0.64 0.5 0.79 1 1.29}
 
 # paint one rectangle
 proc rect {layer x0 y0 x1 y1} {
@@ -158,7 +158,13 @@ proc quad {} {
     set xline1 4.6
     set xvert {lgp -1.3 lgn -2.0}
     set xout {outp 6.8 outn 7.8}
-    set xcap {a 23.0 b 50.0}
+    # tail capacitor: a on its top plate, b on its bottom plate, the a via
+    # stack's metal3 1.34 um clear of the capacitor (capm.11); b's via2 sits
+    # in the bottom plate's margin at the right, clear of the top plate (capm.8)
+    set xstack 9.0
+    set xcap 34.5
+    set wcap 44.0
+    set xtail [dict create a [expr {$xstack + 1.3}] b [expr {$xcap + $wcap / 2.0 + 0.3}]]
 
     foreach {src row units} $rows {
         set y [expr {-$rowgap * $row}]
@@ -186,7 +192,7 @@ proc quad {} {
 
         # source and drain bands, one via on each column of the band's net
         foreach {net b0 b1} [dict get $bands $src] {
-            set xend [expr {$net eq $src ? [dict get $xcap $src] - 13.1 : \
+            set xend [expr {$net eq $src ? [dict get $xtail $src] : \
                 [dict get $xout $net] + 0.3}]
             rect metal2 -0.61 [expr {$y + $b0}] $xend [expr {$y + $b1}]
             for {set u 0} {$u < [llength $units]} {incr u} {
@@ -263,25 +269,28 @@ proc quad {} {
     ring 1.7 $ycentre 8.6 [expr {$rowgap + 2 * 4.29 + 1.2}] p
     set ringbot [expr {$ycentre - ($rowgap + 2 * 4.29 + 1.2) / 2.0}]
 
-    # tail capacitors, top plate on metal4 from a via stack at their left;
-    # the stack's metal3 keeps 1.34 um from the capacitor (capm.11)
-    foreach {src x} $xcap {
-        device C$src sky130_fd_pr__cap_mim_m3_1 $x $ycentre 0 w 22 l 22
-        set y0 [expr {$yrow($src) - 0.65}]
-        set y1 [expr {$yrow($src) + 0.65}]
-        set xs [expr {$x - 14.4}]
-        via via2 $xs $y0 [expr {$xs + 1.3}] $y1
-        via via3 $xs $y0 [expr {$xs + 1.3}] $y1
-        pin $src metal4 $xs $y0 [expr {$x - 10.0}] $y1
-    }
-    # bottom plates to the ring through a metal1 strap under the capacitors
+    # tail capacitor across a and b: a reaches the top plate on metal4 from a
+    # via stack at the left, b the bottom plate through via2 under it. The
+    # generator's 30 um limit is a default of its dialog, not a rule.
+    device Cab sky130_fd_pr__cap_mim_m3_1 $xcap $ycentre 0 w $wcap l $wcap \
+        wmax $wcap lmax $wcap
+    set y0 [expr {$yrow(a) - 0.65}]
+    set y1 [expr {$yrow(a) + 0.65}]
+    via via2 $xstack $y0 [expr {$xstack + 1.3}] $y1
+    via via3 $xstack $y0 [expr {$xstack + 1.3}] $y1
+    pin a metal4 $xstack $y0 [expr {$xcap - 20.0}] $y1
+    set xb [dict get $xtail b]
+    set y0 [expr {$yrow(b) - 0.65}]
+    set y1 [expr {$yrow(b) + 0.65}]
+    via via2 [expr {$xb - 0.8}] $y0 $xb $y1
+    set xstrip [expr {$xcap + $wcap / 2.0 + 0.67}]
+    pin b metal4 [expr {$xstrip - 0.2}] [expr {$ycentre - 5.0}] [expr {$xstrip + 0.2}] \
+        [expr {$ycentre + 5.0}]
+
+    # ring to VSS below the switches
     set ys0 [expr {$ringbot - 0.85}]
     set ys1 [expr {$ringbot + 0.15}]
-    pin VSS metal1 -2.6 $ys0 [expr {[dict get $xcap b] + 11.0}] $ys1
-    foreach {src x} $xcap {
-        via via1 [expr {$x + 10.45}] $ys0 [expr {$x + 11.35}] $ys1
-        via via2 [expr {$x + 10.45}] $ys0 [expr {$x + 11.35}] $ys1
-    }
+    pin VSS metal1 -2.6 $ys0 6.0 $ys1
 }
 
 # gain ladder: four res_high_po bars of one width side by side with a
@@ -291,7 +300,7 @@ proc quad {} {
 # each resistor is one bar.
 proc ladder {} {
     set pitch 7.0
-    set bars {dummy 5.26 R3 5.26 R2 1.63 R1 2.86 R0 4.53 dummy 4.53}
+    set bars {dummy 2.0 R3A 2.0 R3B 2.0 R2 1.63 R1 2.86 R0 4.53 dummy 4.53}
     # switch under each gap, drain net, gate net
     set switches {S3 t3 s3 S2 t2 s2 S1 t1 s1 S0 t0 s0}
     set yswitch -10.5
@@ -310,33 +319,37 @@ proc ladder {} {
     set hw 2.845
     set ring_top 6.2
 
-    # series string: top ends join R2 and R1, bottom ends R3 and R2, R1 and R0
-    set t3 [expr {-$top(1)}]
-    rect metal1 [expr {$xr(R3) - $hw}] $t3 [expr {$xr(R2) + $hw}] [expr {$t3 + 0.8}]
-    rect metal1 [expr {$xr(R2) - $hw}] $t3 [expr {$xr(R2) + $hw}] -1.0
-    set t2 $top(3)
-    rect metal1 [expr {$xr(R2) - $hw}] [expr {$t2 - 0.6}] [expr {$xr(R1) + $hw}] $t2
-    rect metal1 [expr {$xr(R2) - $hw}] 1.0 [expr {$xr(R2) + $hw}] $t2
-    set t1 [expr {-$top(4)}]
-    rect metal1 [expr {$xr(R1) - $hw}] $t1 [expr {$xr(R0) + $hw}] [expr {$t1 + 0.8}]
-    rect metal1 [expr {$xr(R1) - $hw}] $t1 [expr {$xr(R1) + $hw}] -2.0
+    # series string: bottom ends join R3A and R3B (tm), R2 and R1; top
+    # ends R3B and R2, R1 and R0. The shorter bar's head is extended to
+    # the longer one's.
+    set ytm [expr {-$top(1)}]
+    rect metal1 [expr {$xr(R3A) - $hw}] $ytm [expr {$xr(R3B) + $hw}] [expr {$ytm + 0.8}]
+    set yt3 $top(2)
+    rect metal1 [expr {$xr(R3B) - $hw}] [expr {$yt3 - 0.6}] [expr {$xr(R2) + $hw}] $yt3
+    rect metal1 [expr {$xr(R2) - $hw}] 1.0 [expr {$xr(R2) + $hw}] $yt3
+    set yt2 [expr {-$top(4)}]
+    rect metal1 [expr {$xr(R2) - $hw}] $yt2 [expr {$xr(R1) + $hw}] [expr {$yt2 + 0.8}]
+    rect metal1 [expr {$xr(R2) - $hw}] $yt2 [expr {$xr(R2) + $hw}] -1.0
+    set yt1 $top(5)
+    rect metal1 [expr {$xr(R1) - $hw}] [expr {$yt1 - 0.6}] [expr {$xr(R0) + $hw}] $yt1
+    rect metal1 [expr {$xr(R1) - $hw}] 2.0 [expr {$xr(R1) + $hw}] $yt1
 
     # dummies shorted end to end and tied to the ring
-    foreach k {0 5} {
+    foreach k {0 6} {
         set x [expr {$pitch * $k}]
         rect metal1 [expr {$x - $hw}] [expr {-$top($k)}] [expr {$x + $hw}] $ring_top
     }
 
     # taps down the gaps on metal2 to the switch drains
-    set tapy {t3 -4.2 t2 3.0 t1 -4.0 t0 5.2}
-    set k 1
+    set tapy [dict create t3 [expr {$yt3 - 0.3}] t2 [expr {$yt2 + 0.4}] \
+        t1 [expr {$yt1 - 0.3}] t0 [expr {-$top(5) + 0.3}]]
+    set k 2
     foreach {sname drain gnet} $switches {
         set x [expr {$pitch * ($k + 0.5)}]
         set ytap [dict get $tapy $drain]
         if {$drain eq "t0"} {
-            # R0's top end reached over its own bar edge
-            rect metal1 [expr {$xr(R0) + $hw - 0.6}] [expr {$top(4) - 0.6}] [expr {$x + 0.3}] [expr {$top(4)}]
-            set ytap [expr {$top(4) - 0.3}]
+            # R0's bottom end reached over its own bar edge
+            rect metal1 [expr {$xr(R0) + $hw - 0.6}] [expr {-$top(5)}] [expr {$x + 0.3}] [expr {-$top(5) + 0.6}]
         }
         via via1 [expr {$x - 0.2}] [expr {$ytap - 0.25}] [expr {$x + 0.2}] [expr {$ytap + 0.25}]
         rect metal2 [expr {$x - 0.2}] [expr {$yswitch + 1.0}] [expr {$x + 0.2}] [expr {$ytap + 0.25}]
@@ -344,9 +357,24 @@ proc ladder {} {
         incr k
     }
 
-    # ssfo from R3's top end, up over the ring
-    via via1 [expr {$xr(R3) - 1.0}] [expr {$top(1) - 1.0}] [expr {$xr(R3) + 1.0}] [expr {$top(1) - 0.2}]
-    pin ssfo metal2 [expr {$xr(R3) - 1.0}] [expr {$top(1) - 1.0}] [expr {$xr(R3) + 1.0}] [expr {$ring_top + 1.5}]
+    # ssfo from R3A's top end, up over the ring
+    via via1 [expr {$xr(R3A) - 1.0}] [expr {$top(1) - 1.0}] [expr {$xr(R3A) + 1.0}] [expr {$top(1) - 0.2}]
+    pin ssfo metal2 [expr {$xr(R3A) - 1.0}] [expr {$top(1) - 1.0}] [expr {$xr(R3A) + 1.0}] [expr {$ring_top + 1.5}]
+
+    # roll-off capacitor at the left, turned so that its bottom-plate strip
+    # faces away; tm reaches the top plate on metal4 from a via stack whose
+    # metal3 keeps 1.34 um from the capacitor (capm.11)
+    set wcap 30.0
+    set xcap -23.0
+    set ycap -5.0
+    device CF sky130_fd_pr__cap_mim_m3_1 $xcap $ycap 180 w $wcap l $wcap
+    set xstack [expr {$xcap + $wcap / 2.0 + 2.1}]
+    set ym [expr {$ytm + 0.4}]
+    via via1 [expr {$xr(R3A) + 3.0}] [expr {$ym - 0.3}] [expr {$xr(R3A) + 3.8}] [expr {$ym + 0.3}]
+    rect metal2 $xstack [expr {$ym - 0.3}] [expr {$xr(R3A) + 3.8}] [expr {$ym + 0.3}]
+    via via2 $xstack [expr {$ym - 0.65}] [expr {$xstack + 1.3}] [expr {$ym + 0.65}]
+    via via3 $xstack [expr {$ym - 0.65}] [expr {$xstack + 1.3}] [expr {$ym + 0.65}]
+    rect metal4 [expr {$xcap + $wcap / 2.0 - 1.0}] [expr {$ym - 0.65}] [expr {$xstack + 1.3}] [expr {$ym + 0.65}]
 
     # tap switches: X on the even columns, the tap on the odd ones
     set y $yswitch
@@ -364,8 +392,8 @@ proc ladder {} {
 
     # one substrate ring round the bars and the switches
     set ring_bot [expr {$y - 4.2}]
-    ring [expr {2.5 * $pitch}] [expr {($ring_top + $ring_bot) / 2.0}] \
-        [expr {5 * $pitch + 7.0}] [expr {$ring_top - $ring_bot}] p
+    ring [expr {3.0 * $pitch}] [expr {($ring_top + $ring_bot) / 2.0}] \
+        [expr {6 * $pitch + 7.0}] [expr {$ring_top - $ring_bot}] p
 
     # decoder row: taps at both ends
     set x [expr {$xs(S3) + 1.0}]
@@ -423,6 +451,12 @@ proc ladder {} {
     rect metal2 [expr {$xv - 0.2}] $yrow [expr {$xv + 0.2}] $ring_bot
     pin VSS metal1 [expr {$xv - 0.4}] [expr {$ring_bot - 0.3}] [expr {$xv + 0.4}] [expr {$ring_bot + 0.1}]
     via via1 [expr {$xv - 0.2}] [expr {$ring_bot - 0.3}] [expr {$xv + 0.2}] [expr {$ring_bot + 0.1}]
+
+    # capacitor's bottom plate to the ring, from its margin at the left
+    set xm [expr {$xcap - $wcap / 2.0 - 0.75}]
+    via via2 $xm [expr {$ring_bot - 0.3}] [expr {$xm + 1.3}] [expr {$ring_bot + 0.3}]
+    rect metal2 $xm [expr {$ring_bot - 0.3}] 0.2 [expr {$ring_bot + 0.3}]
+    via via1 -0.6 [expr {$ring_bot - 0.3}] 0.2 [expr {$ring_bot + 0.3}]
 }
 
 # super source follower. Top row: the PMOS mirror (1:10:1, the 10 split
@@ -431,7 +465,7 @@ proc ladder {} {
 # on ssfo. Bottom: the NMOS mirror (1:30, the 30 split round the diode).
 proc ssf {} {
     set pmirror {dummy 1 MP1 5 MP0 1 MP2 1 MP1 5 dummy 1}
-    set nmirror {dummy 1 MN1 15 MN0 1 MN1 15 dummy 1}
+    set nmirror {dummy 1 MN1 20 MN0 1 MN1 20 dummy 1}
     set pdrain {MP0 ib MP1 nd MP2 nbias}
     set ndrain {MN0 nbias MN1 ssfo}
     set nfollow 16
@@ -477,12 +511,14 @@ proc ssf {} {
     # shunt device M2: source VDD, drain ssfo, gate nd joined at its left
     # so that the nd band stays off M2's drain columns
     set half [expr {($nfollow * 0.48 + 0.29) / 2.0}]
-    set xm2 [expr {$pend + 1.6 + $half}]
-    fingers M2 sky130_fd_pr__pfet_01v8 $xm2 $yp 5 0.15 $nfollow ssfo VDD \
+    set nshunt 24
+    set half2 [expr {($nshunt * 0.64 + 0.29) / 2.0}]
+    set xm2 [expr {$pend + 1.6 + $half2}]
+    fingers M2 sky130_fd_pr__pfet_01v8_lvt $xm2 $yp 5 0.35 $nshunt ssfo VDD \
         [dict create VDD $A ssfo $C]
-    set xj2 [expr {$xm2 - $half - 0.6}]
-    gates $xm2 $yp 5 0.15 $nfollow 2.82 $xj2
-    set pright [expr {$xm2 + $half + 0.6}]
+    set xj2 [expr {$xm2 - $half2 - 0.6}]
+    gates $xm2 $yp 5 0.35 $nshunt 2.82 $xj2
+    set pright [expr {$xm2 + $half2 + 0.6}]
 
     # follower M1: drain nd, source ssfo, gate ifg joined at its left
     set xm1 [expr {($pleft + $pright) / 2.0}]
@@ -491,33 +527,38 @@ proc ssf {} {
     set xj1 [expr {$xm1 - $half - 0.5}]
     gates $xm1 $yf 5 0.15 $nfollow 2.775 $xj1
 
-    # NMOS mirror: gates on a strap over the top contacts, nbias diode to it
+    # NMOS mirror: at l 0.15 the gate contacts alternate sides, so the gates
+    # are strapped above and below the row and joined in the wider gap
+    # after the left dummy
     set x 0.0
-    set first {}
     set k 0
+    set gaps {1.0 0.4 0.4 1.0 0.4}
     foreach {name n} $nmirror {
-        set width [expr {$n * 0.79 + 0.29}]
+        set width [expr {$n * 0.48 + 0.29}]
         set xd [expr {$x + $width / 2.0}]
         set net [expr {$name eq "dummy" ? "VSS" : [dict get $ndrain $name]}]
-        fingers N$name[incr k] sky130_fd_pr__nfet_01v8 $xd $yn 4 0.5 $n $net VSS \
+        fingers N$name[incr k] sky130_fd_pr__nfet_01v8 $xd $yn 4 0.15 $n $net VSS \
             [dict create VSS $A ssfo $B nbias $C]
-        set x0 [expr {$xd - ($n - 1) * 0.395}]
-        set x1 [expr {$xd + ($n - 1) * 0.395}]
         if {$name eq "dummy"} {
-            rect metal1 [expr {$xd - 0.51}] [expr {$yn + 1.9}] [expr {$xd + 0.51}] [expr {$yn + 2.39}]
-        } else {
-            if {$first eq ""} {set first $x0}
-            set last $x1
+            rect metal1 [expr {$xd - 0.4}] [expr {$yn + 1.9}] [expr {$xd + 0.4}] [expr {$yn + 2.39}]
+            rect metal1 [expr {$xd - 0.4}] [expr {$yn - 2.39}] [expr {$xd + 0.4}] [expr {$yn - 1.9}]
         }
         if {$name eq "MN0"} {
-            set xc [expr {$xd - 0.395}]
+            set xc [expr {$xd - 0.24}]
             rect metal1 [expr {$xc - 0.115}] [expr {$yn + 1.9}] [expr {$xc + 0.115}] [expr {$yn + 2.3}]
             set xnb0 $xc
         }
+        set gap [lindex $gaps [expr {$k - 1}]]
         set x [expr {$x + $width + $gap}]
     }
+    set xjoin 1.27
+    set xlast [expr {$x - 0.4 - 0.77 - 1.0 - 0.385}]
+    foreach side {1 -1} {
+        set yc [expr {$yn + $side * 2.275}]
+        rect metal1 [expr {$xjoin - 0.15}] [expr {$yc - 0.115}] [expr {$xlast + 0.145}] [expr {$yc + 0.115}]
+    }
+    rect metal1 [expr {$xjoin - 0.15}] [expr {$yn - 2.39}] [expr {$xjoin + 0.15}] [expr {$yn + 2.39}]
     set nend $x
-    rect metal1 [expr {$first - 0.23}] [expr {$yn + 2.16}] [expr {$last + 0.23}] [expr {$yn + 2.39}]
 
     # rings: n-well round the top row, p-well and deep n-well round M1,
     # substrate round the bottom row
@@ -544,7 +585,7 @@ proc ssf {} {
     rect metal3 [expr {$xnd - 0.3}] [expr {$yf + 1.2}] [expr {$xnd + 0.3}] [expr {$yp + [lindex $B 1]}]
 
     # ssfo riser on metal3 at the right, through all three rows
-    rect metal2 [expr {$xm2 - $half}] [expr {$yp + [lindex $C 0]}] [expr {$xso + 0.3}] [expr {$yp + [lindex $C 1]}]
+    rect metal2 [expr {$xm2 - $half2}] [expr {$yp + [lindex $C 0]}] [expr {$xso + 0.3}] [expr {$yp + [lindex $C 1]}]
     rect metal2 [expr {$xm1 - $half}] [expr {$yf - 2.3}] [expr {$xso + 0.3}] [expr {$yf - 1.2}]
     via via1 [expr {$pr - 0.2}] [expr {$yf - 2.3}] [expr {$pr + 0.2}] [expr {$yf - 1.2}]
     rect metal2 $pleft [expr {$yn + [lindex $B 0]}] [expr {$xso + 0.3}] [expr {$yn + [lindex $B 1]}]
@@ -562,7 +603,7 @@ proc ssf {} {
     rect metal3 [expr {$xnbias - 0.3}] [expr {$yn + [lindex $C 0]}] [expr {$xnbias + 0.3}] [expr {$yp + [lindex $C 1]}]
 
     # supplies: bands out over the left side of their rings
-    pin VDD metal2 [expr {$xl - 3.0}] [expr {$yp + [lindex $A 0]}] [expr {$xm2 + $half}] [expr {$yp + [lindex $A 1]}]
+    pin VDD metal2 [expr {$xl - 3.0}] [expr {$yp + [lindex $A 0]}] [expr {$xm2 + $half2}] [expr {$yp + [lindex $A 1]}]
     via via1 [expr {$xl - 0.2}] [expr {$yp + [lindex $A 0]}] [expr {$xl + 0.2}] [expr {$yp + [lindex $A 1]}]
     pin VSS metal2 [expr {$xl - 3.0}] [expr {$yn + [lindex $A 0]}] $nend [expr {$yn + [lindex $A 1]}]
     via via1 [expr {$xl - 0.2}] [expr {$yn + [lindex $A 0]}] [expr {$xl + 0.2}] [expr {$yn + [lindex $A 1]}]
