@@ -129,6 +129,90 @@ proc gates {x y w l nf ypad xjoin} {
     return [list $yb0 $yb1 $yt0 $yt1]
 }
 
+# via stack from metal1 (or the lowest metal named) up to metal4 (or the
+# highest), all on one rectangle
+proc stack {from to x0 y0 x1 y1} {
+    set cuts {metal1 via1 metal2 via2 metal3 via3 metal4}
+    set i0 [lsearch $cuts $from]
+    set i1 [lsearch $cuts $to]
+    for {set i [expr {$i0 + 1}]} {$i < $i1} {incr i 2} {
+        via [lindex $cuts $i] $x0 $y0 $x1 $y1
+    }
+}
+
+# single fingers of several devices in one diffusion strip (l >= 0.26, so
+# every finger has a gate contact above and below). cols names the net of
+# each source/drain column and gates the gate of each finger; a finger
+# whose gate is "tie" is a dummy at an end of the strip, its gate strapped
+# to the outer column. lines maps each gate net to its metal1 line, above
+# (1) or below (-1), which stubs join; a contact that no stub takes is
+# lengthened to the minimum metal1 area. bands maps a net to the y span of
+# its metal2 band about y. Returns the x of each finger.
+proc array {name type x y w l cols fgates lines bands} {
+    global fingerpitch
+    set nf [llength $fgates]
+    device $name $type $x $y 0 w $w l $l nf $nf guard 0
+    set pitch [dict get $fingerpitch $l]
+    set ypad [expr {$w / 2.0 + ([string match *pfet* $type] ? 0.32 : 0.275)}]
+    set xs {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend xs [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
+    }
+
+    # columns to their bands
+    for {set j 0} {$j <= $nf} {incr j} {
+        set net [lindex $cols $j]
+        if {![dict exists $bands $net]} continue
+        lassign [dict get $bands $net] b0 b1
+        set xc [expr {$x + ($j - $nf / 2.0) * $pitch}]
+        via via1 [expr {$xc - 0.16}] [expr {$y + $b0}] [expr {$xc + 0.16}] [expr {$y + $b1}]
+    }
+
+    # gate lines and their stubs
+    dict for {net side} $lines {
+        set yl [expr {$y + $side * ($ypad + 0.55)}]
+        set yp [expr {$y + $side * $ypad}]
+        set used {}
+        foreach g $fgates xf $xs {
+            if {$g ne $net} continue
+            lappend used $xf
+            rect metal1 [expr {$xf - 0.145}] [expr {min($yp, $yl)}] [expr {$xf + 0.145}] [expr {max($yp, $yl)}]
+        }
+        rect metal1 [expr {[lindex $used 0] - 0.145}] [expr {$yl - 0.15}] \
+            [expr {[lindex $used end] + 0.145}] [expr {$yl + 0.15}]
+    }
+    foreach g $fgates xf $xs {
+        if {$g eq "tie"} continue
+        set side [expr {-[dict get $lines $g]}]
+        set y0 [expr {$y + $side * ($ypad - 0.115)}]
+        set y1 [expr {$y + $side * ($ypad + 0.2)}]
+        rect metal1 [expr {$xf - 0.145}] [expr {min($y0, $y1)}] [expr {$xf + 0.145}] [expr {max($y0, $y1)}]
+    }
+
+    # dummies at each end: upper contacts strapped to the outer column,
+    # lower ones lengthened
+    foreach end {0 1} {
+        set run {}
+        set order [expr {$end ? [lreverse $xs] : $xs}]
+        set gorder [expr {$end ? [lreverse $fgates] : $fgates}]
+        foreach g $gorder xf $order {
+            if {$g ne "tie"} break
+            lappend run $xf
+        }
+        if {![llength $run]} continue
+        set xo [expr {$end ? [lindex $run 0] + $pitch / 2.0 : [lindex $run 0] - $pitch / 2.0}]
+        set xi [lindex $run end]
+        set yp [expr {$y + $ypad}]
+        rect metal1 [expr {min($xo - 0.115, $xi - 0.145)}] [expr {$yp - 0.115}] \
+            [expr {max($xo + 0.115, $xi + 0.145)}] [expr {$yp + 0.115}]
+        rect metal1 [expr {$xo - 0.115}] [expr {$y + $w / 2.0 - 0.3}] [expr {$xo + 0.115}] [expr {$yp + 0.115}]
+        foreach xf $run {
+            rect metal1 [expr {$xf - 0.145}] [expr {$y - $ypad - 0.2}] [expr {$xf + 0.145}] [expr {$y - $ypad + 0.115}]
+        }
+    }
+    return $xs
+}
+
 # Gilbert quad: two rows of nf=2 units in one diffusion strip each,
 # ABBA within a row so that each switch pair shares a centroid. Units
 # share their outer (source) columns; the middle column is the drain.
@@ -622,6 +706,365 @@ proc ssf {} {
     # ifg from M1's gate join, out to the left
     via via1 [expr {$xj1 - 0.18}] [expr {$yf - 0.2}] [expr {$xj1 + 0.18}] [expr {$yf + 0.2}]
     pin ifg metal2 [expr {$xl - 3.0}] [expr {$yf - 0.2}] [expr {$xj1 + 0.15}] [expr {$yf + 0.2}]
+}
+
+# micromixer input. Top row: the PMOS bias mirror and the start-up
+# current source in one n-well. Second row: the branch-b mirror halves in
+# one common-centroid strip, with the reference diode and the start-up
+# switches at its left. Third row: the cascodes M5 and M4C, each in its own
+# p-well over one deep n-well, M5 split round M4C. Bottom row: the
+# degeneration resistors in the same order. The gate resistors and the
+# coupling capacitors stand at the left, the start-up capacitor and
+# inverter at the top right. X enters at the left; a and b leave at the
+# right.
+proc mixin {} {
+    set y1 12.0
+    set y2 0.0
+    set y3 -14.0
+    set y4 -27.0
+    set xright 25.0
+    set ybottom -37.0
+
+    # bias mirror: 50 uA in, 80 uA out, 10 uA a finger
+    set pmirror {dummy 1 MP1 4 MP0 5 MP1 4 dummy 1}
+    set pdrain {MP0 ib MP1 dref}
+    set pbands [dict create VDD {-1.85 -1.25} dref {-0.95 -0.35} ib {0.85 1.45}]
+    set x -28.0
+    set k 0
+    set first {}
+    foreach {name n} $pmirror {
+        set width [expr {$n * 1.29 + 0.29}]
+        set xd [expr {$x + $width / 2.0}]
+        set net [expr {$name eq "dummy" ? "VDD" : [dict get $pdrain $name]}]
+        fingers P$name[incr k] sky130_fd_pr__pfet_01v8 $xd $y1 4 1 $n $net VDD $pbands
+        if {$name eq "dummy"} {
+            rect metal1 [expr {$xd - 0.76}] [expr {$y1 + 1.9}] [expr {$xd + 0.76}] [expr {$y1 + 2.435}]
+        } else {
+            if {$first eq ""} {set first [expr {$xd - ($n - 1) * 0.645}]}
+            set last [expr {$xd + ($n - 1) * 0.645}]
+        }
+        if {$name eq "MP0"} {
+            set xib [expr {$xd - $n * 0.645}]
+            rect metal1 [expr {$xib - 0.115}] [expr {$y1 + 1.9}] [expr {$xib + 0.115}] [expr {$y1 + 2.3}]
+        }
+        set x [expr {$x + $width + 0.4}]
+    }
+    set pend $x
+    rect metal2 -28.0 [expr {$y1 - 0.95}] $pend [expr {$y1 - 0.35}]
+    rect metal2 [expr {$xib - 0.16}] [expr {$y1 + 0.85}] [expr {$xib + 10 * 0.645 + 0.16}] [expr {$y1 + 1.45}]
+    rect metal1 [expr {$first - 0.48}] [expr {$y1 + 2.205}] [expr {$last + 0.48}] [expr {$y1 + 2.435}]
+
+    # start-up current source: 0.3 uA into tmr
+    set xmt [expr {$pend + 0.6 + 4.3}]
+    device XMT sky130_fd_pr__pfet_01v8 $xmt $y1 0 w 0.42 l 8 nf 1 guard 0
+    set xtmr [expr {$xmt - 4.145}]
+    set xvmt [expr {$xmt + 4.145}]
+    via via1 [expr {$xtmr - 0.16}] [expr {$y1 - 0.25}] [expr {$xtmr + 0.16}] [expr {$y1 + 0.25}]
+    via via1 [expr {$xvmt - 0.16}] [expr {$y1 - 0.25}] [expr {$xvmt + 0.16}] [expr {$y1 + 0.25}]
+    rect metal2 [expr {$xvmt - 0.16}] [expr {$y1 - 1.85}] [expr {$xvmt + 0.16}] [expr {$y1 + 0.3}]
+    rect metal2 -28.0 [expr {$y1 - 1.85}] [expr {$xvmt + 0.16}] [expr {$y1 - 1.25}]
+    via via1 [expr {$xmt - 0.4}] [expr {$y1 + 0.34}] [expr {$xmt + 0.4}] [expr {$y1 + 0.72}]
+
+    # ib: the mirror strap and XMT's gate, out over the top of the ring
+    set xpin [expr {$first + 1.0}]
+    via via1 [expr {$xpin - 0.16}] [expr {$y1 + 2.13}] [expr {$xpin + 0.16}] [expr {$y1 + 2.51}]
+    rect metal2 [expr {$xpin - 0.16}] [expr {$y1 + 2.13}] [expr {$xpin + 0.16}] [expr {$y1 + 6.6}]
+    rect metal2 [expr {$xpin - 0.16}] [expr {$y1 + 6.0}] [expr {$xmt + 0.4}] [expr {$y1 + 6.6}]
+    rect metal2 [expr {$xmt - 0.4}] [expr {$y1 + 0.34}] [expr {$xmt + 0.4}] [expr {$y1 + 6.6}]
+    pin ib metal2 [expr {$xpin - 0.16}] [expr {$y1 + 6.0}] [expr {$xpin + 0.44}] [expr {$y1 + 6.6}]
+
+    # n-well and its ring round the top row
+    set nl -29.4
+    set nr [expr {$xvmt + 1.3}]
+    rect nwell [expr {$nl - 0.3}] [expr {$y1 - 4.1}] [expr {$nr + 0.3}] [expr {$y1 + 4.1}]
+    ring [expr {($nl + $nr) / 2.0}] $y1 [expr {$nr - $nl}] 7.6 n {l r t b}
+    via via1 [expr {$nl - 0.2}] [expr {$y1 - 1.85}] [expr {$nl + 0.2}] [expr {$y1 - 1.25}]
+    rect metal2 [expr {$nl - 0.2}] [expr {$y1 - 1.85}] -28.0 [expr {$y1 - 1.25}]
+
+    # branch-b mirror: 28 pairs sharing a drain, X and m4d in the order
+    # x m m x, each pair one g3x and one g3g finger, the order within a
+    # pair mirrored about the centre; two dummies at each end
+    set cols {VSS VSS VSS}
+    set fg {tie tie}
+    for {set i 0} {$i < 28} {incr i} {
+        lappend cols [expr {$i % 4 == 0 || $i % 4 == 3 ? "X" : "m4d"}] VSS
+        lappend fg {*}[expr {$i < 14 ? {g3x g3g} : {g3g g3x}}]
+    }
+    lappend cols VSS VSS
+    lappend fg tie tie
+    set bbands [dict create VSS {-1.85 -1.25} X {-0.95 -0.35} m4d {-0.05 0.55}]
+    array MB sky130_fd_pr__nfet_01v8 0.0 $y2 4 0.3 $cols $fg {g3g 1 g3x -1} $bbands
+    set xarr 17.85
+    rect metal2 -22.8 [expr {$y2 - 1.85}] $xarr [expr {$y2 - 1.25}]
+    rect metal2 [expr {-$xarr}] [expr {$y2 - 0.95}] $xarr [expr {$y2 - 0.35}]
+    rect metal2 [expr {-$xarr}] [expr {$y2 - 0.05}] $xarr [expr {$y2 + 0.55}]
+
+    # reference diode, 80 uA
+    set xmr -20.2
+    fingers XMR sky130_fd_pr__nfet_01v8 $xmr $y2 4 0.3 4 dref VSS \
+        [dict create VSS {-1.85 -1.25} dref {0.2 0.7}]
+    gates $xmr $y2 4 0.3 4 2.275 -22.9
+    set xd0 [expr {$xmr - 1.18}]
+    rect metal1 [expr {$xd0 - 0.115}] [expr {$y2 + 1.9}] [expr {$xd0 + 0.115}] [expr {$y2 + 2.3}]
+
+    # start-up switches: g3g | dref and dref | g3x, gates on their lower contacts
+    set xsg -27.0
+    set xsx -25.0
+    device XSG sky130_fd_pr__nfet_01v8_lvt $xsg $y2 0 w 2 l 0.15 nf 1 guard 0
+    device XSX sky130_fd_pr__nfet_01v8_lvt $xsx $y2 0 w 2 l 0.15 nf 1 guard 0
+    foreach xs [list $xsg $xsx] {
+        rect metal1 [expr {$xs - 0.145}] [expr {$y2 + 1.16}] [expr {$xs + 0.145}] [expr {$y2 + 1.46}]
+    }
+    rect metal1 -28.1 [expr {$y2 - 1.39}] [expr {$xsx + 0.145}] [expr {$y2 - 1.16}]
+    via via1 -28.1 [expr {$y2 - 1.465}] -27.78 [expr {$y2 - 1.085}]
+    # dref band from XSG and XSX to the diode
+    via via1 [expr {$xsg + 0.08}] [expr {$y2 + 0.2}] [expr {$xsg + 0.4}] [expr {$y2 + 0.7}]
+    via via1 [expr {$xsx - 0.4}] [expr {$y2 + 0.2}] [expr {$xsx - 0.08}] [expr {$y2 + 0.7}]
+    rect metal2 [expr {$xsg + 0.08}] [expr {$y2 + 0.2}] [expr {$xd0 + 2.36 + 0.16}] [expr {$y2 + 0.7}]
+    # g3g from XSG up to the upper gate line, g3x from XSX down to the lower
+    set xgg [expr {$xsg - 0.24}]
+    set xgx [expr {$xsx + 0.24}]
+    via via1 [expr {$xgg - 0.16}] [expr {$y2 + 0.2}] [expr {$xgg + 0.16}] [expr {$y2 + 0.7}]
+    rect metal2 [expr {$xgg - 0.16}] [expr {$y2 + 0.2}] [expr {$xgg + 0.16}] [expr {$y2 + 3.0}]
+    via via1 [expr {$xgx - 0.16}] [expr {$y2 - 0.9}] [expr {$xgx + 0.16}] [expr {$y2 - 0.4}]
+    rect metal2 [expr {$xgx - 0.16}] [expr {$y2 - 3.0}] [expr {$xgx + 0.16}] [expr {$y2 - 0.4}]
+    set yg [expr {$y2 + 2.825}]
+    rect metal1 [expr {$xgg - 0.16}] [expr {$yg - 0.15}] -15.5 [expr {$yg + 0.15}]
+    via via1 [expr {$xgg - 0.16}] [expr {$yg - 0.19}] [expr {$xgg + 0.16}] [expr {$yg + 0.19}]
+    set yx [expr {$y2 - 2.825}]
+    rect metal1 [expr {$xgx - 0.16}] [expr {$yx - 0.15}] -16.0 [expr {$yx + 0.15}]
+    via via1 [expr {$xgx - 0.16}] [expr {$yx - 0.19}] [expr {$xgx + 0.16}] [expr {$yx + 0.19}]
+
+    # substrate ring round the second row
+    set sl -28.6
+    set sr 19.4
+    ring [expr {($sl + $sr) / 2.0}] $y2 [expr {$sr - $sl}] 8.0 p {l r t b}
+    via via1 [expr {$sr - 0.2}] [expr {$y2 - 1.85}] [expr {$sr + 0.2}] [expr {$y2 - 1.25}]
+    rect metal2 $xarr [expr {$y2 - 1.85}] $xright [expr {$y2 - 1.25}]
+    pin VSS metal2 [expr {$xright - 0.6}] [expr {$y2 - 1.85}] $xright [expr {$y2 - 1.25}]
+
+    # cascodes: M5 in two halves of 7 round M4C, a dummy at each outer end
+    set xh 12.57
+    set m5a [list s5 s5]
+    set g5a [list tie]
+    for {set i 0} {$i < 7} {incr i} {
+        lappend m5a [expr {$i % 2 ? "s5" : "a"}]
+        lappend g5a g5
+    }
+    set m4c [list s4c s4c]
+    set g4c [list tie]
+    for {set i 0} {$i < 14} {incr i} {
+        lappend m4c [expr {$i % 2 ? "s4c" : "b"}]
+        lappend g4c vcas
+    }
+    lappend m4c s4c
+    lappend g4c tie
+    set cbands [dict create s5 {-1.85 -1.25} s4c {-1.85 -1.25} a {0.95 1.55} b {0.95 1.55}]
+    array M5A sky130_fd_pr__nfet_01v8 [expr {-$xh}] $y3 4 0.3 $m5a $g5a {g5 1} $cbands
+    array M4C sky130_fd_pr__nfet_01v8 0.0 $y3 4 0.3 $m4c $g4c {vcas 1} $cbands
+    array M5B sky130_fd_pr__nfet_01v8 $xh $y3 4 0.3 [lreverse $m5a] [lreverse $g5a] {g5 1} $cbands
+    set hw5 [expr {8 * 0.59 / 2.0}]
+    set hw4 [expr {16 * 0.59 / 2.0}]
+    foreach {xc hw net} [list [expr {-$xh}] $hw5 s5 0.0 $hw4 s4c $xh $hw5 s5] {
+        set drain [expr {$net eq "s5" ? "a" : "b"}]
+        rect metal2 [expr {$xc - $hw - 1.0}] [expr {$y3 - 1.85}] [expr {$xc + $hw}] [expr {$y3 - 1.25}]
+        rect metal2 [expr {$xc - $hw}] [expr {$y3 + 0.95}] [expr {$xc + $hw}] [expr {$y3 + 1.55}]
+        # body ring on the source
+        set rl [expr {$xc - $hw - 1.0}]
+        set rr [expr {$xc + $hw + 1.0}]
+        ring $xc $y3 [expr {$rr - $rl}] 8.0 p {l r t b}
+        via via1 [expr {$rl - 0.2}] [expr {$y3 - 1.85}] [expr {$rl + 0.2}] [expr {$y3 - 1.25}]
+        set ringx($net,$xc) [list $rl $rr]
+    }
+
+    # the two M5 halves' sources joined on metal4 under their rings
+    foreach xc [list [expr {-$xh}] $xh] {
+        stack metal2 metal4 [expr {$xc - 0.6}] [expr {$y3 - 1.85}] [expr {$xc + 0.6}] [expr {$y3 - 1.25}]
+    }
+    rect metal4 [expr {-$xh - 0.6}] [expr {$y3 - 1.85}] [expr {$xh + 0.6}] [expr {$y3 - 1.25}]
+
+    # one deep n-well under the three p-wells, n-well strips between them
+    set dl [expr {-$xh - $hw5 - 1.0 - 2.2}]
+    set dr [expr {$xh + $hw5 + 1.0 + 2.2}]
+    set db [expr {$y3 - 4.0 - 2.2}]
+    set dt [expr {$y3 + 4.0 + 2.2}]
+    box values ${dl}um ${db}um ${dr}um ${dt}um
+    sky130::deep_nwell_draw
+    foreach sign {-1 1} {
+        set xc [expr {$sign * ($hw4 + 1.0 + ($xh - $hw5 - $hw4 - 2.0) / 2.0)}]
+        rect nwell [expr {$xc - 0.6}] [expr {$db + 0.9}] [expr {$xc + 0.6}] [expr {$dt - 0.9}]
+    }
+    # deep n-well ring to VDD on a metal3 riser at the right
+    set xv [expr {$dr - 1.0}]
+    via mcon [expr {$xv - 0.3}] [expr {$dt + 0.03 - 0.2}] [expr {$xv + 0.3}] [expr {$dt + 0.03 + 0.2}]
+    via via1 [expr {$xv - 0.3}] [expr {$dt + 0.03 - 0.2}] [expr {$xv + 0.3}] [expr {$dt + 0.03 + 0.2}]
+    set xvr 21.5
+    rect metal2 [expr {$xv - 0.3}] [expr {$dt - 0.17}] [expr {$xvr + 0.3}] [expr {$dt + 0.23}]
+    via via2 [expr {$xvr - 0.3}] [expr {$dt - 0.17}] [expr {$xvr + 0.3}] [expr {$dt + 0.23}]
+    rect metal2 $nr [expr {$y1 - 1.85}] [expr {$xvr + 0.3}] [expr {$y1 - 1.25}]
+    via via1 [expr {$nr - 0.2}] [expr {$y1 - 1.85}] [expr {$nr + 0.2}] [expr {$y1 - 1.25}]
+    via via2 [expr {$xvr - 0.3}] [expr {$y1 - 1.85}] [expr {$xvr + 0.3}] [expr {$y1 - 1.25}]
+    pin VDD metal3 [expr {$xvr - 0.3}] [expr {$dt - 0.17}] [expr {$xvr + 0.3}] [expr {$y1 - 1.25}]
+
+    # g5: both halves' gate lines joined on metal4, down the left to the pin
+    set yg5 [expr {$y3 + 2.275 + 0.55}]
+    foreach xc [list [expr {-$xh}] $xh] {
+        stack metal1 metal4 [expr {$xc - 0.6}] [expr {$yg5 - 0.15}] [expr {$xc + 0.6}] [expr {$yg5 + 0.45}]
+    }
+    set xg5 [expr {$dl - 1.5}]
+    rect metal4 $xg5 [expr {$yg5 - 0.15}] [expr {$xh + 0.6}] [expr {$yg5 + 0.45}]
+    pin g5 metal4 $xg5 $ybottom [expr {$xg5 + 0.8}] [expr {$yg5 + 0.45}]
+
+    # vcas from M4C's gate line down to the pin
+    set xvc -3.5
+    stack metal1 metal3 [expr {$xvc - 0.3}] [expr {$yg5 - 0.15}] [expr {$xvc + 0.3}] [expr {$yg5 + 0.45}]
+    pin vcas metal3 [expr {$xvc - 0.3}] $ybottom [expr {$xvc + 0.3}] [expr {$yg5 + 0.45}]
+
+    # a: both halves' drains on metal4 to the right; b on metal3 down and right
+    set ya [expr {$y3 + 1.25}]
+    foreach xc [list [expr {-$xh}] $xh] {
+        stack metal2 metal4 [expr {$xc - 0.6}] [expr {$ya - 0.3}] [expr {$xc + 0.6}] [expr {$ya + 0.3}]
+    }
+    pin a metal4 [expr {-$xh - 0.6}] [expr {$ya - 0.3}] $xright [expr {$ya + 0.3}]
+    set xbp 1.5
+    set yb [expr {$ybottom + 2.0}]
+    via via2 [expr {$xbp - 0.3}] [expr {$ya - 0.3}] [expr {$xbp + 0.3}] [expr {$ya + 0.3}]
+    rect metal3 [expr {$xbp - 0.3}] $yb [expr {$xbp + 0.3}] [expr {$ya + 0.3}]
+    pin b metal3 [expr {$xbp - 0.3}] $yb $xright [expr {$yb + 0.6}]
+
+    # degeneration: s5 over X and s4c over m4d, bars in the order of the wells
+    set xrs [list RS5 [expr {-$xh}] s5 RS4C -3.1 s4c RS4CB 3.1 s4c RS5B $xh s5]
+    set hb 2.865
+    set rtop [expr {2.8 / 2.0 + 2.02}]
+    foreach {name xc net} $xrs {
+        device $name sky130_fd_pr__res_high_po_5p73 $xc $y4 0 l 2.8 guard 0
+    }
+    foreach xc [list [expr {-$xh}] $xh] {
+        rect metal1 [expr {$xc - 2.5}] [expr {$y4 + $rtop - 1.0}] [expr {$xc + 2.5}] [expr {$y3 - 4.0}]
+    }
+    rect metal1 -5.5 [expr {$y4 + $rtop - 1.0}] 5.5 [expr {$y3 - 4.0}]
+    rect metal1 [expr {-3.1 - $hb}] [expr {$y4 - $rtop}] [expr {3.1 + $hb}] [expr {$y4 - $rtop + 1.0}]
+    # X down from the mirror's band onto RS5 and RS5B, m4d onto RS4C
+    set ylow [expr {$y4 - $rtop + 0.5}]
+    foreach xc {-10.5 10.5} {
+        via via2 [expr {$xc - 0.3}] [expr {$y2 - 0.95}] [expr {$xc + 0.3}] [expr {$y2 - 0.35}]
+        rect metal3 [expr {$xc - 0.3}] [expr {$ylow - 0.3}] [expr {$xc + 0.3}] [expr {$y2 - 0.35}]
+        stack metal1 metal3 [expr {$xc - 0.3}] [expr {$ylow - 0.3}] [expr {$xc + 0.3}] [expr {$ylow + 0.3}]
+    }
+    set xm -1.5
+    via via2 [expr {$xm - 0.3}] [expr {$y2 - 0.05}] [expr {$xm + 0.3}] [expr {$y2 + 0.55}]
+    rect metal3 [expr {$xm - 0.3}] [expr {$ylow - 0.3}] [expr {$xm + 0.3}] [expr {$y2 + 0.55}]
+    stack metal1 metal3 [expr {$xm - 0.3}] [expr {$ylow - 0.3}] [expr {$xm + 0.3}] [expr {$ylow + 0.3}]
+    # substrate ring round the bars, metal only at the bottom
+    ring 0.0 $y4 [expr {2 * $xh + 8.0}] 10.0 p {l r b}
+
+    # gate resistors: 200 kohm each as eight 25 um segments in series,
+    # both ends at the bottom; RGX on bars 0-7, RGG on 8-15
+    set xrg -42.0
+    set yrg 0.0
+    device RG sky130_fd_pr__res_high_po_0p35 $xrg $yrg 0 l 25 nx 16 guard 0
+    set rp 0.83
+    set rhead 13.5
+    for {set i 0} {$i < 16} {incr i} {
+        set xb($i) [expr {$xrg + ($i - 7.5) * $rp}]
+    }
+    foreach start {0 8} {
+        for {set i 0} {$i < 7} {incr i} {
+            set j [expr {$start + $i}]
+            set side [expr {$i % 2 ? -1 : 1}]
+            rect metal1 [expr {$xb($j) - 0.125}] [expr {$yrg + $side * $rhead - 0.4}] \
+                [expr {$xb([expr {$j + 1}]) + 0.125}] [expr {$yrg + $side * $rhead + 0.4}]
+        }
+    }
+    # dref to both starts on metal2 below the bars
+    set yd [expr {$yrg - $rhead - 0.6}]
+    foreach j {0 8} {
+        via via1 [expr {$xb($j) - 0.16}] [expr {$yd - 0.25}] [expr {$xb($j) + 0.16}] [expr {$yd + 0.25}]
+    }
+    rect metal2 [expr {$xb(0) - 0.16}] [expr {$yd - 0.25}] -23.6 [expr {$yd + 0.25}]
+    set xdr -23.9
+    via via2 [expr {$xdr - 0.3}] [expr {$yd - 0.25}] [expr {$xdr + 0.3}] [expr {$yd + 0.25}]
+    via via2 [expr {$xdr - 0.3}] [expr {$y2 + 0.2}] [expr {$xdr + 0.3}] [expr {$y2 + 0.7}]
+    via via2 [expr {$xdr - 0.3}] [expr {$y1 - 0.95}] [expr {$xdr + 0.3}] [expr {$y1 - 0.35}]
+    rect metal3 [expr {$xdr - 0.3}] [expr {$yd - 0.25}] [expr {$xdr + 0.3}] [expr {$y1 - 0.35}]
+    # g3x from bar 7, g3g from bar 15
+    set yr [expr {$yrg - $rhead + 0.6}]
+    via via1 [expr {$xb(7) - 0.16}] [expr {$yr - 0.25}] [expr {$xb(7) + 0.16}] [expr {$yr + 0.25}]
+    rect metal2 [expr {$xb(7) - 0.16}] [expr {$yr - 0.25}] [expr {$xb(7) + 0.16}] [expr {$yx + 0.3}]
+    rect metal2 [expr {-70.0 - 15.8 - 0.75}] [expr {$yx - 0.3}] [expr {$xgx + 0.16}] [expr {$yx + 0.3}]
+    stack metal1 metal3 [expr {$xb(15) - 0.3}] [expr {$yr - 0.25}] [expr {$xb(15) + 0.3}] [expr {$yr + 0.25}]
+    set xgm [expr {$xb(15)}]
+    rect metal3 [expr {$xgm - 0.3}] -30.3 [expr {$xgm + 0.3}] [expr {$yg + 0.3}]
+    rect metal3 [expr {$xgm - 0.3}] [expr {$yg - 0.3}] [expr {$xgg + 0.3}] [expr {$yg + 0.3}]
+    via via2 [expr {$xgg - 0.3}] [expr {$yg - 0.3}] [expr {$xgg + 0.3}] [expr {$yg + 0.3}]
+
+    # coupling capacitors, turned so that the bottom-plate margin is at the
+    # left: X over g3x, gb over g3g; bottom plates reached on metal2 under them
+    set xcap -70.0
+    set wc 31.6
+    foreach {name yc top bottom ybot} [list XCX 4.0 X g3x $yx XCG -29.6 gb g3g -30.0] {
+        device $name sky130_fd_pr__cap_mim_m3_1 $xcap $yc 180 w $wc l $wc wmax $wc lmax $wc
+        set xm0 [expr {$xcap - $wc / 2.0 - 0.75}]
+        via via2 $xm0 [expr {$ybot - 0.3}] [expr {$xm0 + 1.3}] [expr {$ybot + 0.3}]
+        set ytop($name) $yc
+    }
+    rect metal2 [expr {$xcap - $wc / 2.0 - 0.75}] -30.3 [expr {$xgm + 0.3}] -29.7
+    via via2 [expr {$xgm - 0.3}] -30.3 [expr {$xgm + 0.3}] -29.7
+    # X: the mirror's band up to metal4, left onto XCX's top plate
+    set xx -16.0
+    stack metal2 metal4 [expr {$xx - 0.6}] [expr {$y2 - 0.95}] [expr {$xx}] [expr {$y2 - 0.35}]
+    pin X metal4 [expr {$xcap}] [expr {$y2 - 0.95}] $xx [expr {$y2 - 0.35}]
+    # gb: XCG's top plate, down to the pin
+    pin gb metal4 [expr {$xcap + 10.0}] $ybottom [expr {$xcap + 10.8}] [expr {-29.6}]
+
+    # g5 dummy load, turned so that its bottom-plate strip is away from the
+    # g5 wire; bottom plate to the bars' ring
+    set xcd -27.0
+    set ycd -28.0
+    device XCD sky130_fd_pr__cap_mim_m3_1 $xcd $ycd 180 w 8 l 8
+    rect metal4 [expr {$xcd - 1.0}] [expr {$ycd - 0.4}] [expr {$xg5 + 0.8}] [expr {$ycd + 0.4}]
+    set xcm [expr {$xcd - 4.0 - 0.75}]
+    via via2 $xcm [expr {$ycd - 0.3}] [expr {$xcm + 1.3}] [expr {$ycd + 0.3}]
+    rect metal2 $xcm [expr {$ycd - 0.3}] [expr {-$xh - 4.0 + 0.2}] [expr {$ycd + 0.3}]
+    via via1 [expr {-$xh - 4.0 - 0.2}] [expr {$ycd - 0.3}] [expr {-$xh - 4.0 + 0.2}] [expr {$ycd + 0.3}]
+
+    # start-up timer: XCT on tmr, inverter tmr -> settle
+    set xct 16.0
+    set yct 23.0
+    device XCT sky130_fd_pr__cap_mim_m3_1 $xct $yct 0 w 15.8 l 15.8
+    # tmr: XMT's drain up to metal3, right to XCT's top plate and left to
+    # the inverter; the stack's metal3 keeps 1.34 um from the capacitor
+    set ytm [expr {$y1 + 5.0}]
+    rect metal2 [expr {$xtmr - 0.16}] [expr {$y1 - 0.3}] [expr {$xtmr + 0.16}] [expr {$ytm + 0.3}]
+    via via2 [expr {$xtmr - 0.3}] [expr {$ytm - 0.3}] [expr {$xtmr + 0.3}] [expr {$ytm + 0.3}]
+    set xst [expr {$xct - 7.9 - 0.73 - 1.34 - 1.3}]
+    set xa -33.095
+    rect metal3 [expr {$xa - 0.3}] [expr {$ytm - 0.3}] [expr {$xst + 1.3}] [expr {$ytm + 0.3}]
+    stack metal3 metal4 $xst [expr {$ytm - 0.65}] [expr {$xst + 1.3}] [expr {$ytm + 0.65}]
+    rect metal4 $xst [expr {$ytm - 0.65}] [expr {$xct - 3.0}] [expr {$ytm + 0.65}]
+    # bottom plate to VSS, from the margin at the right down to the ring
+    set xcm [expr {$xct + 7.9 - 0.73 + 0.25}]
+    via via2 $xcm [expr {$yct - 0.3}] [expr {$xcm + 1.2}] [expr {$yct + 0.3}]
+    rect metal2 $xcm [expr {$y2 - 1.85}] [expr {$xcm + 1.2}] [expr {$yct + 0.3}]
+
+    # inverter with a tap, between the first two rows at the left; its
+    # rails reach the rings of both rows
+    set xi -34.0
+    set yi 5.0
+    stdcell XT sky130_fd_sc_hd__tapvpwrvgnd_1 $xi $yi
+    stdcell XIT sky130_fd_sc_hd__inv_1 [expr {$xi + 0.46}] $yi
+    set ypi [expr {$yi + 1.19}]
+    set xy [expr {$xi + 0.46 + 0.905}]
+    pinstub $xa $ypi [expr {$yi + 2.3}]
+    via via2 [expr {$xa - 0.3}] [expr {$yi + 2.0}] [expr {$xa + 0.3}] [expr {$yi + 2.6}]
+    rect metal3 [expr {$xa - 0.3}] [expr {$yi + 2.0}] [expr {$xa + 0.3}] $ytm
+    rect metal1 $xi [expr {$yi + 2.48}] -29.2 [expr {$yi + 2.96}]
+    rect metal1 -29.6 [expr {$yi + 2.48}] -29.2 [expr {$y1 - 3.6}]
+    rect metal1 $xi [expr {$yi - 0.24}] -28.4 [expr {$yi + 0.24}]
+    rect metal1 -28.8 [expr {$y2 + 3.8}] -28.4 [expr {$yi + 0.24}]
+    # settle down to the switches' gate strap, on metal2 over the ring
+    pinstub $xy $ypi [expr {$y2 - 1.275}]
+    rect metal2 [expr {$xy - 0.1}] [expr {$y2 - 1.465}] -27.78 [expr {$y2 - 1.085}]
 }
 
 # draw one block, write its .mag and GDS, and count Magic's DRC errors on a
