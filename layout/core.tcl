@@ -213,6 +213,69 @@ proc array {name type x y w l cols fgates lines bands} {
     return $xs
 }
 
+# two-finger units at l = 0.15 in one diffusion strip, sharing their
+# source columns, with the drain on the middle column. The gate contacts
+# alternate sides, so each side has two gate lines: a contact goes to the
+# near line by a stub and to the far one by a metal2 jumper. units names
+# the device of each unit (or dummy, shorted to the source), drain and
+# gate map a device to its nets, bands a net to its metal2 band's y span,
+# and top and bottom list the near and far nets of each side.
+proc pairs {prefix type x y w units drain gate src bands top bottom} {
+    set ypad [expr {$w / 2.0 + ([string match *pfet* $type] ? 0.32 : 0.275)}]
+    set u 0
+    foreach unit $units {
+        set xu [expr {$x + 0.96 * $u}]
+        device ${prefix}$u $type $xu $y 0 w $w l 0.15 nf 2 guard 0
+        if {$unit eq "dummy"} {
+            rect metal1 [expr {$xu - 0.115}] [expr {$y + $w / 2.0 - 0.1}] \
+                [expr {$xu + 0.595}] [expr {$y + $ypad + 0.115}]
+            rect metal1 [expr {$xu - 0.595}] [expr {$y - $ypad - 0.115}] \
+                [expr {$xu + 0.115}] [expr {$y - $w / 2.0 + 0.1}]
+            set nets [list $src $src $src]
+        } else {
+            set nets [list $src [dict get $drain $unit] $src]
+            foreach side {1 -1} lines [list $top $bottom] {
+                lassign $lines near far
+                set xp [expr {$xu + 0.24 * $side}]
+                set yp [expr {$y + $side * $ypad}]
+                if {[dict get $gate $unit] eq $near} {
+                    set yl [expr {$y + $side * ($ypad + 0.55)}]
+                    rect metal1 [expr {$xp - 0.145}] [expr {min($yp, $yl)}] \
+                        [expr {$xp + 0.145}] [expr {max($yp, $yl)}]
+                } else {
+                    set yv0 [expr {$yp - $side * 0.135}]
+                    set yv1 [expr {$yp + $side * 0.245}]
+                    set yf [expr {$y + $side * ($ypad + 1.25)}]
+                    via via1 [expr {$xp - 0.16}] [expr {min($yv0, $yv1)}] \
+                        [expr {$xp + 0.16}] [expr {max($yv0, $yv1)}]
+                    rect metal2 [expr {$xp - 0.1}] [expr {min($yv0, $yf)}] \
+                        [expr {$xp + 0.1}] [expr {max($yv0, $yf)}]
+                    via via1 [expr {$xp - 0.16}] [expr {$yf - 0.19}] \
+                        [expr {$xp + 0.16}] [expr {$yf + 0.19}]
+                }
+            }
+        }
+        foreach side {-1 0 1} net $nets {
+            if {![dict exists $bands $net]} continue
+            if {$unit eq "dummy" && $side != -1} continue
+            lassign [dict get $bands $net] b0 b1
+            set xc [expr {$xu + 0.48 * $side}]
+            via via1 [expr {$xc - 0.16}] [expr {$y + $b0}] [expr {$xc + 0.16}] [expr {$y + $b1}]
+        }
+        incr u
+    }
+
+    # gate lines over the whole strip
+    set x0 [expr {$x - 0.7}]
+    set x1 [expr {$x + 0.96 * ($u - 1) + 0.7}]
+    foreach side {1 -1} {
+        foreach d {0.55 1.25} {
+            set yl [expr {$y + $side * ($ypad + $d)}]
+            rect metal1 $x0 [expr {$yl - 0.15}] $x1 [expr {$yl + 0.15}]
+        }
+    }
+}
+
 # Gilbert quad: two rows of nf=2 units in one diffusion strip each,
 # ABBA within a row so that each switch pair shares a centroid. Units
 # share their outer (source) columns; the middle column is the drain.
@@ -1065,6 +1128,340 @@ proc mixin {} {
     # settle down to the switches' gate strap, on metal2 over the ring
     pinstub $xy $ypi [expr {$y2 - 1.275}]
     rect metal2 [expr {$xy - 0.1}] [expr {$y2 - 1.465}] -27.78 [expr {$y2 - 1.085}]
+}
+
+# active-cascode op-amp. Top row, in one n-well: the bias mirror, the input
+# pair (two-finger units ABBA ABBA ABBA with a dummy at each end, so that
+# both devices share a centroid) and the PMOS output sources with their
+# diode. Second row: the NMOS bias, the first-stage loads (ABBA), the
+# second-stage devices (ABBA ABBA) and the common-mode pair. Bottom row:
+# the resistors and the capacitors.
+proc opamp {} {
+    set ya 0.0
+    set yb -14.0
+    set yc -32.0
+
+    # bias mirror: 10 uA a finger; MT 12 in three pairs each side of MP3
+    # and MP0, the ib diode
+    set cols {VDD VDD VDD}
+    set fg {tie tie}
+    foreach d {tail tail tail nbc ib tail tail tail} {
+        lappend cols $d VDD
+        lappend fg ib ib
+    }
+    lappend cols VDD VDD
+    lappend fg tie tie
+    set bp [dict create VDD {0.35 0.75} tail {-0.25 0.15} nbc {-0.85 -0.45} ib {-0.85 -0.45}]
+    array BP sky130_fd_pr__pfet_01v8 0.0 $ya 2 0.5 $cols $fg {ib -1} $bp
+    set xnbc -0.79
+    set xib 0.79
+    rect metal2 -8.0 [expr {$ya + 0.35}] 8.0 [expr {$ya + 0.75}]
+    rect metal2 -7.2 [expr {$ya - 0.25}] 11.0 [expr {$ya + 0.15}]
+    # ib: the diode's drain down to its gate line, and out at the left
+    set yib [expr {$ya - 1.32 - 0.55}]
+    set xis [expr {$xib + 0.395}]
+    rect metal2 [expr {$xib - 0.16}] [expr {$yib - 0.19}] [expr {$xib + 0.16}] [expr {$ya - 0.45}]
+    rect metal2 [expr {$xib - 0.16}] [expr {$yib - 0.19}] [expr {$xis + 0.16}] [expr {$yib + 0.19}]
+    via via1 [expr {$xis - 0.16}] [expr {$yib - 0.19}] [expr {$xis + 0.16}] [expr {$yib + 0.19}]
+    via via1 -6.085 [expr {$yib - 0.19}] -5.765 [expr {$yib + 0.19}]
+    pin ib metal2 -10.5 [expr {$yib - 0.19}] -5.765 [expr {$yib + 0.19}]
+
+    # input pair, source on tail
+    set xip 10.16
+    set units {dummy M1 M2 M2 M1 M1 M2 M2 M1 M1 M2 M2 M1 dummy}
+    set ib [dict create tail {-0.35 0.35} o1p {0.85 1.65} o1n {-1.65 -0.85}]
+    pairs IP sky130_fd_pr__pfet_01v8 $xip $ya 4 $units {M1 o1p M2 o1n} {M1 inp M2 inn} \
+        tail $ib {inp inn} {inn inp}
+    set xipr [expr {$xip + 0.96 * 13}]
+    rect metal2 [expr {$xip - 0.64}] [expr {$ya - 0.35}] [expr {$xipr + 0.64}] [expr {$ya + 0.35}]
+    rect metal2 [expr {$xip - 0.16}] [expr {$ya + 0.85}] [expr {$xipr + 0.16}] [expr {$ya + 1.65}]
+    rect metal2 [expr {$xip - 0.16}] [expr {$ya - 1.65}] [expr {$xipr + 0.16}] [expr {$ya - 0.85}]
+    # inp and inn: both lines of each net joined on metal3 at the right, out at the top
+    set ytop [expr {$ya + 7.0}]
+    foreach net {inp inn} xv {24.1 25.1} dn {0.55 1.25} ds {1.25 0.55} {
+        foreach side {1 -1} d [list $dn $ds] {
+            set yl [expr {$ya + $side * (2.32 + $d)}]
+            rect metal1 $xipr [expr {$yl - 0.15}] [expr {$xv + 0.3}] [expr {$yl + 0.15}]
+            stack metal1 metal3 [expr {$xv - 0.3}] [expr {$yl - 0.19}] [expr {$xv + 0.3}] [expr {$yl + 0.19}]
+        }
+        pin $net metal3 [expr {$xv - 0.3}] [expr {$ya - 2.32 - 1.7}] [expr {$xv + 0.3}] $ytop
+    }
+
+    # PMOS output sources: pairs sharing a drain, outp and outn in the order
+    # ABBA ABBA AB, two dummies at each end; the diode MPD at the right
+    set cols {VDD VDD VDD}
+    set fg {tie tie}
+    foreach d {outp outn outn outp outp outn outn outp outp outn} {
+        lappend cols $d VDD
+        lappend fg cmp cmp
+    }
+    lappend cols VDD VDD
+    lappend fg tie tie
+    set xmo 34.4
+    set mb [dict create VDD {-2.3 -1.7} outp {-1.3 -0.7} outn {-0.3 0.3}]
+    array MO sky130_fd_pr__pfet_01v8_lvt $xmo $ya 5 0.35 $cols $fg {cmp 1} $mb
+    set xmpd 43.8
+    fingers MPD sky130_fd_pr__pfet_01v8_lvt $xmpd $ya 5 0.35 1 cmp VDD [dict create VDD {-2.3 -1.7}]
+    set xd [expr {$xmpd - 0.32}]
+    rect metal1 [expr {$xd - 0.115}] [expr {$ya + 2.705}] [expr {$xmpd + 0.155}] [expr {$ya + 2.935}]
+    rect metal1 [expr {$xd - 0.115}] [expr {$ya + 2.3}] [expr {$xd + 0.115}] [expr {$ya + 2.935}]
+    rect metal1 [expr {$xmpd - 0.145}] [expr {$ya - 3.2}] [expr {$xmpd + 0.145}] [expr {$ya - 2.705}]
+    set ycmp [expr {$ya + 2.82 + 0.55}]
+    rect metal1 [expr {$xmo + 5.0}] [expr {$ycmp - 0.15}] [expr {$xmpd + 0.145}] [expr {$ycmp + 0.15}]
+    rect metal1 [expr {$xmpd - 0.145}] [expr {$ya + 2.82}] [expr {$xmpd + 0.145}] $ycmp
+    rect metal2 26.0 [expr {$ya - 1.3}] [expr {$xmo + 7.7}] [expr {$ya - 0.7}]
+    rect metal2 26.0 [expr {$ya - 0.3}] [expr {$xmo + 7.7}] [expr {$ya + 0.3}]
+    rect metal2 [expr {$xmo - 7.7}] [expr {$ya - 2.3}] [expr {$xmpd + 1.6}] [expr {$ya - 1.7}]
+
+    # n-well and its ring
+    set nl -9.4
+    set nr 45.6
+    rect nwell [expr {$nl - 0.3}] [expr {$ya - 5.0}] [expr {$nr + 0.3}] [expr {$ya + 5.0}]
+    ring [expr {($nl + $nr) / 2.0}] $ya [expr {$nr - $nl}] 9.4 n {l r t b}
+    via via1 [expr {$nr - 0.2}] [expr {$ya - 2.3}] [expr {$nr + 0.2}] [expr {$ya - 1.7}]
+    rect metal2 [expr {$xmpd + 1.6}] [expr {$ya - 2.3}] [expr {$nr + 1.5}] [expr {$ya - 1.7}]
+    pin VDD metal2 [expr {$nr + 0.9}] [expr {$ya - 2.3}] [expr {$nr + 1.5}] [expr {$ya - 1.7}]
+    via via1 [expr {$nl - 0.2}] [expr {$ya + 0.35}] [expr {$nl + 0.2}] [expr {$ya + 0.75}]
+    rect metal2 [expr {$nl - 0.2}] [expr {$ya + 0.35}] -7.0 [expr {$ya + 0.75}]
+
+    # NMOS bias: the nbc diode MND and the tail source MCT, gates strapped
+    # both sides and joined at the left
+    set xmnd -2.6
+    set xmct 0.5
+    fingers MND sky130_fd_pr__nfet_01v8 $xmnd $yb 2 0.5 1 nbc VSS [dict create VSS {-0.85 -0.45}]
+    fingers MCT sky130_fd_pr__nfet_01v8 $xmct $yb 2 0.5 4 ct VSS [dict create VSS {-0.85 -0.45} ct {-0.25 0.15}]
+    foreach side {1 -1} {
+        set yc0 [expr {$yb + $side * 1.275}]
+        rect metal1 -3.9 [expr {$yc0 - 0.115}] [expr {$xmct + 1.185 + 0.23}] [expr {$yc0 + 0.115}]
+    }
+    rect metal1 -3.9 [expr {$yb - 1.39}] -3.6 [expr {$yb + 1.39}]
+    set xd [expr {$xmnd - 0.395}]
+    rect metal1 [expr {$xd - 0.115}] [expr {$yb + 0.9}] [expr {$xd + 0.115}] [expr {$yb + 1.3}]
+    rect metal2 -4.0 [expr {$yb - 0.85}] 2.3 [expr {$yb - 0.45}]
+    rect metal2 [expr {$xmct - 1.6}] [expr {$yb - 0.25}] [expr {$xmct + 1.8}] [expr {$yb + 0.15}]
+    # nbc from MP3 in the top row on metal3
+    via via2 [expr {$xnbc - 0.3}] [expr {$ya - 0.85}] [expr {$xnbc + 0.3}] [expr {$ya - 0.45}]
+    rect metal2 [expr {$xnbc - 0.3}] [expr {$ya - 0.85}] [expr {$xnbc + 0.3}] [expr {$ya - 0.45}]
+    rect metal3 [expr {$xnbc - 0.3}] [expr {$yb + 1.275 - 0.3}] [expr {$xnbc + 0.3}] [expr {$ya - 0.45}]
+    stack metal1 metal3 [expr {$xnbc - 0.3}] [expr {$yb + 1.16}] [expr {$xnbc + 0.3}] [expr {$yb + 1.54}]
+
+    # first-stage loads, ABBA, gates on cmg
+    set xml 12.0
+    set cols {VSS VSS o1p VSS o1n VSS o1n VSS o1p VSS VSS}
+    set fg {tie cmg cmg cmg cmg cmg cmg cmg cmg tie}
+    set lb [dict create VSS {-0.85 -0.45} o1n {-0.25 0.15} o1p {0.35 0.75}]
+    array ML sky130_fd_pr__nfet_01v8 $xml $yb 2 0.5 $cols $fg {cmg 1} $lb
+    rect metal2 -4.8 [expr {$yb - 0.85}] [expr {$xml + 4.0}] [expr {$yb - 0.45}]
+    rect metal2 3.1 [expr {$yb + 0.35}] [expr {$xml + 6.2}] [expr {$yb + 0.75}]
+    rect metal2 [expr {$xml - 4.0}] [expr {$yb - 0.25}] [expr {$xml + 5.2}] [expr {$yb + 0.15}]
+
+    # second stages, ABBA ABBA: outp from o1p, outn from o1n
+    set cols {VSS VSS VSS}
+    set fg {tie tie}
+    foreach d {outp outn outn outp outp outn outn outp} {
+        lappend cols $d VSS
+        set g [expr {$d eq "outp" ? "o1p" : "o1n"}]
+        lappend fg $g $g
+    }
+    lappend cols VSS VSS
+    lappend fg tie tie
+    set xms 25.0
+    set sb [dict create VSS {-1.85 -1.25} outp {-0.95 -0.35} outn {-0.05 0.55}]
+    array MS sky130_fd_pr__nfet_01v8 $xms $yb 4 0.3 $cols $fg {o1p 1 o1n -1} $sb
+    rect metal2 [expr {$xms - 5.9}] [expr {$yb - 1.85}] [expr {$xms + 5.9}] [expr {$yb - 1.25}]
+    rect metal2 [expr {$xms - 5.9}] [expr {$yb - 0.95}] [expr {$xms + 5.9}] [expr {$yb - 0.35}]
+    rect metal2 [expr {$xms - 5.9}] [expr {$yb - 0.05}] [expr {$xms + 5.9}] [expr {$yb + 0.55}]
+    # o1p and o1n from the loads' bands to the second stages' gate lines
+    set xo1p [expr {$xml + 6.0}]
+    rect metal2 [expr {$xo1p - 0.2}] [expr {$yb + 0.35}] [expr {$xo1p + 0.2}] [expr {$yb + 2.825}]
+    via via1 [expr {$xo1p - 0.2}] [expr {$yb + 2.825 - 0.19}] [expr {$xo1p + 0.2}] [expr {$yb + 2.825 + 0.19}]
+    rect metal1 [expr {$xo1p - 0.2}] [expr {$yb + 2.825 - 0.15}] [expr {$xms - 4.0}] [expr {$yb + 2.825 + 0.15}]
+    set xo1n [expr {$xml + 5.0}]
+    rect metal2 [expr {$xo1n - 0.2}] [expr {$yb - 2.825}] [expr {$xo1n + 0.2}] [expr {$yb + 0.15}]
+    via via1 [expr {$xo1n - 0.2}] [expr {$yb - 2.825 - 0.19}] [expr {$xo1n + 0.2}] [expr {$yb - 2.825 + 0.19}]
+    rect metal1 [expr {$xo1n - 0.2}] [expr {$yb - 2.825 - 0.15}] [expr {$xms - 2.8}] [expr {$yb - 2.825 + 0.15}]
+    # o1p and o1n down from the input pair's bands on metal3
+    foreach net {o1p o1n} xq {14.0 11.0} yra {1.25 -1.25} yrb {0.55 -0.05} {
+        via via2 [expr {$xq - 0.3}] [expr {$ya + $yra - 0.4}] [expr {$xq + 0.3}] [expr {$ya + $yra + 0.4}]
+        via via2 [expr {$xq - 0.3}] [expr {$yb + $yrb - 0.2}] [expr {$xq + 0.3}] [expr {$yb + $yrb + 0.2}]
+        rect metal3 [expr {$xq - 0.3}] [expr {$yb + $yrb - 0.2}] [expr {$xq + 0.3}] [expr {$ya + $yra + 0.4}]
+    }
+
+    # common-mode pair: MC1 from VDD on cms, MC2 from cmp on vcmf, source ct
+    set xmc 37.0
+    set cb [dict create ct {-0.35 0.35} VDD {0.85 1.65} cmp {-1.65 -0.85}]
+    pairs MC sky130_fd_pr__nfet_01v8 $xmc $yb 4 {dummy MC1 MC2 dummy} {MC1 VDD MC2 cmp} \
+        {MC1 cms MC2 vcmf} ct $cb {cms vcmf} {vcmf cms}
+    set xmcr [expr {$xmc + 0.96 * 3}]
+    rect metal2 [expr {$xmc - 0.64}] [expr {$yb - 0.35}] [expr {$xmcr + 0.64}] [expr {$yb + 0.35}]
+
+    # both lines of each gate net joined on metal3 at the right
+    foreach net {cms vcmf} xv {40.9 41.8} dn {0.55 1.25} ds {1.25 0.55} {
+        foreach side {1 -1} d [list $dn $ds] {
+            set yl [expr {$yb + $side * (2.275 + $d)}]
+            rect metal1 $xmcr [expr {$yl - 0.15}] [expr {$xv + 0.3}] [expr {$yl + 0.15}]
+            stack metal1 metal3 [expr {$xv - 0.3}] [expr {$yl - 0.19}] [expr {$xv + 0.3}] [expr {$yl + 0.19}]
+        }
+        rect metal3 [expr {$xv - 0.3}] [expr {$yb - 2.275 - 1.7}] [expr {$xv + 0.3}] [expr {$yb + 2.275 + 1.7}]
+    }
+    # cmp from the diode's gate line down to MC2's drain
+    set xcmp 42.7
+    rect metal2 [expr {$xmc + 1.76}] [expr {$yb - 1.65}] [expr {$xcmp + 0.3}] [expr {$yb - 0.85}]
+    via via2 [expr {$xcmp - 0.3}] [expr {$yb - 1.55}] [expr {$xcmp + 0.3}] [expr {$yb - 0.95}]
+    stack metal1 metal3 [expr {$xcmp - 0.3}] [expr {$ycmp - 0.15}] [expr {$xcmp + 0.3}] [expr {$ycmp + 0.45}]
+    rect metal1 [expr {$xcmp - 0.3}] [expr {$ycmp - 0.15}] [expr {$xmpd}] [expr {$ycmp + 0.15}]
+    rect metal3 [expr {$xcmp - 0.3}] [expr {$yb - 1.55}] [expr {$xcmp + 0.3}] [expr {$ycmp + 0.45}]
+    # VDD down to MC1's drain
+    set xvd 44.9
+    rect metal2 [expr {$xmc + 0.8}] [expr {$yb + 0.85}] [expr {$xvd + 0.3}] [expr {$yb + 1.65}]
+    via via2 [expr {$xvd - 0.3}] [expr {$yb + 0.95}] [expr {$xvd + 0.3}] [expr {$yb + 1.55}]
+    via via2 [expr {$xvd - 0.3}] [expr {$ya - 2.3}] [expr {$xvd + 0.3}] [expr {$ya - 1.7}]
+    rect metal3 [expr {$xvd - 0.3}] [expr {$yb + 0.95}] [expr {$xvd + 0.3}] [expr {$ya - 1.7}]
+    # ct on metal4 from MCT to the pair
+    stack metal2 metal4 [expr {$xmct - 0.3}] [expr {$yb - 0.25}] [expr {$xmct + 0.3}] [expr {$yb + 0.15}]
+    stack metal2 metal4 [expr {$xmc + 1.0}] [expr {$yb - 0.25}] [expr {$xmc + 1.6}] [expr {$yb + 0.15}]
+    rect metal4 [expr {$xmct - 0.3}] [expr {$yb - 0.25}] [expr {$xmc + 1.6}] [expr {$yb + 0.15}]
+
+    # substrate ring round the second row
+    set sl -4.6
+    set sr 42.6
+    set rb [expr {$yb - 4.5}]
+    ring [expr {($sl + $sr) / 2.0}] $yb [expr {$sr - $sl}] 9.0 p {l r t b}
+    via via1 [expr {$sl - 0.2}] [expr {$yb - 0.85}] [expr {$sl + 0.2}] [expr {$yb - 0.45}]
+    rect metal2 [expr {$xms + 5.5}] $rb [expr {$xms + 5.9}] [expr {$yb - 1.25}]
+    via via1 [expr {$xms + 5.5}] [expr {$rb - 0.2}] [expr {$xms + 5.9}] [expr {$rb + 0.2}]
+
+    # resistors: RC1 and RC2 (80 kohm) as four 20 um segments each, RS1 and
+    # RS2 (40 kohm) as two; the outer taps on the top ends
+    set xrr 8.0
+    set yrr -35.0
+    set rhead 11.0
+    device RR sky130_fd_pr__res_high_po_0p35 $xrr $yrr 0 l 20 nx 12 guard 0
+    for {set i 0} {$i < 12} {incr i} {
+        set xr($i) [expr {$xrr + ($i - 5.5) * 0.83}]
+    }
+    foreach {i side} {0 -1 2 -1 4 -1 6 -1 8 -1 10 -1 1 1 3 1 5 1 9 1} {
+        set j [expr {$i + 1}]
+        rect metal1 [expr {$xr($i) - 0.125}] [expr {$yrr + $side * $rhead - 0.4}] \
+            [expr {$xr($j) + 0.125}] [expr {$yrr + $side * $rhead + 0.4}]
+    }
+    set yt [expr {$yrr + $rhead}]
+    # o1p onto bar 0 and RZP; o1n onto bar 7 and RZN; cmg from bars 3 and 4
+    # up to the loads' gate line
+    set xrz 1.0
+    set yrz -26.0
+    device RZ sky130_fd_pr__res_high_po_0p35 $xrz $yrz 0 l 0.51 nx 2 guard 0
+    set xzn [expr {$xrz - 0.415}]
+    set xzp [expr {$xrz + 0.415}]
+    foreach {xr0 yr0 ylow} [list $xr(0) [expr {$yb + 0.55}] $yt $xr(7) [expr {$yb - 0.05}] $yt] {
+        via via2 [expr {$xr0 - 0.3}] [expr {$yr0 - 0.2}] [expr {$xr0 + 0.3}] [expr {$yr0 + 0.2}]
+        rect metal3 [expr {$xr0 - 0.3}] [expr {$ylow - 0.3}] [expr {$xr0 + 0.3}] [expr {$yr0 + 0.2}]
+        stack metal1 metal3 [expr {$xr0 - 0.3}] [expr {$ylow - 0.3}] [expr {$xr0 + 0.3}] [expr {$ylow + 0.3}]
+    }
+    rect metal2 [expr {$xzp - 0.16}] [expr {$yt - 0.6}] [expr {$xr(0)}] [expr {$yt + 0.1}]
+    via via1 [expr {$xzp - 0.16}] [expr {$yt - 0.6}] [expr {$xzp + 0.16}] [expr {$yt - 0.2}]
+    set yon [expr {$yt + 1.0}]
+    rect metal2 [expr {$xzn - 0.16}] [expr {$yon - 0.2}] [expr {$xr(7) + 0.3}] [expr {$yon + 0.2}]
+    via via2 [expr {$xr(7) - 0.3}] [expr {$yon - 0.3}] [expr {$xr(7) + 0.3}] [expr {$yon + 0.3}]
+    rect metal2 [expr {$xzn - 0.16}] [expr {$yt - 0.6}] [expr {$xzn + 0.16}] [expr {$yon + 0.2}]
+    via via1 [expr {$xzn - 0.16}] [expr {$yt - 0.6}] [expr {$xzn + 0.16}] [expr {$yt - 0.2}]
+    set xcmg [expr {($xr(3) + $xr(4)) / 2.0}]
+    stack metal1 metal3 [expr {$xcmg - 0.3}] [expr {$yt - 0.3}] [expr {$xcmg + 0.3}] [expr {$yt + 0.3}]
+    rect metal3 [expr {$xcmg - 0.3}] [expr {$yt - 0.3}] [expr {$xcmg + 0.3}] [expr {$yb + 1.825 + 0.45}]
+    stack metal1 metal3 [expr {$xcmg - 0.3}] [expr {$yb + 1.825 - 0.15}] [expr {$xcmg + 0.3}] [expr {$yb + 1.825 + 0.45}]
+    rect metal1 [expr {$xcmg - 0.3}] [expr {$yb + 1.825 - 0.15}] [expr {$xml - 2.0}] [expr {$yb + 1.825 + 0.15}]
+
+    # outp, cms and outn on metal2 tracks above the bars, highest first
+    set tracks [list outp $xr(8) -20.0 cms [expr {($xr(9) + $xr(10)) / 2.0}] -20.8 outn $xr(11) -21.6]
+    set xend [dict create outp 27.0 cms 36.5 outn 43.5]
+    foreach {net x0 yk} $tracks {
+        via via1 [expr {$x0 - 0.16}] [expr {$yt - 0.25}] [expr {$x0 + 0.16}] [expr {$yt + 0.25}]
+        rect metal2 [expr {$x0 - 0.16}] [expr {$yt - 0.25}] [expr {$x0 + 0.16}] [expr {$yk + 0.2}]
+        rect metal2 [expr {$x0 - 0.16}] [expr {$yk - 0.2}] [expr {[dict get $xend $net] + 0.3}] [expr {$yk + 0.2}]
+        set ytrack($net) $yk
+    }
+    # cms up to the pair's gate lines
+    set xc 36.5
+    via via2 [expr {$xc - 0.3}] [expr {-20.8 - 0.3}] [expr {$xc + 0.3}] [expr {-20.8 + 0.3}]
+    set ycf [expr {$yb - 2.275 - 1.25}]
+    rect metal3 [expr {$xc - 0.3}] -21.1 [expr {$xc + 0.3}] [expr {$ycf + 0.15}]
+    stack metal1 metal3 [expr {$xc - 0.3}] [expr {$ycf - 0.45}] [expr {$xc + 0.3}] [expr {$ycf + 0.15}]
+    # outp and outn up through the second stages to the output sources and
+    # on to the pins at the top
+    set ytop [expr {$ya + 7.0}]
+    foreach net {outp outn} xv {27.0 29.5} ybs {-0.65 0.25} yas {-1.0 0.0} {
+        via via2 [expr {$xv - 0.3}] [expr {$ytrack($net) - 0.2}] [expr {$xv + 0.3}] [expr {$ytrack($net) + 0.2}]
+        via via2 [expr {$xv - 0.3}] [expr {$yb + $ybs - 0.3}] [expr {$xv + 0.3}] [expr {$yb + $ybs + 0.3}]
+        via via2 [expr {$xv - 0.3}] [expr {$ya + $yas - 0.3}] [expr {$xv + 0.3}] [expr {$ya + $yas + 0.3}]
+        pin $net metal3 [expr {$xv - 0.3}] [expr {$ytrack($net) - 0.2}] [expr {$xv + 0.3}] $ytop
+    }
+    # outp's riser runs on down onto XCCP's bottom plate
+    rect metal3 26.7 -24.6 27.3 -19.8
+
+    # Miller capacitors: top plates czp and czn on metal4 from RZP and RZN;
+    # outn reaches XCCN's bottom plate through via2 in its margin
+    set yk -30.5
+    device XCCP sky130_fd_pr__cap_mim_m3_1 22.0 $yk 0 w 12.2 l 12.2
+    foreach {name xc net} {XCCN 37.5 outn} {
+        device $name sky130_fd_pr__cap_mim_m3_1 $xc $yk 0 w 12.2 l 12.2
+        set xm [expr {$xc + 6.1 - 0.73 + 0.18}]
+        via via2 $xm [expr {$yk - 0.3}] [expr {$xm + 0.9}] [expr {$yk + 0.3}]
+        set xdown [dict get $xend $net]
+        rect metal2 [expr {min($xm, $xdown - 0.3)}] [expr {$yk - 0.3}] [expr {max($xm + 0.9, $xdown + 0.3)}] [expr {$yk + 0.3}]
+        rect metal2 [expr {$xdown - 0.3}] [expr {$yk - 0.3}] [expr {$xdown + 0.3}] [expr {$ytrack($net) + 0.2}]
+    }
+    set yzb [expr {$yrz - 1.3}]
+    stack metal1 metal4 [expr {$xzp - 0.3}] [expr {$yzb - 0.3}] [expr {$xzp + 0.3}] [expr {$yzb + 0.3}]
+    rect metal4 [expr {$xzp - 0.3}] [expr {$yzb - 0.3}] 20.0 [expr {$yzb + 0.3}]
+    set yzn [expr {$yzb - 0.9}]
+    stack metal1 metal4 [expr {$xzn - 0.3}] [expr {$yzn - 0.3}] [expr {$xzn + 0.3}] [expr {$yzn + 0.3}]
+    set yover -23.0
+    rect metal4 -0.6 [expr {$yzn - 0.3}] [expr {$xzn + 0.3}] [expr {$yzn + 0.3}]
+    rect metal4 -0.6 [expr {$yzn - 0.3}] 0.0 [expr {$yover + 0.3}]
+    rect metal4 -0.6 [expr {$yover - 0.3}] 35.3 [expr {$yover + 0.3}]
+    rect metal4 34.7 -26.0 35.3 [expr {$yover + 0.3}]
+
+    # common-mode reference filter: RF (50 kohm) as four 12.5 um segments,
+    # both ends at the bottom; vcm on bar 0, vcmf on bar 3 to XCF's top plate
+    # and up the right of the bars to the pair's gate line
+    set xrf 47.0
+    set yrf -29.0
+    device RF sky130_fd_pr__res_high_po_0p35 $xrf $yrf 0 l 12.5 nx 4 guard 0
+    set fhead 7.25
+    for {set i 0} {$i < 4} {incr i} {
+        set xf($i) [expr {$xrf + ($i - 1.5) * 0.83}]
+    }
+    foreach {i side} {0 1 1 -1 2 1} {
+        set j [expr {$i + 1}]
+        rect metal1 [expr {$xf($i) - 0.125}] [expr {$yrf + $side * $fhead - 0.4}] \
+            [expr {$xf($j) + 0.125}] [expr {$yrf + $side * $fhead + 0.4}]
+    }
+    set yfb [expr {$yrf - $fhead}]
+    set ybottom -48.0
+    stack metal1 metal3 [expr {$xf(0) - 0.3}] [expr {$yfb - 0.3}] [expr {$xf(0) + 0.3}] [expr {$yfb + 0.3}]
+    pin vcm metal3 [expr {$xf(0) - 0.3}] $ybottom [expr {$xf(0) + 0.3}] [expr {$yfb + 0.3}]
+    stack metal1 metal4 [expr {$xf(3) - 0.3}] [expr {$yfb - 0.3}] [expr {$xf(3) + 0.3}] [expr {$yfb + 0.3}]
+    set xcf 63.0
+    device XCF sky130_fd_pr__cap_mim_m3_1 $xcf -31.0 0 w 22 l 22
+    rect metal4 [expr {$xf(3) - 0.3}] [expr {$yfb - 0.3}] [expr {$xcf - 8.0}] [expr {$yfb + 0.3}]
+    set xup [expr {$xf(3) + 0.85}]
+    set yup -21.0
+    rect metal3 [expr {$xf(3) - 0.3}] [expr {$yfb - 0.3}] [expr {$xup + 0.3}] [expr {$yfb + 0.3}]
+    rect metal3 [expr {$xup - 0.3}] [expr {$yfb - 0.3}] [expr {$xup + 0.3}] [expr {$yup + 0.3}]
+    # onto MC2's stub, clear of MC1's jumper
+    set xq [expr {$xmc + 2 * 0.96 - 0.24}]
+    rect metal3 [expr {$xq - 0.3}] [expr {$yup - 0.3}] [expr {$xup + 0.3}] [expr {$yup + 0.3}]
+    set ycn [expr {$yb - 2.275 - 0.55}]
+    rect metal3 [expr {$xq - 0.3}] [expr {$yup - 0.3}] [expr {$xq + 0.3}] [expr {$ycn + 0.15}]
+    stack metal1 metal3 [expr {$xq - 0.3}] [expr {$ycn - 0.3}] [expr {$xq + 0.3}] [expr {$ycn + 0.15}]
+    # XCF's bottom plate to the ring
+    set xm [expr {$xcf + 11.0 - 0.73 + 0.18}]
+    via via2 $xm -31.3 [expr {$xm + 1.2}] -30.7
+    rect metal2 $xm -31.3 [expr {$xm + 1.2}] [expr {$rb - 0.5}]
+    rect metal2 41.8 [expr {$rb - 0.7}] [expr {$xm + 1.2}] [expr {$rb - 0.3}]
+    rect metal2 41.8 [expr {$rb - 0.7}] 42.2 [expr {$rb + 0.2}]
+    via via1 41.8 [expr {$rb - 0.2}] 42.2 [expr {$rb + 0.2}]
+    pin VSS metal2 [expr {$xm}] [expr {$rb - 0.7}] [expr {$xm + 1.2}] [expr {$rb - 0.3}]
 }
 
 # draw one block, write its .mag and GDS, and count Magic's DRC errors on a
