@@ -23,7 +23,7 @@ build/cosim/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.sv
 	mv build/cosim/.so $@
 
 # the drawn core: one Magic cell and its GDS a block, with Magic's own DRC count
-LAYOUT_CELLS = quad ladder ssf
+LAYOUT_CELLS = quad ladder ssf mixin opamp vtoi
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/.done

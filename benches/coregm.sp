@@ -1,27 +1,61 @@
-Transconductance steps of the drawn follower and ladder
-.param gain1=1 gain0=1
+Transconductance and branch balance of the drawn core
+.param gain1=1 gain0=1 vref=0.4 vcas=1.27 vlob=1.57
 
-* supply, gain pins and the follower's bias current
+* supplies and pins
 vdd VDD 0 {vdd}
 vg1 G1 0 {vdd*gain1}
 vg0 G0 0 {vdd*gain0}
-iib ib 0 50u
 
 * IF source, 50 ohm, at the IF bias point
-vif ifs 0 dc 1.1 ac 1
+vif ifs 0 dc 1.13 ac 1
 rif ifs ifg 50
 
-xssf ifg ssfo ib VDD 0 ssf
-xladder ssfo X G1 G0 VDD 0 ladder
+* nominal block currents, sunk from each block's diode
+iss ib_ssf 0 50u
+imx ib_mix 0 50u
+iop ib_op 0 20u
 
-* X held at AC ground, as the micromixer input holds it; its DC is left to
-* the follower, so the ladder carries no DC current
-vmx X xm 0
-cx xm 0 1u
+* references: vref, vcas and the quad's gate bias are set by the search below
+vrf vref 0 {vref}
+vcs vcas 0 {vcas}
+vlp lgp 0 {vlob}
+vln lgn 0 {vlob}
+
+* V-to-I stage and quad, opened at the quad's tails for current meters; the
+* quad's drains held at VDD, as the combiner holds them at the IF
+xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op VDD 0 vtoi
+vma a aq 0
+vmb b bq 0
+xquad aq bq lgp lgn outp outn 0 quad
+voutp VDD outp 0
+voutn VDD outn 0
 
 .control
 set num_threads=1
+
+* Set the references as the bias block does: vref on the follower's output,
+* so the ladder carries no DC, vcas on the M5 gate, and the quad's gates
+* 0.3 V of tail above X.
+repeat 4
+  op
+  let vr = v(xvtoi.ssfo)
+  let vc = v(xvtoi.g5)
+  let vl = v(lgp) + v(xvtoi.x) + 0.3 - v(a)
+  set vrs = "$&vr"
+  set vcs = "$&vc"
+  set vls = "$&vl"
+  alterparam vref = $vrs
+  alterparam vcas = $vcs
+  alterparam vlob = $vls
+  reset
+  destroy all
+end
+echo "vref_v = $vrs"
+echo "vcas_v = $vcs"
+echo "vlob_v = $vls"
+
 let gm = vector(4)
+let ratio = vector(4)
 foreach step 3 2 1 0
   if $step = 3
     alterparam gain1 = 1
@@ -41,7 +75,8 @@ foreach step 3 2 1 0
   end
   reset
   ac lin 1 10e6 10e6
-  let gm[$step] = mag(i(vmx))
+  let gm[$step] = mag(i(vma) - i(vmb))
+  let ratio[$step] = mag(i(vma) / i(vmb))
   destroy all
 end
 
@@ -49,7 +84,9 @@ end
 let k = 0
 while k < 4
   let gm_ms = 1e3 * gm[k]
+  let balance_db = abs(20 * log10(ratio[k]))
   echo "gm_ms = $&gm_ms"
+  echo "balance_db = $&balance_db"
   let k = k + 1
 end
 let k = 0

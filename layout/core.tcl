@@ -19,16 +19,21 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # a via with both its metals; the cut area is inset so that the metals
-# enclose it by 0.03 all round and 0.06 along the longer side
+# enclose it by 0.03 all round and 0.06 along the longer side (via4: 0.12
+# all round, for metal5's wider enclosure)
 proc via {type x0 y0 x1 y1} {
     set metals {mcon {li metal1} via1 {metal1 metal2} via2 {metal2 metal3}
-        via3 {metal3 metal4}}
+        via3 {metal3 metal4} via4 {metal4 metal5}}
     foreach metal [dict get $metals $type] {
         rect $metal $x0 $y0 $x1 $y1
     }
     set dx 0.03
     set dy 0.03
     if {$x1 - $x0 > $y1 - $y0} {set dx 0.06} else {set dy 0.06}
+    if {$type eq "via4"} {
+        set dx 0.12
+        set dy 0.12
+    }
     rect $type [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 - $dx}] [expr {$y1 - $dy}]
 }
 
@@ -129,10 +134,9 @@ proc gates {x y w l nf ypad xjoin} {
     return [list $yb0 $yb1 $yt0 $yt1]
 }
 
-# via stack from metal1 (or the lowest metal named) up to metal4 (or the
-# highest), all on one rectangle
+# via stack between two metals, all on one rectangle
 proc stack {from to x0 y0 x1 y1} {
-    set cuts {metal1 via1 metal2 via2 metal3 via3 metal4}
+    set cuts {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
     set i0 [lsearch $cuts $from]
     set i1 [lsearch $cuts $to]
     for {set i [expr {$i0 + 1}]} {$i < $i1} {incr i 2} {
@@ -148,7 +152,7 @@ proc stack {from to x0 y0 x1 y1} {
 # (1) or below (-1), which stubs join; a contact that no stub takes is
 # lengthened to the minimum metal1 area. bands maps a net to the y span of
 # its metal2 band about y. Returns the x of each finger.
-proc array {name type x y w l cols fgates lines bands} {
+proc strip {name type x y w l cols fgates lines bands} {
     global fingerpitch
     set nf [llength $fgates]
     device $name $type $x $y 0 w $w l $l nf $nf guard 0
@@ -856,7 +860,7 @@ proc mixin {} {
     lappend cols VSS VSS
     lappend fg tie tie
     set bbands [dict create VSS {-1.85 -1.25} X {-0.95 -0.35} m4d {-0.05 0.55}]
-    array MB sky130_fd_pr__nfet_01v8 0.0 $y2 4 0.3 $cols $fg {g3g 1 g3x -1} $bbands
+    strip MB sky130_fd_pr__nfet_01v8 0.0 $y2 4 0.3 $cols $fg {g3g 1 g3x -1} $bbands
     set xarr 17.85
     rect metal2 -22.8 [expr {$y2 - 1.85}] $xarr [expr {$y2 - 1.25}]
     rect metal2 [expr {-$xarr}] [expr {$y2 - 0.95}] $xarr [expr {$y2 - 0.35}]
@@ -923,9 +927,9 @@ proc mixin {} {
     lappend m4c s4c
     lappend g4c tie
     set cbands [dict create s5 {-1.85 -1.25} s4c {-1.85 -1.25} a {0.95 1.55} b {0.95 1.55}]
-    array M5A sky130_fd_pr__nfet_01v8 [expr {-$xh}] $y3 4 0.3 $m5a $g5a {g5 1} $cbands
-    array M4C sky130_fd_pr__nfet_01v8 0.0 $y3 4 0.3 $m4c $g4c {vcas 1} $cbands
-    array M5B sky130_fd_pr__nfet_01v8 $xh $y3 4 0.3 [lreverse $m5a] [lreverse $g5a] {g5 1} $cbands
+    strip M5A sky130_fd_pr__nfet_01v8 [expr {-$xh}] $y3 4 0.3 $m5a $g5a {g5 1} $cbands
+    strip M4C sky130_fd_pr__nfet_01v8 0.0 $y3 4 0.3 $m4c $g4c {vcas 1} $cbands
+    strip M5B sky130_fd_pr__nfet_01v8 $xh $y3 4 0.3 [lreverse $m5a] [lreverse $g5a] {g5 1} $cbands
     set hw5 [expr {8 * 0.59 / 2.0}]
     set hw4 [expr {16 * 0.59 / 2.0}]
     foreach {xc hw net} [list [expr {-$xh}] $hw5 s5 0.0 $hw4 s4c $xh $hw5 s5] {
@@ -1152,7 +1156,7 @@ proc opamp {} {
     lappend cols VDD VDD
     lappend fg tie tie
     set bp [dict create VDD {0.35 0.75} tail {-0.25 0.15} nbc {-0.85 -0.45} ib {-0.85 -0.45}]
-    array BP sky130_fd_pr__pfet_01v8 0.0 $ya 2 0.5 $cols $fg {ib -1} $bp
+    strip BP sky130_fd_pr__pfet_01v8 0.0 $ya 2 0.5 $cols $fg {ib -1} $bp
     set xnbc -0.79
     set xib 0.79
     rect metal2 -8.0 [expr {$ya + 0.35}] 8.0 [expr {$ya + 0.75}]
@@ -1199,7 +1203,7 @@ proc opamp {} {
     lappend fg tie tie
     set xmo 34.4
     set mb [dict create VDD {-2.3 -1.7} outp {-1.3 -0.7} outn {-0.3 0.3}]
-    array MO sky130_fd_pr__pfet_01v8_lvt $xmo $ya 5 0.35 $cols $fg {cmp 1} $mb
+    strip MO sky130_fd_pr__pfet_01v8_lvt $xmo $ya 5 0.35 $cols $fg {cmp 1} $mb
     set xmpd 43.8
     fingers MPD sky130_fd_pr__pfet_01v8_lvt $xmpd $ya 5 0.35 1 cmp VDD [dict create VDD {-2.3 -1.7}]
     set xd [expr {$xmpd - 0.32}]
@@ -1250,7 +1254,7 @@ proc opamp {} {
     set cols {VSS VSS o1p VSS o1n VSS o1n VSS o1p VSS VSS}
     set fg {tie cmg cmg cmg cmg cmg cmg cmg cmg tie}
     set lb [dict create VSS {-0.85 -0.45} o1n {-0.25 0.15} o1p {0.35 0.75}]
-    array ML sky130_fd_pr__nfet_01v8 $xml $yb 2 0.5 $cols $fg {cmg 1} $lb
+    strip ML sky130_fd_pr__nfet_01v8 $xml $yb 2 0.5 $cols $fg {cmg 1} $lb
     rect metal2 -4.8 [expr {$yb - 0.85}] [expr {$xml + 4.0}] [expr {$yb - 0.45}]
     rect metal2 3.1 [expr {$yb + 0.35}] [expr {$xml + 6.2}] [expr {$yb + 0.75}]
     rect metal2 [expr {$xml - 4.0}] [expr {$yb - 0.25}] [expr {$xml + 5.2}] [expr {$yb + 0.15}]
@@ -1267,7 +1271,7 @@ proc opamp {} {
     lappend fg tie tie
     set xms 25.0
     set sb [dict create VSS {-1.85 -1.25} outp {-0.95 -0.35} outn {-0.05 0.55}]
-    array MS sky130_fd_pr__nfet_01v8 $xms $yb 4 0.3 $cols $fg {o1p 1 o1n -1} $sb
+    strip MS sky130_fd_pr__nfet_01v8 $xms $yb 4 0.3 $cols $fg {o1p 1 o1n -1} $sb
     rect metal2 [expr {$xms - 5.9}] [expr {$yb - 1.85}] [expr {$xms + 5.9}] [expr {$yb - 1.25}]
     rect metal2 [expr {$xms - 5.9}] [expr {$yb - 0.95}] [expr {$xms + 5.9}] [expr {$yb - 0.35}]
     rect metal2 [expr {$xms - 5.9}] [expr {$yb - 0.05}] [expr {$xms + 5.9}] [expr {$yb + 0.55}]
@@ -1350,7 +1354,10 @@ proc opamp {} {
     # up to the loads' gate line
     set xrz 1.0
     set yrz -26.0
-    device RZ sky130_fd_pr__res_high_po_0p35 $xrz $yrz 0 l 0.51 nx 2 guard 0
+    # at l 0.5 the generator draws 0.34 um of resistor body, which Magic's
+    # 0.35 um width rule (poly.1a) flags; 0.51 is the shortest clean bar, but
+    # the schematic has 0.5, which LVS holds the drawing to
+    device RZ sky130_fd_pr__res_high_po_0p35 $xrz $yrz 0 l 0.5 nx 2 guard 0
     set xzn [expr {$xrz - 0.415}]
     set xzp [expr {$xrz + 0.415}]
     foreach {xr0 yr0 ylow} [list $xr(0) [expr {$yb + 0.55}] $yt $xr(7) [expr {$yb - 0.05}] $yt] {
@@ -1462,6 +1469,102 @@ proc opamp {} {
     rect metal2 41.8 [expr {$rb - 0.7}] 42.2 [expr {$rb + 0.2}]
     via via1 41.8 [expr {$rb - 0.2}] 42.2 [expr {$rb + 0.2}]
     pin VSS metal2 [expr {$xm}] [expr {$rb - 0.7}] [expr {$xm + 1.2}] [expr {$rb - 0.3}]
+}
+
+# V-to-I stage: the follower above the ladder at the left, the micromixer
+# input in the middle with the op-amp below it. The four blocks are placed
+# by their origins. ssfo drops straight from the follower onto the ladder;
+# X runs on metal5 from the ladder to the mixer and down to the op-amp's
+# inn; g5 and gb rise from the op-amp's outputs on metal4. VDD and VSS are
+# metal5 straps (VDD along the top and down the right, VSS along the bottom
+# and up the right). a and b leave at the right, the side facing the quad.
+proc vtoi {} {
+    set place {ssf -164.5 57.6 ladder -135.5 11.5 mixin 0.0 0.0 opamp -50.0 -55.6}
+    foreach {cell dx dy} $place {
+        box values ${dx}um ${dy}um ${dx}um ${dy}um
+        getcell $cell child 0 0 parent ${dx}um ${dy}um
+        identify X$cell
+        select clear
+        set off($cell) [list $dx $dy]
+    }
+
+    # ssfo: the follower's riser down onto the ladder's pin
+    via via2 -128.75 18.6 -128.15 19.2
+    rect metal3 -128.75 18.6 -128.15 27.8
+
+    # X: ladder band up to metal5, over to the mixer's metal4 line, down to inn
+    stack metal2 metal5 -96.8 -1.45 -95.2 0.15
+    rect metal5 -96.8 -1.45 -44.2 0.15
+    via via4 -45.8 -1.45 -44.2 0.15
+    rect metal5 -45.8 -46.8 -44.2 0.15
+    via via4 -45.8 -46.8 -44.2 -45.2
+    rect metal4 -45.8 -46.3 -24.6 -45.7
+    via via3 -25.2 -46.3 -24.6 -45.7
+    rect metal3 -25.2 -48.7 -24.6 -45.7
+
+    # g5 and gb from the op-amp's outputs on metal4
+    rect metal3 -23.3 -48.7 -22.7 -40.7
+    via via3 -23.3 -41.3 -22.7 -40.7
+    rect metal4 -23.3 -41.3 -18.83 -40.7
+    rect metal4 -19.63 -41.3 -18.83 -36.9
+    rect metal3 -20.8 -48.7 -20.2 -42.7
+    via via3 -20.8 -43.3 -20.2 -42.7
+    rect metal4 -60.0 -43.3 -20.2 -42.7
+    rect metal4 -60.0 -43.3 -59.2 -36.9
+
+    # vref: inp up to metal4 and out to the left edge
+    rect metal3 -26.2 -48.7 -25.6 -47.7
+    via via3 -26.2 -48.3 -25.6 -47.7
+    pin vref metal4 -177.0 -48.3 -25.6 -47.7
+
+    # vcas: the mixer's pin down to the op-amp's vcm on metal4
+    via via3 -3.8 -37.0 -3.2 -36.4
+    pin vcas metal4 -3.8 -92.15 -3.2 -36.4
+    rect metal4 -4.545 -92.15 -3.2 -91.55
+    via via3 -4.545 -92.15 -3.945 -91.55
+
+    # supplies: VDD along the top and down the right, VSS along the bottom
+    # and up the right
+    pin VDD metal5 -172.0 65.2 30.8 66.8
+    rect metal5 29.2 -58.4 30.8 66.8
+    pin VSS metal5 -177.0 -108.8 34.8 -107.2
+    rect metal5 33.2 -108.8 34.8 -0.75
+    # follower: VDD from the left end of its band, VSS likewise
+    rect metal2 -172.0 55.7 -169.0 56.4
+    stack metal2 metal5 -172.0 55.25 -170.4 56.85
+    rect metal5 -172.0 55.25 -170.4 66.8
+    rect metal2 -177.0 26.7 -169.0 27.4
+    stack metal2 metal5 -177.0 26.25 -175.4 27.85
+    rect metal5 -177.0 -108.8 -175.4 27.85
+    # ladder: VDD from its decoder rail, VSS from the bottom of its ring
+    rect metal1 -125.5 -7.02 -121.4 -6.54
+    stack metal1 metal5 -125.5 -7.6 -123.9 -6.0
+    rect metal5 -125.5 -7.6 -123.9 66.8
+    stack metal1 metal5 -131.3 -4.0 -129.7 -2.4
+    rect metal5 -131.3 -108.8 -129.7 -2.4
+    # mixer: VDD from its riser, VSS from its band on metal4 under the VDD trunk
+    stack metal3 metal5 20.7 9.15 22.3 10.75
+    rect metal5 20.7 9.15 30.8 10.75
+    rect metal2 24.4 -1.85 26.6 -1.25
+    stack metal2 metal4 25.0 -2.35 26.6 -0.75
+    rect metal4 25.0 -2.35 34.8 -0.75
+    via via4 33.2 -2.35 34.8 -0.75
+    # op-amp: VDD on metal5 to the trunk, VSS on metal2 under it
+    rect metal2 -3.5 -57.9 0.0 -57.3
+    stack metal2 metal5 -1.6 -58.4 0.0 -56.8
+    rect metal5 -1.6 -58.4 30.8 -56.8
+    rect metal2 23.45 -74.8 34.8 -74.4
+    stack metal2 metal5 33.2 -75.4 34.8 -73.8
+
+    # the remaining ports, labelled over the blocks' own pins
+    pin ifg metal2 -169.1 41.4 -165.0 42.0
+    pin G1 metal1 -120.0 -10.45 -117.0 -10.15
+    pin G0 metal1 -120.0 -11.05 -117.0 -10.75
+    pin ib_ssf metal2 -158.395 61.6 -158.075 62.6
+    pin ib_mix metal2 -24.39 18.0 -23.79 18.6
+    pin ib_op metal2 -60.5 -57.66 -58.5 -57.28
+    pin a metal4 23.0 -13.05 25.0 -12.45
+    pin b metal3 23.0 -35.0 25.0 -34.4
 }
 
 # draw one block, write its .mag and GDS, and count Magic's DRC errors on a
