@@ -4,182 +4,275 @@ Core layout
 The drawn core is built by one Magic Tcl script, ``layout/core.tcl``. Each block is one
 Magic cell whose devices come from the kit's generators (``magic::gencell`` on the
 ``sky130::*_draw`` procedures), placed by the centre of their diffusion at coordinates
-given in um and wired with painted rectangles. Three blocks are drawn so far: the
-switching quad ``quad``, the gain ladder ``ladder`` and the super source follower
-``ssf``. The micromixer input ``mixin`` and its op-amp ``opamp`` are simulated from
-their schematics until they are drawn.
+given in um and wired with painted rectangles. Two cells are signed off: the switching
+quad ``quad`` and the V-to-I stage ``vtoi``. ``vtoi`` places four drawn blocks by their
+origins and wires them: the super source follower ``ssf``, the gain ladder ``ladder``,
+the micromixer input ``mixin`` and its op-amp ``opamp``.
 
 To build the cells, run:
 
     make layout
 
-It writes ``build/layout/CELL.mag`` and ``build/layout/CELL.gds`` in batch Magic and
-prints Magic's DRC count for each cell, counted on a flat copy. To draw the plot below
-from the GDS, run ``$PYTHON_EXE doc/plot_layout.py build/layout doc/layout.png``.
+It writes ``build/layout/CELL.mag`` and ``build/layout/CELL.gds`` for every cell in one
+batch Magic session and prints Magic's DRC count for each, counted on a flat copy. To
+draw the plot below from the GDS, run
+``$PYTHON_EXE doc/plot_layout.py build/layout doc/layout.png``.
 
 .. figure:: layout.png
 
-   The drawn quad, ladder and ssf (left to right), from the GDS of this revision's
-   ``make layout``; drawn layout, not extracted.
+   ``vtoi`` (left) and ``quad`` (right), from the GDS of this revision's ``make layout``;
+   drawn layout, not extracted. In ``vtoi`` the follower is at the top left above the
+   ladder, the mixer in the middle with its coupling capacitors at its left, and the
+   op-amp below the mixer.
 
 Script
 ------
 
-The script has a few helpers and one procedure a block:
+The script has a few helpers and one procedure a cell:
 
 .. list-table::
    :header-rows: 1
 
    * - Procedure
      - What it draws
-   * - ``rect``, ``via``, ``pin``
-     - a rectangle; a via with both its metals, inset for the enclosure rules; a
-       labelled port on metal
+   * - ``rect``, ``via``, ``stack``, ``pin``
+     - a rectangle; a via with both its metals, inset for the enclosure rules; vias
+       between two metals on one rectangle; a labelled port on metal
    * - ``device``
      - a kit device at its origin; the generator runs once for each set of parameters
    * - ``fingers``
      - a multi-finger device with a via from each source or drain column up to the metal2
        band of its net
    * - ``gates``
-     - the gate straps of a multi-finger device; at l = 0.15 um the generator puts the
-       gate contacts on alternate sides, so both sides are strapped and joined
+     - the gate straps of a multi-finger device, above and below, joined at one side
+   * - ``strip``
+     - single fingers of several devices in one diffusion strip (l of 0.26 um or more),
+       each finger's gate stubbed to the line of its net above or below, dummies at the
+       ends strapped to their outer column
+   * - ``pairs``
+     - two-finger units at l = 0.15 um sharing their source columns; the gate contacts
+       alternate sides, so each side has a near and a far gate line, the far one reached
+       by a metal2 jumper
    * - ``ring``
      - a substrate or n-well ring through the kit's ``sky130::guard_ring``
    * - ``stdcell``, ``pinstub``
      - a kit standard cell at its lower left corner; a contact from its li pin to metal2
-   * - ``quad``, ``ladder``, ``ssf``
-     - one block each
+   * - ``quad``, ``ladder``, ``ssf``, ``mixin``, ``opamp``, ``vtoi``
+     - one cell each
    * - ``build``
      - loads a cell, draws it, writes the .mag and GDS and counts DRC errors
 
-The cells to build are the Makefile's ``LAYOUT_CELLS``. To add ``mixin`` and ``opamp``,
-write ``proc mixin`` and ``proc opamp`` with the same helpers, add both names to
-``LAYOUT_CELLS`` and to the cells of the core's sign-off configuration, and remove their
-``layout = ""`` entries there.
+The cells to build are the Makefile's ``LAYOUT_CELLS``, in an order that puts each block
+before ``vtoi``.
 
-Floorplan and matching
-----------------------
+Floorplan
+---------
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Cell
      - Area (um2)
      - Ports and their metal
+   * - ``vtoi``
+     - 37192
+     - ``ifg`` ``ib_ssf`` ``ib_mix`` ``ib_op`` metal2; ``G1`` ``G0`` metal1; ``vref``
+       ``vcas`` ``a`` metal4; ``b`` metal3; ``VDD`` ``VSS`` metal5
    * - ``quad``
-     - 1450
+     - 2675
      - ``a`` ``b`` metal4; ``lgp`` ``lgn`` metal2; ``outp`` ``outn`` metal3; ``VSS``
        metal1
-   * - ``ladder``
-     - 1336
-     - ``ssfo`` ``X`` metal2; ``G1`` ``G0`` ``VDD`` ``VSS`` metal1
-   * - ``ssf``
-     - 1415
-     - ``ifg`` ``ib`` ``VDD`` ``VSS`` metal2; ``ssfo`` metal3
 
-The areas are the bounding boxes that the sign-off reports.
+The areas are the bounding boxes that the sign-off reports. The blocks inside ``vtoi``
+take, by their own bounding boxes, 1551 um2 (``ssf``), 2879 um2 (``ladder``), 8570 um2
+(``mixin``) and 4699 um2 (``opamp``), 17699 um2 in all; the rest of ``vtoi`` is space
+that the placement leaves between them and the supply straps. ``vtoi`` wires its blocks
+as follows:
+
+* ``ssfo`` drops 9 um on metal3 from the follower's output riser onto the ladder's pin.
+* ``X`` leaves the ladder's switch band on metal5, lands on the mixer's metal4 line,
+  which runs over the top plate of ``XCX`` to the branch-b mirror, and continues on
+  metal5 down to the op-amp's ``inn``.
+* ``g5`` and ``gb`` rise from the op-amp's outputs on metal3 and turn on metal4, about
+  16 um and 52 um, to the mixer's M5 gates and to the top plate of ``XCG``.
+* ``vcas`` runs on metal4 from the mixer's M4C gates down to the op-amp's ``vcm``.
+* ``a`` and ``b`` leave the mixer at the right edge, the side that faces the quad.
+* ``VDD`` is a metal5 strap along the top and down the right, ``VSS`` one along the
+  bottom and up the right; each block reaches them by a via stack from its own supply
+  pin.
+
+Matching
+--------
 
 **Quad.** Each switch is four fingers of 5 um by 0.15 um, drawn as two nf = 2 units.
 The units of one pair sit in one diffusion strip in the order ABBA (M6 M7 M7 M6 above,
 M9 M8 M8 M9 below), so the two switches of each pair share a centroid and the two
 pairs share one in x. Neighbouring units share their source column, which is the
 pair's tail node ``a`` or ``b``; each drain is the middle column of a unit. A dummy
-unit closes each strip, its gates tied to its own source so that the device is
-shorted. The gate lines run above and below each strip, and the two lines between the
-strips serve both; ``lgp`` is the nearer line above the top strip and ``lgn`` the
-nearer one below the bottom strip, so the two LO nets see the same wiring. The
-extracted wiring capacitance is 10.1 fF on each of ``lgp`` and ``lgn``, 15.7 fF on
-``outp`` and 15.0 fF on ``outn``. One substrate ring surrounds both strips, and the two
-22 um by 22 um tail capacitors sit to the right, their top plates reached on metal4.
+unit closes each strip, its gates tied to its own source. The gate lines run above and
+below each strip, and the two lines between the strips serve both; ``lgp`` and ``lgn``
+see the same wiring. One substrate ring surrounds both strips. The 4 pF capacitor
+``XCAB`` (44 um square) sits to the right: ``a`` reaches its top plate on metal4, ``b``
+its bottom plate through via2 in the plate's margin.
 
-**Ladder.** The four res_high_po bars are 5.73 um wide, in the same orientation, side
-by side at a 7 um pitch, with a dummy bar of the same width at each end (shorted and
-tied to the ring). The lengths 5.26, 1.63, 2.86 and 4.53 um share no unit, and a series
-split would add a contact head of about 58 ohm at each joint and move the taps, so
-each resistor is one bar. The four tap switches (nf = 8, 5 um fingers) sit under the
-gaps between the bars, their sources on one ``X`` band. One substrate ring surrounds
-bars and switches. The decoder is one row of kit cells (two inv_1, four and2_1, a
-tapvpwrvgnd_1 at each end) below the ring.
+**Ladder.** The res_high_po bars are 5.73 um wide, in one orientation, side by side at
+a 7 um pitch, with a dummy bar at each end: R3A and R3B (2 um each, with ``tm`` between
+them), R2, R1 and R0. The four tap switches (nf = 8, 5 um fingers) sit under the gaps
+that lead to their taps, their sources on one ``X`` band, and the decoder is a row of
+kit cells below the ring. The 1.8 pF roll-off capacitor ``XCF`` stands at the left, its
+top plate on ``tm`` by metal4.
 
-**Follower.** The top row holds the PMOS mirror, 1:10:1 with the 10 split into two
-halves of five fingers round the two unit devices, a dummy at each end, and the shunt
-device M2 (16 fingers) in one n-well with an n-well ring. The follower M1 (16 fingers)
-sits in its own p-well over deep n-well, with a p-well ring on ``ssfo`` for its body
-and the deep n-well ring on ``VDD``. The bottom row holds the NMOS mirror, 1:30 with
-the 30 split into two halves of 15 round the diode, a dummy at each end, in a
-substrate ring. The deep n-well must keep 4.5 um from any other n-well (nwell.7), which
-sets the spacing of the rows.
+**Follower.** The top row holds the PMOS mirror (1:10:1, the 10 split round the two
+unit devices) and the shunt device M2 (lvt, 24 fingers of 0.35 um) in one n-well. The
+follower M1 sits in its own p-well over deep n-well, its body ring on ``ssfo``. The
+bottom row holds the NMOS sink (1:40 at l = 0.15 um, the 40 split into two halves of
+20 round the diode) with a dummy at each end.
+
+**Mixer.** The four branch-b mirror halves M3X, M3G, M4X and M4G are one strip of 56
+fingers (4 um by 0.3 um) with two dummies at each end. Two fingers that share a drain
+form a pair, X pairs and m4d pairs in the order x m m x; each pair holds one g3x and
+one g3g finger, the order within a pair mirrored about the strip's centre, so all four
+devices share one centroid. M5 and M4C, 14 fingers each, sit in three p-wells over one
+deep n-well, n-well strips between them: M5 in two halves of seven round M4C, each well
+ringed on its own source (``s5`` or ``s4c``), the two M5 sources joined on metal4. Their
+degeneration bars sit below in the same order (RS5, RS4C, RS4CB, RS5B), each pair in
+parallel. The bias mirror (MP1 MP0 MP1, l = 1 um) and the start-up source XMT share one
+n-well; the reference diode XMR and the start-up switches stand at the left of the
+mirror strip. The 200 kohm gate resistors are eight 25 um segments each in one array of
+16 bars, and the coupling capacitors ``XCX`` and ``XCG`` (31.6 um square) stand at the
+left.
+
+**Op-amp.** The input pair M1 and M2 is twelve two-finger units (4 um by 0.15 um) in the
+order ABBA ABBA ABBA with a dummy unit at each end, sharing the ``tail`` columns, so the
+two devices share a centroid. The loads M3 and M4 are one strip in the order ABBA with
+a dummy at each end. The second stages M6P and M6N are one strip in the order ABBA ABBA
+and the output sources MP2P and MP2N one strip in the order ABBA ABBA AB (their
+centroids a fifth of a pair apart), each with two dummies at each end; the diode MPD
+stands beside the output sources. The 80 kohm and 40 kohm resistors are
+20 um segments in one array of 12 bars, the 50 kohm reference filter four 12.5 um
+segments.
 
 Differences from the schematics
 -------------------------------
 
-Sign-off's LVS merges parallel devices before it compares sizes, so every block
-matches its schematic as it stands. One split differs: each quad switch is drawn as
-four fingers of w = 5 um, where ``ip/quad.sp`` has m = 5 of w = 4 um (20 um in both).
-Five fingers can't share a centroid with five others in rows. The schematic that
-matches the drawing is ``w=5 l=0.15 m=4 mult=4`` with the junction areas of a 5 um
-finger. Every other block is drawn with its schematic's finger width and count.
+Sign-off's LVS merges parallel devices and series resistors before it compares sizes,
+so a resistor drawn as segments in series matches its schematic as one device. The MIM
+capacitors of 31.6 and 44 um are drawn by the kit's generator with its 30 um limit raised
+(``wmax``, ``lmax``), which is a default of its dialog, not a rule.
+
+One mismatch with the rules remains. The op-amp's zero resistors ``XRZP`` and ``XRZN``
+(l = 0.5 um, the generator's minimum) are drawn at the schematic's length, where the
+generator leaves 0.34 um of resistor body and Magic's rules report two errors of the
+0.35 um width rule (P+ poly.1a); KLayout's deck finds none. At l = 0.51 um the drawing is
+clean, and the schematic must then read l = 0.51 um.
 
 Extracted nets and probes
 -------------------------
 
-The extracted netlists keep every port and the inner nets that the LVS matched to the
-schematic, under the schematic's names: ``nd`` and ``nbias`` in ``ssf``, ``t3`` to
-``t0``, ``s3`` to ``s0``, ``g1n`` and ``g0n`` in ``ladder``; the quad has no inner net.
+The extracted ``vtoi`` is flat. Its ports keep the schematic's names, and so do the nets
+between its blocks (``ssfo``, ``x``, ``g5``, ``gb``), so a probe such as
+``v(xvtoi.ssfo)`` works on the schematic and on the extracted cell alike. The nets inside
+a block take the block's instance name as a prefix (``xmixin_g3x``, ``xopamp_o1p``).
 Devices are renumbered and every finger is a device of its own, so a probe of a
-device's current or a netlist edit by instance name stops working once a block is
+device's current, or a netlist edit by instance name, stops working once ``vtoi`` is
 extracted.
+
+.. list-table:: Extracted wiring capacitance of the main nets (fF), ``signoff extract``
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - To VSS
+     - Note
+   * - ``X`` (``x``)
+     - 197.1
+     - 42.6
+     - 90.5 fF of the total is to ``xmixin_g3x``, across ``XCX``
+   * - ``ssfo``
+     - 108.5
+     - 39.8
+     - 35.7 fF to VDD, 20.8 fF to the follower's drain ``nd``
+   * - ``g5``
+     - 71.3
+     - 23.4
+     -
+   * - ``gb``
+     - 144.2
+     - 17.2
+     - 87.6 fF of the total is to ``xmixin_g3g``, across ``XCG``
+   * - ``a``, ``b`` in ``vtoi``
+     - 17.2, 16.7
+     - 0.6, 2.7
+     -
+   * - ``a``, ``b`` in ``quad``
+     - 186.4, 219.7
+     - 6.6, 39.6
+     - most of it between ``a`` and ``b``, across ``XCAB``
+
+The wiring between ``vtoi`` and the quad is not drawn: the core's schematic keeps its
+estimate of 20 fF on each of ``a`` and ``b``, beside those of ``outp`` and ``outn``.
 
 Sign-off
 --------
 
 The core's configuration ``signoff/dobgain_core.toml`` is of kind analog, at tt
 (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V,
-85 C, res and cap low). It checks DRC in KLayout and in Magic, LVS, extraction with
-capacitance only, and one row on the drawn blocks. Its bench ``coregm`` drives the
-extracted follower and ladder from a 50 ohm IF source at 1.1 V, with 50 uA into ``ib``
-and ``X`` held at AC ground by a bench capacitor (its DC is left to the follower, so
-the ladder carries none), and prints the 10 MHz transconductance of each step and
-the steps between them.
+85 C, res and cap low). It lists ``vtoi`` and ``quad`` with their GDS, and the four
+blocks inside ``vtoi`` with their schematics and no layout of their own, so that the LVS
+of ``vtoi`` finds them. It checks DRC in KLayout and in Magic, LVS, extraction with
+capacitance only, and two rows on the drawn cells alone.
 
-.. list-table::
+Its bench ``coregm`` drives the extracted ``vtoi`` from a 50 ohm IF source at 1.13 V,
+with the nominal block currents (50, 50 and 20 uA) sunk from its bias pins, into the
+extracted quad held static with its drains at VDD. Before the AC runs it sets the
+references as the bias block does, by four operating points: ``vref`` on the follower's
+output, so that the ladder carries no DC, ``vcas`` on the M5 gate, and the quad's gates
+so that the tails sit 0.3 V above X. It prints the 10 MHz transconductance
+i(a) - i(b) of each step, the steps between them and the branch balance
+|20 log |i(a)/i(b)|| of each step.
+
+.. list-table:: Checks, ``signoff run signoff/dobgain_core.toml``
    :header-rows: 1
 
    * - Check
+     - ``vtoi``
      - ``quad``
-     - ``ladder``
-     - ``ssf``
-   * - DRC, KLayout and Magic
+   * - DRC, KLayout
      - no violation
      - no violation
+   * - DRC, Magic
+     - 2 errors (``XRZP``, ``XRZN``, see above)
      - no violation
    * - LVS
-     - 6 devices, 7 ports match
-     - 36 devices, 6 ports match
-     - 7 devices, 5 ports match
+     - 95 devices, 12 ports match
+     - 5 devices, 7 ports match
    * - wiring capacitance (fF)
-     - 144.6
-     - 95.6
-     - 192.9
+     - 1475
+     - 256
 
-.. list-table:: Row core_gain_step, extracted follower and ladder
+.. list-table:: Rows on the drawn core, extracted ``vtoi`` and ``quad``
    :header-rows: 1
 
    * - Corner
      - gm, lowest to highest step (mS)
      - Steps (dB), limit 2.4 to 3.6
+     - Branch balance (dB), limit 1.0
    * - tt
-     - 0.825 to 2.308
-     - 2.966 to 2.993
+     - 0.805 to 2.228
+     - 2.926 to 2.964
+     - 0.234 to 0.236
    * - ss_cold
-     - 0.746 to 2.093
-     - 2.980 to 3.001
+     - 0.729 to 2.027
+     - 2.943 to 2.974
+     - 0.389 to 0.393
    * - ff_hot
-     - 0.915 to 2.508
-     - 2.886 to 2.939
+     - 0.884 to 2.391
+     - 2.834 to 2.912
+     - 0.869 to 0.870
 
-The same bench on the schematics gives the same steps to 0.0001 dB. The whole run of
-the configuration, with its planted fault, takes about 10 s.
+The same bench on the schematics (``signoff sim ... --schematic``) gives the same steps
+to 0.001 dB and a branch balance of 0.11 dB at tt, 0.51 dB at ss_cold and 0.74 dB at
+ff_hot. The whole run of the configuration, with its planted fault, takes about 45 s.
 
 The planted fault ``quad_gate_swap`` exchanges the gate nets of M8 and M9 in the
 script, which draws the lower pair switching with the wrong LO phase. LVS of the quad

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["quad", "ladder", "ssf"]
+CELLS = ["vtoi", "quad"]
 GAP_UM = 10.0
 
 
@@ -37,7 +37,7 @@ def main(folder, png):
     view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1600, 560)
+    view.save_image(png, 1600, 1000)
     print(f"wrote {png}")
 
 

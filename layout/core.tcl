@@ -444,11 +444,12 @@ proc quad {} {
     pin VSS metal1 -2.6 $ys0 6.0 $ys1
 }
 
-# gain ladder: four res_high_po bars of one width side by side with a
-# dummy at each end, the tap switches below them and the decoder from
-# kit cells below the switches. The bars' lengths share no unit and a
-# series split would add a contact head (about 58 ohm) at each joint, so
-# each resistor is one bar.
+# gain ladder: five res_high_po bars of one width side by side with a
+# dummy at each end (the first segment in two halves, R3A and R3B, with
+# tm between them), the tap switches below them, the decoder from kit
+# cells below the switches and the roll-off capacitor at the left. The
+# other lengths share no unit and a series split would add a contact head
+# (about 58 ohm) at each joint, so each of them is one bar.
 proc ladder {} {
     set pitch 7.0
     set bars {dummy 2.0 R3A 2.0 R3B 2.0 R2 1.63 R1 2.86 R0 4.53 dummy 4.53}
@@ -613,7 +614,7 @@ proc ladder {} {
 # super source follower. Top row: the PMOS mirror (1:10:1, the 10 split
 # round the two unit devices) and the shunt device M2 in one n-well.
 # Middle: the follower M1 in its own p-well over deep n-well, body ring
-# on ssfo. Bottom: the NMOS mirror (1:30, the 30 split round the diode).
+# on ssfo. Bottom: the NMOS sink (1:40, the 40 split round the diode).
 proc ssf {} {
     set pmirror {dummy 1 MP1 5 MP0 1 MP2 1 MP1 5 dummy 1}
     set nmirror {dummy 1 MN1 20 MN0 1 MN1 20 dummy 1}
@@ -780,10 +781,10 @@ proc ssf {} {
 # one common-centroid strip, with the reference diode and the start-up
 # switches at its left. Third row: the cascodes M5 and M4C, each in its own
 # p-well over one deep n-well, M5 split round M4C. Bottom row: the
-# degeneration resistors in the same order. The gate resistors and the
-# coupling capacitors stand at the left, the start-up capacitor and
-# inverter at the top right. X enters at the left; a and b leave at the
-# right.
+# degeneration resistors in the same order. The gate resistors, the
+# coupling capacitors and the start-up inverter stand at the left, the
+# start-up capacitor at the top right. X enters at the left; a and b leave
+# at the right.
 proc mixin {} {
     set y1 12.0
     set y2 0.0
@@ -1109,7 +1110,7 @@ proc mixin {} {
     rect metal3 [expr {$xa - 0.3}] [expr {$ytm - 0.3}] [expr {$xst + 1.3}] [expr {$ytm + 0.3}]
     stack metal3 metal4 $xst [expr {$ytm - 0.65}] [expr {$xst + 1.3}] [expr {$ytm + 0.65}]
     rect metal4 $xst [expr {$ytm - 0.65}] [expr {$xct - 3.0}] [expr {$ytm + 0.65}]
-    # bottom plate to VSS, from the margin at the right down to the ring
+    # bottom plate to VSS, from the margin at the right down to the VSS band
     set xcm [expr {$xct + 7.9 - 0.73 + 0.25}]
     via via2 $xcm [expr {$yct - 0.3}] [expr {$xcm + 1.2}] [expr {$yct + 0.3}]
     rect metal2 $xcm [expr {$y2 - 1.85}] [expr {$xcm + 1.2}] [expr {$yct + 0.3}]

@@ -1,0 +1,14 @@
+Minimum-length resistor under the width rule
+============================================
+
+The op-amp's zero resistors ``XRZP`` and ``XRZN`` are res_high_po_0p35 with l = 0.5 um,
+the kit generator's minimum. At that length the generator draws 0.34 um of resistor
+body between the contact heads, and Magic's full rules flag it as xhrpoly narrower than
+0.35 um (P+ poly.1a): two errors in ``opamp`` and in ``vtoi``. KLayout's deck finds
+nothing. At l = 0.505 um and above the body is 0.35 um and Magic is clean, but the
+extraction then reads l = 0.51 um, which LVS refuses against the schematic's 0.5 um
+(sizes within 1 %).
+
+Not fixed in the drawing, since the drawing must match the schematic. The cure is a
+schematic of l = 0.51 um for both resistors (1.52 instead of 1.50 kohm, which moves the
+Miller zero by 1 %), after which the drawing takes the same length.
