@@ -209,6 +209,14 @@ extracted.
      - 6.6, 39.6
      - most of it between ``a`` and ``b``, across ``XCAB``
 
+The branch-b gate nodes ``xmixin_g3x`` and ``xmixin_g3g`` carry 36 and 38 fF to VSS,
+most of it the bottom plates of ``XCX`` and ``XCG``, which the schematic puts on the gate
+side. Together with the 90 fF across each capacitor this lowers both coupling ratios by
+about 1.2 %, which is most of the 0.13 dB that the branch balance loses at 10 MHz
+against the schematic (row ``core_branch_balance`` at tt). With the gate nodes on the
+top plates (``XCX g3x X``, ``XCG g3g gb``) the plates' parasitic would load X and gb
+instead.
+
 The wiring between ``vtoi`` and the quad is not drawn: the core's schematic keeps its
 estimate of 20 fF on each of ``a`` and ``b``, beside those of ``outp`` and ``outn``.
 
@@ -273,6 +281,67 @@ i(a) - i(b) of each step, the steps between them and the branch balance
 The same bench on the schematics (``signoff sim ... --schematic``) gives the same steps
 to 0.001 dB and a branch balance of 0.11 dB at tt, 0.51 dB at ss_cold and 0.74 dB at
 ff_hot. The whole run of the configuration, with its planted fault, takes about 45 s.
+
+Main benches on the extracted core
+----------------------------------
+
+The main configuration simulates ``vtoi`` and the quad from their schematics until they
+get layout keys there. To run its benches on the drawn cells, add to
+``signoff/dobgain.toml``::
+
+    [[cell]]
+    name = "vtoi"
+    layout = "build/layout/vtoi.gds"
+    [[cell]]
+    name = "quad"
+    layout = "build/layout/quad.gds"
+
+The decks include ``ip/vtoi.sp``, and signoff puts the extracted ``vtoi`` in its place;
+the command bench ``stab`` also needs ``vtoi`` in place of ``ssf``, ``ladder``,
+``mixin`` and ``opamp`` in its cell list. The table gives one run of each short bench at
+tt with ``signoff sim ... --corner tt`` in such a configuration (extracted ``vtoi`` and
+quad, every other block from its schematic), against the same run of this revision's
+``signoff/dobgain.toml`` (schematic).
+
+.. list-table:: Main benches at tt
+   :header-rows: 1
+
+   * - Figure
+     - Extracted vtoi and quad
+     - Schematic
+   * - ifbw: bw_mhz, four steps
+     - 449.3 to 464.6
+     - 473.7 to 485.4
+   * - ifbw: spread_pct
+     - 3.40
+     - 2.46
+   * - ifbw: ratio_db (branch_balance), 10, 80, 160 MHz
+     - 0.155 to 0.487
+     - 0.029 to 0.130
+   * - ifbw: phase_deg (branch_antiphase)
+     - 0.25 to 1.53
+     - 0.61 to 1.87
+   * - trim: range_mv, lsb_mv
+     - 45.32 to 45.68, 0.357
+     - 45.30 to 45.66, 0.357
+   * - trim: gm_ms
+     - 2.201
+     - 2.202
+   * - gain: gain_max_db, step_db
+     - -1.917, 2.922 to 2.962
+     - -1.867, 2.922 to 2.962
+
+Two benches don't run as they stand. ``gain`` needs 22 minutes with the extracted
+``vtoi`` (7.7 on the schematic) and stops at its 20-minute allowance; the figures above
+are from a run allowed 45 minutes. The flat ``vtoi`` has every finger as a device of its
+own, 442 in all. ``stab`` stops at once (``stab: no subcircuit ssf to cut``): it cuts the
+follower's loop at ``XM2`` inside ``ssf`` and the op-amp's common-mode loop at ``XMC1``
+inside ``opamp``, neither of which exists in the flat cell, and it cuts the cascode, diode
+and joint loops at the ports of ``xmixin`` and ``xopamp`` in the schematic of ``vtoi``
+that it reads from ``ip/vtoi.sp``, whose leaf subcircuits are then missing. Only the
+output buffer's cut lies outside ``vtoi``. The benches ``comp`` and ``headroom`` probe
+devices inside the leaves (``@m.xtx.xcore.xvtoi.xssf.xm1...``) and nets such as
+``xvtoi.xssf.nd``, which the extracted cell names ``xssf_nd``.
 
 The planted fault ``quad_gate_swap`` exchanges the gate nets of M8 and M9 in the
 script, which draws the lower pair switching with the wrong LO phase. LVS of the quad
