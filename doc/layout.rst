@@ -35,9 +35,11 @@ The script has a few helpers and one procedure a cell:
 
    * - Procedure
      - What it draws
-   * - ``rect``, ``via``, ``stack``, ``pin``
+   * - ``rect``, ``via``, ``stack``, ``pin``, ``pinof``
      - a rectangle; a via with both its metals, inset for the enclosure rules; vias
-       between two metals on one rectangle; a labelled port on metal
+       between two metals on one rectangle; a labelled port on metal, whose first
+       rectangle is kept; that rectangle in the coordinates of the cell that placed the
+       block, from which ``vtoi`` draws its wiring
    * - ``device``
      - a kit device at its origin; the generator runs once for each set of parameters
    * - ``fingers``
@@ -63,7 +65,9 @@ The script has a few helpers and one procedure a cell:
      - loads a cell, draws it, writes the .mag and GDS and counts DRC errors
 
 The cells to build are the Makefile's ``LAYOUT_CELLS``, in an order that puts each block
-before ``vtoi``.
+before ``vtoi``: ``vtoi`` places its blocks at fixed offsets and finds their ports from the
+same session, so a block that moves a port keeps its wiring to ``vtoi`` as long as the
+route between them stays clear.
 
 Floorplan
 ---------

@@ -37,11 +37,27 @@ proc via {type x0 y0 x1 y1} {
     rect $type [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 - $dx}] [expr {$y1 - $dy}]
 }
 
-# paint, label and export a port
+# paint, label and export a port; the first rectangle of each port is
+# kept for the cells that place this one
 proc pin {net layer x0 y0 x1 y1} {
+    global pins drawing
     rect $layer $x0 $y0 $x1 $y1
     label $net c $layer
     port make
+    if {![info exists pins($drawing,$net)]} {
+        set pins($drawing,$net) [list $x0 $y0 $x1 $y1]
+    }
+}
+
+# a port's rectangle in the coordinates of the cell that placed its block
+proc pinof {cell net} {
+    global pins placed
+    if {![info exists pins($cell,$net)]} {
+        error "no port $net drawn in $cell: build it in the same session"
+    }
+    lassign $pins($cell,$net) x0 y0 x1 y1
+    lassign $placed($cell) dx dy
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
 # place a kit device with its origin at x y. The generator runs once for
@@ -1480,98 +1496,151 @@ proc opamp {} {
 # metal5 straps (VDD along the top and down the right, VSS along the bottom
 # and up the right). a and b leave at the right, the side facing the quad.
 proc vtoi {} {
+    global placed
     set place {ssf -164.5 57.6 ladder -135.5 11.5 mixin 0.0 0.0 opamp -50.0 -55.6}
     foreach {cell dx dy} $place {
         box values ${dx}um ${dy}um ${dx}um ${dy}um
         getcell $cell child 0 0 parent ${dx}um ${dy}um
         identify X$cell
         select clear
-        set off($cell) [list $dx $dy]
+        set placed($cell) [list $dx $dy]
     }
 
     # ssfo: the follower's riser down onto the ladder's pin
-    via via2 -128.75 18.6 -128.15 19.2
-    rect metal3 -128.75 18.6 -128.15 27.8
+    lassign [pinof ssf ssfo] x0 y0 x1 y1
+    lassign [pinof ladder ssfo] _ _ _ ly1
+    via via2 $x0 [expr {$ly1 - 0.6}] $x1 $ly1
+    rect metal3 $x0 [expr {$ly1 - 0.6}] $x1 [expr {$y0 + 0.1}]
 
-    # X: ladder band up to metal5, over to the mixer's metal4 line, down to inn
-    stack metal2 metal5 -96.8 -1.45 -95.2 0.15
-    rect metal5 -96.8 -1.45 -44.2 0.15
-    via via4 -45.8 -1.45 -44.2 0.15
-    rect metal5 -45.8 -46.8 -44.2 0.15
-    via via4 -45.8 -46.8 -44.2 -45.2
-    rect metal4 -45.8 -46.3 -24.6 -45.7
-    via via3 -25.2 -46.3 -24.6 -45.7
-    rect metal3 -25.2 -48.7 -24.6 -45.7
+    # X: the ladder's band up to metal5, over to the mixer's metal4 line and
+    # down to the op-amp's inn
+    lassign [pinof ladder X] _ ay0 ax1 ay1
+    set yx [expr {($ay0 + $ay1) / 2.0}]
+    set xs [expr {$ax1 - 2.4}]
+    stack metal2 metal5 $xs [expr {$yx - 0.8}] [expr {$xs + 1.6}] [expr {$yx + 0.8}]
+    lassign [pinof mixin X] mx0 _ _ _
+    set xv [expr {$mx0 + 24.2}]
+    rect metal5 $xs [expr {$yx - 0.8}] [expr {$xv + 1.6}] [expr {$yx + 0.8}]
+    via via4 $xv [expr {$yx - 0.8}] [expr {$xv + 1.6}] [expr {$yx + 0.8}]
+    lassign [pinof opamp inn] nx0 _ nx1 ny1
+    set yn [expr {$ny1 + 2.6}]
+    rect metal5 $xv [expr {$yn - 0.8}] [expr {$xv + 1.6}] [expr {$yx + 0.8}]
+    via via4 $xv [expr {$yn - 0.8}] [expr {$xv + 1.6}] [expr {$yn + 0.8}]
+    rect metal4 $xv [expr {$yn - 0.3}] $nx1 [expr {$yn + 0.3}]
+    via via3 $nx0 [expr {$yn - 0.3}] $nx1 [expr {$yn + 0.3}]
+    rect metal3 $nx0 [expr {$ny1 - 0.1}] $nx1 [expr {$yn + 0.3}]
 
-    # g5 and gb from the op-amp's outputs on metal4
-    rect metal3 -23.3 -48.7 -22.7 -40.7
-    via via3 -23.3 -41.3 -22.7 -40.7
-    rect metal4 -23.3 -41.3 -18.83 -40.7
-    rect metal4 -19.63 -41.3 -18.83 -36.9
-    rect metal3 -20.8 -48.7 -20.2 -42.7
-    via via3 -20.8 -43.3 -20.2 -42.7
-    rect metal4 -60.0 -43.3 -20.2 -42.7
-    rect metal4 -60.0 -43.3 -59.2 -36.9
-
-    # vref: inp up to metal4 and out to the left edge
-    rect metal3 -26.2 -48.7 -25.6 -47.7
-    via via3 -26.2 -48.3 -25.6 -47.7
-    pin vref metal4 -177.0 -48.3 -25.6 -47.7
-
-    # vcas: the mixer's pin down to the op-amp's vcm on metal4
-    via via3 -3.8 -37.0 -3.2 -36.4
-    pin vcas metal4 -3.8 -92.15 -3.2 -36.4
-    rect metal4 -4.545 -92.15 -3.2 -91.55
-    via via3 -4.545 -92.15 -3.945 -91.55
+    # g5 and gb from the op-amp's outputs, turning on metal4
+    lassign [pinof opamp outp] px0 _ px1 py1
+    lassign [pinof mixin g5] gx0 gy0 gx1 _
+    set yg [expr {$py1 + 7.6}]
+    rect metal3 $px0 [expr {$py1 - 0.1}] $px1 [expr {$yg + 0.3}]
+    via via3 $px0 [expr {$yg - 0.3}] $px1 [expr {$yg + 0.3}]
+    rect metal4 $px0 [expr {$yg - 0.3}] $gx1 [expr {$yg + 0.3}]
+    rect metal4 $gx0 [expr {$yg - 0.3}] $gx1 [expr {$gy0 + 0.1}]
+    lassign [pinof opamp outn] qx0 _ qx1 qy1
+    lassign [pinof mixin gb] bx0 by0 bx1 _
+    set ygb [expr {$qy1 + 5.6}]
+    rect metal3 $qx0 [expr {$qy1 - 0.1}] $qx1 [expr {$ygb + 0.3}]
+    via via3 $qx0 [expr {$ygb - 0.3}] $qx1 [expr {$ygb + 0.3}]
+    rect metal4 $bx0 [expr {$ygb - 0.3}] $qx1 [expr {$ygb + 0.3}]
+    rect metal4 $bx0 [expr {$ygb - 0.3}] $bx1 [expr {$by0 + 0.1}]
 
     # supplies: VDD along the top and down the right, VSS along the bottom
-    # and up the right
-    pin VDD metal5 -172.0 65.2 30.8 66.8
-    rect metal5 29.2 -58.4 30.8 66.8
-    pin VSS metal5 -177.0 -108.8 34.8 -107.2
-    rect metal5 33.2 -108.8 34.8 -0.75
-    # follower: VDD from the left end of its band, VSS likewise
-    rect metal2 -172.0 55.7 -169.0 56.4
-    stack metal2 metal5 -172.0 55.25 -170.4 56.85
-    rect metal5 -172.0 55.25 -170.4 66.8
-    rect metal2 -177.0 26.7 -169.0 27.4
-    stack metal2 metal5 -177.0 26.25 -175.4 27.85
-    rect metal5 -177.0 -108.8 -175.4 27.85
-    # ladder: VDD from its decoder rail, VSS from the bottom of its ring
-    rect metal1 -125.5 -7.02 -121.4 -6.54
-    stack metal1 metal5 -125.5 -7.6 -123.9 -6.0
-    rect metal5 -125.5 -7.6 -123.9 66.8
-    stack metal1 metal5 -131.3 -4.0 -129.7 -2.4
-    rect metal5 -131.3 -108.8 -129.7 -2.4
-    # mixer: VDD from its riser, VSS from its band on metal4 under the VDD trunk
-    stack metal3 metal5 20.7 9.15 22.3 10.75
-    rect metal5 20.7 9.15 30.8 10.75
-    rect metal2 24.4 -1.85 26.6 -1.25
-    stack metal2 metal4 25.0 -2.35 26.6 -0.75
-    rect metal4 25.0 -2.35 34.8 -0.75
-    via via4 33.2 -2.35 34.8 -0.75
-    # op-amp: VDD on metal5 to the trunk, VSS on metal2 under it
-    rect metal2 -3.5 -57.9 0.0 -57.3
-    stack metal2 metal5 -1.6 -58.4 0.0 -56.8
-    rect metal5 -1.6 -58.4 30.8 -56.8
-    rect metal2 23.45 -74.8 34.8 -74.4
-    stack metal2 metal5 33.2 -75.4 34.8 -73.8
+    # and up the right, 4.2 and 8.2 um beyond the mixer
+    lassign [pinof ssf VSS] fx0 fy0 _ fy1
+    set xleft [expr {$fx0 - 7.9}]
+    set ytop [expr {[lindex [pinof ssf ib] 3] + 2.6}]
+    set ybot [expr {[lindex [pinof opamp vcm] 1] - 5.2}]
+    lassign [pinof mixin a] _ _ xedge _
+    set xvdd [expr {$xedge + 4.2}]
+    set xvss [expr {$xedge + 8.2}]
+    lassign [pinof ssf VDD] dx0 dy0 _ dy1
+    pin VDD metal5 [expr {$dx0 - 2.9}] $ytop [expr {$xvdd + 1.6}] [expr {$ytop + 1.6}]
+    pin VSS metal5 $xleft $ybot [expr {$xvss + 1.6}] [expr {$ybot + 1.6}]
 
-    # the remaining ports, labelled over the blocks' own pins
-    pin ifg metal2 -169.1 41.4 -165.0 42.0
-    pin G1 metal1 -120.0 -10.45 -117.0 -10.15
-    pin G0 metal1 -120.0 -11.05 -117.0 -10.75
-    pin ib_ssf metal2 -158.395 61.6 -158.075 62.6
-    pin ib_mix metal2 -24.39 18.0 -23.79 18.6
-    pin ib_op metal2 -60.5 -57.66 -58.5 -57.28
-    pin a metal4 23.0 -13.05 25.0 -12.45
-    pin b metal3 23.0 -35.0 25.0 -34.4
+    # vref: inp up to metal4 and out to the left edge
+    lassign [pinof opamp inp] ix0 _ ix1 iy1
+    set yr [expr {$iy1 + 0.6}]
+    rect metal3 $ix0 [expr {$iy1 - 0.1}] $ix1 [expr {$yr + 0.3}]
+    via via3 $ix0 [expr {$yr - 0.3}] $ix1 [expr {$yr + 0.3}]
+    pin vref metal4 $xleft [expr {$yr - 0.3}] $ix1 [expr {$yr + 0.3}]
+
+    # vcas: the mixer's pin down to the op-amp's vcm on metal4
+    lassign [pinof mixin vcas] cx0 cy0 cx1 _
+    lassign [pinof opamp vcm] vx0 _ vx1 vy1
+    via via3 $cx0 $cy0 $cx1 [expr {$cy0 + 0.6}]
+    pin vcas metal4 $cx0 [expr {$vy1 - 0.6}] $cx1 [expr {$cy0 + 0.6}]
+    rect metal4 [expr {min($vx0, $cx0)}] [expr {$vy1 - 0.6}] [expr {max($vx1, $cx1)}] $vy1
+    via via3 $vx0 [expr {$vy1 - 0.6}] $vx1 $vy1
+
+    # follower: VDD and VSS from the left ends of their bands
+    set yc [expr {($dy0 + $dy1) / 2.0}]
+    rect metal2 [expr {$dx0 - 2.9}] $dy0 [expr {$dx0 + 0.1}] $dy1
+    stack metal2 metal5 [expr {$dx0 - 2.9}] [expr {$yc - 0.8}] [expr {$dx0 - 1.3}] [expr {$yc + 0.8}]
+    rect metal5 [expr {$dx0 - 2.9}] [expr {$yc - 0.8}] [expr {$dx0 - 1.3}] [expr {$ytop + 1.6}]
+    set yc [expr {($fy0 + $fy1) / 2.0}]
+    rect metal2 $xleft $fy0 [expr {$fx0 + 0.1}] $fy1
+    stack metal2 metal5 $xleft [expr {$yc - 0.8}] [expr {$xleft + 1.6}] [expr {$yc + 0.8}]
+    rect metal5 $xleft $ybot [expr {$xleft + 1.6}] [expr {$yc + 0.8}]
+
+    # ladder: VDD from its decoder rail, VSS from the bottom of its ring
+    # (the ring runs 0.1 um above its VSS pin's centre)
+    lassign [pinof ladder VDD] ex0 ey0 _ ey1
+    set yc [expr {($ey0 + $ey1) / 2.0}]
+    rect metal1 [expr {$ex0 - 4.1}] $ey0 $ex0 $ey1
+    stack metal1 metal5 [expr {$ex0 - 4.1}] [expr {$yc - 0.8}] [expr {$ex0 - 2.5}] [expr {$yc + 0.8}]
+    rect metal5 [expr {$ex0 - 4.1}] [expr {$yc - 0.8}] [expr {$ex0 - 2.5}] [expr {$ytop + 1.6}]
+    lassign [pinof ladder VSS] ux0 uy0 _ uy1
+    set yc [expr {($uy0 + $uy1) / 2.0 + 0.1}]
+    stack metal1 metal5 [expr {$ux0 - 9.9}] [expr {$yc - 0.8}] [expr {$ux0 - 8.3}] [expr {$yc + 0.8}]
+    rect metal5 [expr {$ux0 - 9.9}] $ybot [expr {$ux0 - 8.3}] [expr {$yc + 0.8}]
+
+    # mixer: VDD from the top of its riser, VSS from its band on metal4 under
+    # the VDD trunk
+    lassign [pinof mixin VDD] hx0 _ _ hy1
+    stack metal3 metal5 [expr {$hx0 - 0.5}] [expr {$hy1 - 1.6}] [expr {$hx0 + 1.1}] $hy1
+    rect metal5 [expr {$hx0 - 0.5}] [expr {$hy1 - 1.6}] [expr {$xvdd + 1.6}] $hy1
+    lassign [pinof mixin VSS] kx0 ky0 kx1 ky1
+    set yc [expr {($ky0 + $ky1) / 2.0}]
+    rect metal2 $kx0 $ky0 [expr {$kx1 + 1.6}] $ky1
+    stack metal2 metal4 $kx1 [expr {$yc - 0.8}] [expr {$kx1 + 1.6}] [expr {$yc + 0.8}]
+    rect metal4 $kx1 [expr {$yc - 0.8}] [expr {$xvss + 1.6}] [expr {$yc + 0.8}]
+    via via4 $xvss [expr {$yc - 0.8}] [expr {$xvss + 1.6}] [expr {$yc + 0.8}]
+    rect metal5 $xvss $ybot [expr {$xvss + 1.6}] [expr {$yc + 0.8}]
+
+    # op-amp: VDD on metal5 to the trunk, VSS on metal2 under it
+    lassign [pinof opamp VDD] ox0 oy0 ox1 oy1
+    set yc [expr {($oy0 + $oy1) / 2.0}]
+    rect metal2 $ox0 $oy0 [expr {$ox1 + 2.9}] $oy1
+    stack metal2 metal5 [expr {$ox1 + 1.3}] [expr {$yc - 0.8}] [expr {$ox1 + 2.9}] [expr {$yc + 0.8}]
+    rect metal5 [expr {$ox1 + 1.3}] [expr {$yc - 0.8}] [expr {$xvdd + 1.6}] [expr {$yc + 0.8}]
+    rect metal5 $xvdd [expr {$yc - 0.8}] [expr {$xvdd + 1.6}] [expr {$ytop + 1.6}]
+    lassign [pinof opamp VSS] wx0 wy0 _ wy1
+    set yc [expr {($wy0 + $wy1) / 2.0}]
+    rect metal2 $wx0 $wy0 [expr {$xvss + 1.6}] $wy1
+    stack metal2 metal5 $xvss [expr {$yc - 0.8}] [expr {$xvss + 1.6}] [expr {$yc + 0.8}]
+
+    # the remaining ports, labelled over the blocks' own pins: a and b at
+    # their right ends, the others at their left
+    foreach {cell net name layer} {ssf ifg ifg metal2 ladder G1 G1 metal1 ladder G0 G0 metal1
+            ssf ib ib_ssf metal2 mixin ib ib_mix metal2 opamp ib ib_op metal2
+            mixin a a metal4 mixin b b metal3} {
+        lassign [pinof $cell $net] x0 y0 x1 y1
+        if {$name in {a b}} {
+            pin $name $layer [expr {max($x0, $x1 - 2.0)}] $y0 $x1 $y1
+        } else {
+            pin $name $layer $x0 $y0 [expr {min($x1, $x0 + 2.0)}] $y1
+        }
+    }
 }
 
 # draw one block, write its .mag and GDS, and count Magic's DRC errors on a
 # flat copy (a generator cell alone has pads under the minimum area that
 # its wiring covers)
 proc build {cell} {
+    global drawing
+    set drawing $cell
     load $cell -silent
     cellname writeable $cell true
     $cell
