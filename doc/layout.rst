@@ -21,9 +21,9 @@ draw the plot below from the GDS, run
 .. figure:: layout.png
 
    ``vtoi`` (left) and ``quad`` (right), from the GDS of this revision's ``make layout``;
-   drawn layout, not extracted. In ``vtoi`` the follower is at the top left above the
-   ladder, the mixer in the middle with its coupling capacitors at its left, and the
-   op-amp below the mixer.
+   drawn layout, not extracted. In ``vtoi`` the mixer is at the upper right with its
+   coupling capacitors at its left, the op-amp below it, the ladder at the lower left
+   beside the op-amp and the follower above the ladder.
 
 Script
 ------
@@ -79,7 +79,7 @@ Floorplan
      - Area (um2)
      - Ports and their metal
    * - ``vtoi``
-     - 37192
+     - 26951
      - ``ifg`` ``ib_ssf`` ``ib_mix`` ``ib_op`` metal2; ``G1`` ``G0`` metal1; ``vref``
        ``vcas`` ``a`` metal4; ``b`` metal3; ``VDD`` ``VSS`` metal5
    * - ``quad``
@@ -94,16 +94,16 @@ that the placement leaves between them and the supply straps. ``vtoi`` wires its
 as follows:
 
 * ``ssfo`` drops 9 um on metal3 from the follower's output riser onto the ladder's pin.
-* ``X`` leaves the ladder's switch band on metal5, lands on the mixer's metal4 line,
-  which runs over the top plate of ``XCX`` to the branch-b mirror, and continues on
-  metal5 down to the op-amp's ``inn``.
+* ``X`` leaves the ladder's switch band on metal5 for a metal5 spine beside the
+  op-amp, which drops to the op-amp's ``inn`` and rises to the mixer's metal4 line; that
+  line runs over the top plate of ``XCX`` to the branch-b mirror.
 * ``g5`` and ``gb`` rise from the op-amp's outputs on metal3 and turn on metal4, about
   16 um and 52 um, to the mixer's M5 gates and to the top plate of ``XCG``.
 * ``vcas`` runs on metal4 from the mixer's M4C gates down to the op-amp's ``vcm``.
 * ``a`` and ``b`` leave the mixer at the right edge, the side that faces the quad.
 * ``VDD`` is a metal5 strap along the top and down the right, ``VSS`` one along the
-  bottom and up the right; each block reaches them by a via stack from its own supply
-  pin.
+  bottom, up the left and up the right; each block reaches them by a via stack from
+  its own supply pin.
 
 Matching
 --------
@@ -168,7 +168,8 @@ One mismatch with the rules remains. The op-amp's zero resistors ``XRZP`` and ``
 (l = 0.5 um, the generator's minimum) are drawn at the schematic's length, where the
 generator leaves 0.34 um of resistor body and Magic's rules report two errors of the
 0.35 um width rule (P+ poly.1a); KLayout's deck finds none. At l = 0.51 um the drawing is
-clean, and the schematic must then read l = 0.51 um.
+clean, and the schematic must then read l = 0.51 um; a copy of this revision with both
+at 0.51 um passes the core's configuration whole.
 
 Extracted nets and probes
 -------------------------
@@ -189,11 +190,11 @@ extracted.
      - To VSS
      - Note
    * - ``X`` (``x``)
-     - 197.1
-     - 42.6
-     - 90.5 fF of the total is to ``xmixin_g3x``, across ``XCX``
+     - 199.4
+     - 43.7
+     - 90.0 fF of the total is to ``xmixin_g3x``, across ``XCX``
    * - ``ssfo``
-     - 108.5
+     - 108.7
      - 39.8
      - 35.7 fF to VDD, 20.8 fF to the follower's drain ``nd``
    * - ``g5``
@@ -259,7 +260,7 @@ i(a) - i(b) of each step, the steps between them and the branch balance
      - 95 devices, 12 ports match
      - 5 devices, 7 ports match
    * - wiring capacitance (fF)
-     - 1475
+     - 1479
      - 256
 
 .. list-table:: Rows on the drawn core, extracted ``vtoi`` and ``quad``
@@ -272,11 +273,11 @@ i(a) - i(b) of each step, the steps between them and the branch balance
    * - tt
      - 0.805 to 2.228
      - 2.926 to 2.964
-     - 0.234 to 0.236
+     - 0.234 to 0.237
    * - ss_cold
      - 0.729 to 2.027
      - 2.943 to 2.974
-     - 0.389 to 0.393
+     - 0.389 to 0.392
    * - ff_hot
      - 0.884 to 2.391
      - 2.834 to 2.912
@@ -314,16 +315,16 @@ quad, every other block from its schematic), against the same run of this revisi
      - Extracted vtoi and quad
      - Schematic
    * - ifbw: bw_mhz, four steps
-     - 449.3 to 464.6
+     - 447.2 to 462.5
      - 473.7 to 485.4
    * - ifbw: spread_pct
-     - 3.40
+     - 3.42
      - 2.46
    * - ifbw: ratio_db (branch_balance), 10, 80, 160 MHz
-     - 0.155 to 0.487
+     - 0.155 to 0.486
      - 0.029 to 0.130
    * - ifbw: phase_deg (branch_antiphase)
-     - 0.25 to 1.53
+     - 0.10 to 1.53
      - 0.61 to 1.87
    * - trim: range_mv, lsb_mv
      - 45.32 to 45.68, 0.357

@@ -1488,23 +1488,28 @@ proc opamp {} {
     pin VSS metal2 [expr {$xm}] [expr {$rb - 0.7}] [expr {$xm + 1.2}] [expr {$rb - 0.3}]
 }
 
-# V-to-I stage: the follower above the ladder at the left, the micromixer
-# input in the middle with the op-amp below it. The four blocks are placed
-# by their origins. ssfo drops straight from the follower onto the ladder;
-# X runs on metal5 from the ladder to the mixer and down to the op-amp's
-# inn; g5 and gb rise from the op-amp's outputs on metal4. VDD and VSS are
-# metal5 straps (VDD along the top and down the right, VSS along the bottom
-# and up the right). a and b leave at the right, the side facing the quad.
+# V-to-I stage: the micromixer input at the right with the op-amp below
+# it, the ladder at the lower left beside the op-amp and the follower above
+# the ladder. The four blocks are placed by their origins and wired from
+# their ports. ssfo drops straight from the follower onto the ladder; X
+# runs on metal5 from the ladder past the op-amp's inn to the mixer; g5 and
+# gb rise from the op-amp's outputs. VDD and VSS are metal5 straps round the
+# blocks. a and b leave at the right, the side facing the quad.
 proc vtoi {} {
     global placed
-    set place {ssf -164.5 57.6 ladder -135.5 11.5 mixin 0.0 0.0 opamp -50.0 -55.6}
+    set place {ssf -138.3 -12.7 ladder -109.3 -58.8 mixin 0.0 0.0 opamp -50.0 -55.6}
     foreach {cell dx dy} $place {
         box values ${dx}um ${dy}um ${dx}um ${dy}um
         getcell $cell child 0 0 parent ${dx}um ${dy}um
+        lappend extent {*}[lmap v [box values] {expr {$v / 200.0}}]
         identify X$cell
         select clear
         set placed($cell) [list $dx $dy]
     }
+    set xmin [tcl::mathfunc::min {*}[lmap {x0 y0 x1 y1} $extent {set x0}]]
+    set ymin [tcl::mathfunc::min {*}[lmap {x0 y0 x1 y1} $extent {set y0}]]
+    set xmax [tcl::mathfunc::max {*}[lmap {x0 y0 x1 y1} $extent {set x1}]]
+    set ymax [tcl::mathfunc::max {*}[lmap {x0 y0 x1 y1} $extent {set y1}]]
 
     # ssfo: the follower's riser down onto the ladder's pin
     lassign [pinof ssf ssfo] x0 y0 x1 y1
@@ -1512,19 +1517,20 @@ proc vtoi {} {
     via via2 $x0 [expr {$ly1 - 0.6}] $x1 $ly1
     rect metal3 $x0 [expr {$ly1 - 0.6}] $x1 [expr {$y0 + 0.1}]
 
-    # X: the ladder's band up to metal5, over to the mixer's metal4 line and
-    # down to the op-amp's inn
+    # X: the ladder's band up to metal5, across to a metal5 spine that rises
+    # past the op-amp's inn to the mixer's metal4 line
     lassign [pinof ladder X] _ ay0 ax1 ay1
-    set yx [expr {($ay0 + $ay1) / 2.0}]
+    set yl [expr {($ay0 + $ay1) / 2.0}]
     set xs [expr {$ax1 - 2.4}]
-    stack metal2 metal5 $xs [expr {$yx - 0.8}] [expr {$xs + 1.6}] [expr {$yx + 0.8}]
-    lassign [pinof mixin X] mx0 _ _ _
+    stack metal2 metal5 $xs [expr {$yl - 0.8}] [expr {$xs + 1.6}] [expr {$yl + 0.8}]
+    lassign [pinof mixin X] mx0 my0 _ my1
+    set yx [expr {($my0 + $my1) / 2.0}]
     set xv [expr {$mx0 + 24.2}]
-    rect metal5 $xs [expr {$yx - 0.8}] [expr {$xv + 1.6}] [expr {$yx + 0.8}]
+    rect metal5 $xs [expr {$yl - 0.8}] [expr {$xv + 1.6}] [expr {$yl + 0.8}]
+    rect metal5 $xv [expr {min($yl, $yx) - 0.8}] [expr {$xv + 1.6}] [expr {max($yl, $yx) + 0.8}]
     via via4 $xv [expr {$yx - 0.8}] [expr {$xv + 1.6}] [expr {$yx + 0.8}]
     lassign [pinof opamp inn] nx0 _ nx1 ny1
     set yn [expr {$ny1 + 2.6}]
-    rect metal5 $xv [expr {$yn - 0.8}] [expr {$xv + 1.6}] [expr {$yx + 0.8}]
     via via4 $xv [expr {$yn - 0.8}] [expr {$xv + 1.6}] [expr {$yn + 0.8}]
     rect metal4 $xv [expr {$yn - 0.3}] $nx1 [expr {$yn + 0.3}]
     via via3 $nx0 [expr {$yn - 0.3}] $nx1 [expr {$yn + 0.3}]
@@ -1546,15 +1552,14 @@ proc vtoi {} {
     rect metal4 $bx0 [expr {$ygb - 0.3}] $qx1 [expr {$ygb + 0.3}]
     rect metal4 $bx0 [expr {$ygb - 0.3}] $bx1 [expr {$by0 + 0.1}]
 
-    # supplies: VDD along the top and down the right, VSS along the bottom
-    # and up the right, 4.2 and 8.2 um beyond the mixer
+    # supplies: VDD along the top and down the right, VSS along the bottom,
+    # up the left and up the right, clear of the blocks
     lassign [pinof ssf VSS] fx0 fy0 _ fy1
-    set xleft [expr {$fx0 - 7.9}]
-    set ytop [expr {[lindex [pinof ssf ib] 3] + 2.6}]
-    set ybot [expr {[lindex [pinof opamp vcm] 1] - 5.2}]
-    lassign [pinof mixin a] _ _ xedge _
-    set xvdd [expr {$xedge + 4.2}]
-    set xvss [expr {$xedge + 8.2}]
+    set xleft [expr {$xmin - 4.0}]
+    set ytop [expr {$ymax + 2.6}]
+    set ybot [expr {$ymin - 5.2}]
+    set xvdd [expr {$xmax + 4.2}]
+    set xvss [expr {$xmax + 8.2}]
     lassign [pinof ssf VDD] dx0 dy0 _ dy1
     pin VDD metal5 [expr {$dx0 - 2.9}] $ytop [expr {$xvdd + 1.6}] [expr {$ytop + 1.6}]
     pin VSS metal5 $xleft $ybot [expr {$xvss + 1.6}] [expr {$ybot + 1.6}]

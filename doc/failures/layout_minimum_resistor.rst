@@ -10,5 +10,8 @@ extraction then reads l = 0.51 um, which LVS refuses against the schematic's 0.5
 (sizes within 1 %).
 
 Not fixed in the drawing, since the drawing must match the schematic. The cure is a
-schematic of l = 0.51 um for both resistors (1.52 instead of 1.50 kohm, which moves the
-Miller zero by 1 %), after which the drawing takes the same length.
+schematic of l = 0.51 um for both resistors (about 9 ohm more, 0.6 % by the
+generator's estimate, which moves the Miller zero by as much), after which the drawing
+takes the same length. A copy of this
+revision with both the schematic and the drawing at 0.51 um passes the core's sign-off
+configuration whole (``signoff run signoff/dobgain_core.toml``: SIGNOFF PASS).
