@@ -336,7 +336,7 @@ quad, every other block from its schematic), against the same run of this revisi
      - -1.917, 2.922 to 2.962
      - -1.867, 2.922 to 2.962
 
-Two benches don't run as they stand. ``gain`` needs 22 minutes with the extracted
+Two benches don't run as they stand. ``gain`` needs 21 minutes with the extracted
 ``vtoi`` (7.7 on the schematic) and stops at its 20-minute allowance; the figures above
 are from a run allowed 45 minutes. The flat ``vtoi`` has every finger as a device of its
 own, 442 in all. ``stab`` stops at once (``stab: no subcircuit ssf to cut``): it cuts the
