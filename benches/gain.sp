@@ -1,32 +1,18 @@
 Conversion gain at each step
-.include ip/txpath.sp
 .param pif=-30
 .param vif={2*sqrt(2*50*1e-3*10**(pif/10))}
 .param gain1=1 gain0=1
 
-* supplies and pins
-vdd VDD 0 {vdd}
-ven EN 0 {vdd}
-vg1 G1 0 {vdd*gain1}
-vg0 G0 0 {vdd*gain0}
-vclr clr 0 0
-vset set 0 {vdd}
-
-* IF at -30 dBm available, cosine start for a small coupling transient
-vif ifs 0 dc 0 sin(0 {vif} 10e6 0 0 90)
+* IF at -30 dBm available, started 4.55 deg early: the phase lead of the
+* 10 pF, 20 kohm coupling at 10 MHz, so that the coupling starts near its steady state
+vif ifs 0 dc 0 sin(0 {vif} 10e6 0 0 -4.55)
 rif ifs IFIN 50
-* LO 2.43 GHz, 0.4 V a side, 50 ohm a side
-vlop lops 0 dc 0 sin(0 0.4 2.43e9)
-vlon lons 0 dc 0 sin(0 -0.4 2.43e9)
-rlop lops LOP 50
-rlon lons LON 50
 
-* calibrated state: trim at mid-scale, sense released
-xtx IFIN LOP LON RFOUT EN G1 G0 clr clr clr clr set clr clr clr clr clr clr clr clr sp sn VDD 0 txpath
-rload RFOUT 0 50
+.include benches/drive.inc
 
-.save v(rfout)
-.tran 4p 302n 195n 4p
+* window 300 to 400 ns, checked against the period before it
+.save v(rfout) v(ifg)
+.tran 4p 402n 195n 4p
 .control
 set num_threads=1
 set wr_singlescale
@@ -52,6 +38,7 @@ foreach step 3 2 1 0
   reset
   run
   wrdata rfout_g{$step}.txt v(rfout)
+  wrdata ifg_g{$step}.txt v(ifg)
   destroy all
 end
 .endc

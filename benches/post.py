@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # The script is started as benches/post.py, so the project root is put on the path.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -17,6 +19,7 @@ from dobgain.measure import (
     conversion_gain_db,
     gain_at_output,
     oip3_dbm,
+    period_means,
     source_amplitude,
     spread_pct,
     step_differences,
@@ -44,29 +47,56 @@ def run_folder():
     return Path(folder)
 
 
-def tones(path, options, frequencies):
+def tones(path, options, frequencies, steady=1):
+    """Tones in the window, and the largest change of the first few (steady) from the
+    window just before it."""
     time, value = read_transient(path)
     length = options.periods / options.fif
     progress(f"{path.name}: {len(time)} points, window {options.t0:g} s + {length:g} s")
-    return tone_power(time, value, options.t0, length, frequencies)
+    now = tone_power(time, value, options.t0, length, frequencies)
+    before = tone_power(time, value, options.t0 - length, length, frequencies[:steady])
+    drift = max(abs(a.power_dbm - b.power_dbm) for a, b in zip(now, before))
+    return now, drift
+
+
+def dc_drift(path, options):
+    """Change of a node's mean between the window and the period before it."""
+    time, value = read_transient(path)
+    length = options.periods / options.fif
+    (now,) = period_means(time, value, options.t0, length, length)
+    (before,) = period_means(time, value, options.t0 - length, length, length)
+    return abs(now - before)
+
+
+def envelope(path, options):
+    """Least and largest LO-period mean of a current in the window, in uA."""
+    time, value = read_transient(path)
+    length = options.periods / options.fif
+    means = np.abs(period_means(time, value, options.t0, length, 1 / options.flo))
+    return 1e6 * means.min(), 1e6 * means.max()
 
 
 def top(options, folder):
-    upper, carrier = tones(folder / "rfout.txt", options,
-                           [options.flo + options.fif, options.flo])
+    (upper, carrier), drift = tones(folder / "rfout.txt", options,
+                                   [options.flo + options.fif, options.flo])
     return [
         ("gain_db", conversion_gain_db(upper.power_dbm, options.pin_dbm)),
         ("lo_ft_dbm", carrier.power_dbm),
+        ("drift_db", drift),
     ]
 
 
 def gain(options, folder):
-    gains = []
+    gains, drifts, shifts = [], [], []
     for step in range(STEPS):
-        (upper,) = tones(folder / f"rfout_g{step}.txt", options, [options.flo + options.fif])
+        (upper,), drift = tones(folder / f"rfout_g{step}.txt", options,
+                                [options.flo + options.fif])
         gains.append(conversion_gain_db(upper.power_dbm, options.pin_dbm))
+        drifts.append(drift)
+        shifts.append(dc_drift(folder / f"ifg_g{step}.txt", options))
     steps = [("step_db", difference) for difference in step_differences(gains)]
-    return [("gain_max_db", gains[-1])] + steps
+    return [("gain_max_db", gains[-1])] + steps + [
+        ("drift_db", max(drifts)), ("ifg_drift_mv", 1e3 * max(shifts))]
 
 
 def ifbw(options, folder):
@@ -87,11 +117,16 @@ def comp(options, folder):
     if surplus.exists():
         raise PostError(f"{surplus.name} exists but --pin-dbm gives {len(levels)} levels")
 
-    # measure the sideband at each level
-    outputs = []
+    # measure the sideband and both branch currents at each level
+    outputs, drifts, shifts, branches = [], [], [], []
     for index in range(len(levels)):
-        (upper,) = tones(folder / f"comp_{index}.txt", options, [options.flo + options.fif])
+        (upper,), drift = tones(folder / f"comp_{index}.txt", options,
+                                [options.flo + options.fif])
         outputs.append(upper.power_dbm)
+        drifts.append(drift)
+        shifts.append(dc_drift(folder / f"ifg_{index}.txt", options))
+        branches.append(envelope(folder / f"ia_{index}.txt", options)
+                        + envelope(folder / f"ib_{index}.txt", options))
 
     # compare with the lowest level
     lowest = levels.index(min(levels))
@@ -99,17 +134,25 @@ def comp(options, folder):
     compression = compression_db(levels, outputs, small_signal, options.target_dbm)
     target_gain = gain_at_output(levels, outputs, options.target_dbm)
     drive = source_amplitude(options.target_dbm - target_gain, options.source_ohm)
-    return [("compression_db", compression), ("if_peak_mv", float(drive) * 1e3)]
+
+    # branch swings at the target output, between the levels that bracket it
+    order = np.argsort(outputs)
+    swings = [float(np.interp(options.target_dbm, np.asarray(outputs)[order],
+                              np.asarray([branch[k] for branch in branches])[order]))
+              for k in range(4)]
+    names = ["a_min_ua", "a_max_ua", "b_min_ua", "b_max_ua"]
+    return [("compression_db", compression), ("if_peak_mv", float(drive) * 1e3)] + list(
+        zip(names, swings)) + [("drift_db", max(drifts)), ("ifg_drift_mv", 1e3 * max(shifts))]
 
 
 def twotone(options, folder):
     first, second, lo = options.fif, options.fif2, options.flo
     frequencies = [lo + first, lo + second, lo + 2 * first - second, lo + 2 * second - first]
-    upper_first, upper_second, lower_product, upper_product = tones(
-        folder / "twotone.txt", options, frequencies)
+    (upper_first, upper_second, lower_product, upper_product), drift = tones(
+        folder / "twotone.txt", options, frequencies, steady=2)
     intercept = oip3_dbm([upper_first.power_dbm, upper_second.power_dbm],
                          [lower_product.power_dbm, upper_product.power_dbm])
-    return [("oip3_dbm", intercept)]
+    return [("oip3_dbm", intercept), ("drift_db", drift)]
 
 
 def parser():

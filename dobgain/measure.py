@@ -103,6 +103,49 @@ def tone_power(time, value, start, length, frequencies, load=50.0, content=None)
     return tones
 
 
+def period_means(time, value, start, length, period):
+    """Mean of the waveform over each whole period in the window [start, start + length).
+
+    Averaging over the carrier period leaves the slow envelope, for example a branch
+    current's IF swing with its LO-rate ripple removed.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    if length <= 0 or period <= 0:
+        raise MeasurementError("window length and period must be positive")
+
+    # check the periods are whole
+    count = length / period
+    if abs(count - round(count)) > BIN_TOLERANCE:
+        raise MeasurementError(
+            f"the {length:g} s window is {count:.6g} periods of {period:g} s, not a whole number")
+    count = int(round(count))
+    if time[0] > start or time[-1] < start + length:
+        raise MeasurementError(
+            f"window {start:g} s to {start + length:g} s is not covered by data "
+            f"from {time[0]:g} s to {time[-1]:g} s")
+
+    # check the simulator steps
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    last = np.searchsorted(time, start + length, side="left")
+    longest = np.diff(time[first:last + 1]).max()
+    if longest > period / STEPS_PER_PERIOD:
+        raise MeasurementError(
+            f"simulator step {longest:g} s in the window is longer than "
+            f"{period / STEPS_PER_PERIOD:g} s (1/{STEPS_PER_PERIOD} of the period)")
+
+    # average each period, sampled at the middle of each slice
+    instants = start + period * (np.arange(count * SAMPLES_PER_PERIOD) + 0.5) / SAMPLES_PER_PERIOD
+    samples = np.interp(instants, time, value)
+    return samples.reshape(count, SAMPLES_PER_PERIOD).mean(axis=1)
+
+
 def conversion_gain_db(output_dbm, available_input_dbm):
     """Output sideband power over available IF power."""
     return output_dbm - available_input_dbm

@@ -12,6 +12,7 @@ from dobgain.measure import (
     dbm,
     gain_at_output,
     oip3_dbm,
+    period_means,
     source_amplitude,
     spread_pct,
     step_differences,
@@ -175,3 +176,36 @@ def test_spread():
 def test_oip3_takes_weaker_fundamental_and_worse_product():
     assert oip3_dbm([-20.0, -21.0], [-60.0, -58.0]) == pytest.approx(-21.0 + 37.0 / 2)
     assert oip3_dbm([-21.0, -20.0], [-58.0, -60.0]) == pytest.approx(-21.0 + 37.0 / 2)
+
+
+def test_period_means_remove_the_carrier():
+    # 300 uA with a 50 uA IF swing and 2 f_LO ripple: the LO-period means follow the IF
+    time = uneven_time(120e-9)
+    current = 300e-6 + 50e-6 * np.sin(2 * np.pi * IF * time) + 1e-4 * np.cos(4 * np.pi * LO * time)
+    means = period_means(time, current, 10e-9, WINDOW, 1 / LO)
+    assert len(means) == 243
+    assert means.max() == pytest.approx(350e-6, abs=0.2e-6)
+    assert means.min() == pytest.approx(250e-6, abs=0.2e-6)
+
+
+def test_period_means_of_a_ramp():
+    time = uneven_time(120e-9)
+    means = period_means(time, 1e6 * time, 10e-9, WINDOW, WINDOW / 2)
+    assert means == pytest.approx([0.035, 0.085], abs=1e-6)
+
+
+@pytest.mark.parametrize("start, length, period, message", [
+    (10e-9, WINDOW, 0.3e-9, "not a whole number"),
+    (50e-9, WINDOW, 1 / LO, "not covered"),
+    (10e-9, WINDOW, -1e-9, "must be positive"),
+])
+def test_period_means_refuse(start, length, period, message):
+    time = uneven_time(120e-9)
+    with pytest.raises(MeasurementError, match=message):
+        period_means(time, np.ones_like(time), start, length, period)
+
+
+def test_period_means_refuse_coarse_steps():
+    time = np.linspace(0, 120e-9, 1201)
+    with pytest.raises(MeasurementError, match="simulator step"):
+        period_means(time, np.ones_like(time), 10e-9, WINDOW, 1 / LO)

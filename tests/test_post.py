@@ -13,7 +13,9 @@ POST = ROOT / "benches" / "post.py"
 
 LO = 2.43e9
 IF = 10e6
-WINDOW = ["--t0", "20e-9", "--periods", "1"]
+# window 120 to 220 ns, checked against 20 to 120 ns
+STEPS = 4
+WINDOW = ["--t0", "120e-9", "--periods", "1"]
 
 # 100 mV open circuit behind 50 ohm
 SOURCE = 0.1
@@ -47,6 +49,17 @@ def sideband(time, amplitude, carrier=1e-3):
             + carrier * np.sin(2 * np.pi * LO * time))
 
 
+def if_node(time):
+    # IF on a bias node, whole periods in every window
+    return 0.6 + 0.05 * np.sin(2 * np.pi * IF * time)
+
+
+def branch(time, bias, swing):
+    # a branch current: bias, IF swing and LO-rate ripple that the envelope removes
+    return (bias + swing * np.sin(2 * np.pi * IF * time)
+            + 200e-6 * np.cos(2 * np.pi * 2 * LO * time))
+
+
 def run_post(folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     print("post.py", " ".join(arguments))
@@ -70,21 +83,43 @@ def assert_failed(run, message):
 
 
 def test_top(tmp_path):
-    time = uneven_time(125e-9)
+    time = uneven_time(225e-9)
     write_transient(tmp_path / "rfout.txt", time, sideband(time, 0.03, carrier=1.5e-3))
     printed = figures(run_post(tmp_path, "top", *WINDOW, "--pin-dbm", str(PIN_DBM)))
     assert printed["gain_db"] == pytest.approx([10 * np.log10(4 * (0.03 / SOURCE) ** 2)], abs=0.02)
     assert printed["lo_ft_dbm"] == pytest.approx([10 * np.log10(1.5e-3**2 / 100 / 1e-3)], abs=0.02)
+    assert printed["drift_db"][0] == pytest.approx(0, abs=0.01)
 
 
 def test_gain(tmp_path):
-    time = uneven_time(125e-9)
+    time = uneven_time(225e-9)
     gains = [-14.2, -11.0, -8.1, -5.0]
     for step, gain in enumerate(gains):
         write_transient(tmp_path / f"rfout_g{step}.txt", time, sideband(time, peak(PIN_DBM + gain)))
+        write_transient(tmp_path / f"ifg_g{step}.txt", time, if_node(time))
     printed = figures(run_post(tmp_path, "gain", *WINDOW, "--pin-dbm", str(PIN_DBM)))
     assert printed["gain_max_db"] == pytest.approx([-5.0], abs=0.02)
     assert printed["step_db"] == pytest.approx([3.1, 2.9, 3.2], abs=0.002)
+    assert printed["drift_db"][0] == pytest.approx(0, abs=0.01)
+    assert printed["ifg_drift_mv"][0] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("settling", [0, 2])
+def test_gain_shows_a_settling_window(tmp_path, settling):
+    # a sideband growing 10 % and a node falling 4 mV between the two windows, in either step
+    time = uneven_time(225e-9)
+    growth = 1 + 0.1 * np.clip((time - 20e-9) / 200e-9, 0, 1)
+    fall = -4e-3 * np.clip((time - 20e-9) / 100e-9, 0, 1)
+    for step in range(STEPS):
+        moving = step == settling
+        write_transient(tmp_path / f"rfout_g{step}.txt", time,
+                        sideband(time, 0.03 * (growth if moving else 1)))
+        write_transient(tmp_path / f"ifg_g{step}.txt", time, if_node(time) + (fall if moving else 0))
+    printed = figures(run_post(tmp_path, "gain", *WINDOW, "--pin-dbm", str(PIN_DBM)))
+    # mean amplitude 1.075 against 1.025 of the first window
+    assert printed["drift_db"][0] == pytest.approx(20 * np.log10(1.075 / 1.025), abs=0.02)
+    # means -2 mV and -4 mV in the two windows
+    assert printed["ifg_drift_mv"][0] == pytest.approx(2.0, abs=0.05)
 
 
 def test_ifbw(tmp_path):
@@ -101,26 +136,38 @@ def test_ifbw(tmp_path):
 
 def test_comp(tmp_path):
     # gains -5.8, -5.0, -5.3 dB, small-signal level second
-    time = uneven_time(125e-9)
+    time = uneven_time(225e-9)
     levels = [-12.0, -40.0, -14.0]
     outputs = [-17.8, -45.0, -19.3]
+    swings = [100e-6, 10e-6, 80e-6]
     for index, output in enumerate(outputs):
         write_transient(tmp_path / f"comp_{index}.txt", time, sideband(time, peak(output)))
+        write_transient(tmp_path / f"ifg_{index}.txt", time, if_node(time))
+        write_transient(tmp_path / f"ia_{index}.txt", time, branch(time, -400e-6, swings[index]))
+        write_transient(tmp_path / f"ib_{index}.txt", time,
+                        branch(time, -300e-6, -0.5 * swings[index]))
     printed = figures(run_post(tmp_path, "comp", *WINDOW, "--pin-dbm", *map(str, levels)))
     target_gain = -5.3 + (1.3 / 1.5) * -0.5
     assert printed["compression_db"] == pytest.approx([-5.0 - target_gain], abs=0.01)
     drive = np.sqrt(8 * 50 * 1e-3 * 10 ** ((-18.0 - target_gain) / 10)) * 1e3
     assert printed["if_peak_mv"] == pytest.approx([drive], rel=5e-3)
 
+    # swings at -18 dBm output: 1.3 / 1.5 of the way from 80 uA to 100 uA
+    swing = 80 + (1.3 / 1.5) * 20
+    assert printed["a_min_ua"] == pytest.approx([400 - swing], abs=0.5)
+    assert printed["a_max_ua"] == pytest.approx([400 + swing], abs=0.5)
+    assert printed["b_min_ua"] == pytest.approx([300 - swing / 2], abs=0.5)
+    assert printed["b_max_ua"] == pytest.approx([300 + swing / 2], abs=0.5)
+
 
 def test_twotone(tmp_path):
     # cubic y = x - a x^3 of two tones of amplitude A
     amplitude, cubic = 0.05, 4.0
-    time = uneven_time(230e-9)
+    time = uneven_time(430e-9)
     tones = amplitude * (np.cos(2 * np.pi * (LO + IF) * time)
                          + np.cos(2 * np.pi * (LO + 1.5 * IF) * time))
     write_transient(tmp_path / "twotone.txt", time, tones - cubic * tones**3)
-    printed = figures(run_post(tmp_path, "twotone", "--t0", "20e-9", "--periods", "2"))
+    printed = figures(run_post(tmp_path, "twotone", "--t0", "220e-9", "--periods", "2"))
 
     # fundamental A - 9/4 a A^3, products 3/4 a A^3
     fundamental = amplitude - 9 / 4 * cubic * amplitude**3
@@ -134,12 +181,12 @@ def test_twotone(tmp_path):
     ((0.05, 0.04), (5e-4, 2e-4)),
 ])
 def test_twotone_takes_worst_case(tmp_path, fundamentals, products):
-    time = uneven_time(230e-9)
+    time = uneven_time(430e-9)
     frequencies = [LO + IF, LO + 1.5 * IF, LO + 0.5 * IF, LO + 2 * IF]
     value = sum(amplitude * np.cos(2 * np.pi * frequency * time)
                 for amplitude, frequency in zip(fundamentals + products, frequencies))
     write_transient(tmp_path / "twotone.txt", time, value)
-    printed = figures(run_post(tmp_path, "twotone", "--t0", "20e-9", "--periods", "2"))
+    printed = figures(run_post(tmp_path, "twotone", "--t0", "220e-9", "--periods", "2"))
 
     # weaker fundamental 40 mV, worse product 0.5 mV
     fundamental = 10 * np.log10(0.04**2 / 100 / 1e-3)
@@ -149,17 +196,35 @@ def test_twotone_takes_worst_case(tmp_path, fundamentals, products):
 
 
 def test_twotone_needs_whole_periods(tmp_path):
-    time = uneven_time(125e-9)
+    time = uneven_time(225e-9)
     write_transient(tmp_path / "twotone.txt", time, sideband(time, 0.03))
     assert_failed(run_post(tmp_path, "twotone", *WINDOW), "not a whole number")
 
 
 def test_missing_file(tmp_path):
-    time = uneven_time(125e-9)
+    time = uneven_time(225e-9)
     for step in range(3):
         write_transient(tmp_path / f"rfout_g{step}.txt", time, sideband(time, 0.03))
+        write_transient(tmp_path / f"ifg_g{step}.txt", time, if_node(time))
     assert_failed(run_post(tmp_path, "gain", *WINDOW, "--pin-dbm", "-16"),
                   "rfout_g3.txt: no such file")
+
+
+def test_missing_branch_current(tmp_path):
+    time = uneven_time(225e-9)
+    for index in range(2):
+        write_transient(tmp_path / f"comp_{index}.txt", time, sideband(time, 0.03 * (index + 1)))
+        write_transient(tmp_path / f"ifg_{index}.txt", time, if_node(time))
+        write_transient(tmp_path / f"ia_{index}.txt", time, branch(time, -4e-4, 1e-5))
+    assert_failed(run_post(tmp_path, "comp", *WINDOW, "--pin-dbm", "-40", "-34"),
+                  "ib_0.txt: no such file")
+
+
+def test_window_needs_the_period_before(tmp_path):
+    time = uneven_time(225e-9)
+    write_transient(tmp_path / "rfout.txt", time, sideband(time, 0.03))
+    assert_failed(run_post(tmp_path, "top", "--t0", "50e-9", "--periods", "1",
+                           "--pin-dbm", "-16"), "is not covered by data")
 
 
 def test_garbled_file(tmp_path):
@@ -179,7 +244,7 @@ def test_flat_response(tmp_path):
 
 
 def test_surplus_level(tmp_path):
-    time = uneven_time(125e-9)
+    time = uneven_time(225e-9)
     for index in range(3):
         write_transient(tmp_path / f"comp_{index}.txt", time, sideband(time, 0.03))
     assert_failed(run_post(tmp_path, "comp", *WINDOW, "--pin-dbm", "-40", "-14"),
