@@ -40,7 +40,7 @@ XCG gb g3g sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCD g5 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * start-up: the branch-b gates are tied to the reference diode until 0.3 uA into
-* 0.5 pF trips the inverter, 2 to 2.6 us after the bias starts. Through the RC alone the
+* 0.5 pF trips the inverter, 1.8 to 2.6 us after the bias starts. Through the RC alone the
 * gates settle in about 6 us, because the op-amp output that drives XCG moves with them.
 XMT tmr ib VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCT tmr VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

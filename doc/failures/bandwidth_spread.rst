@@ -9,6 +9,6 @@ at ss_cold, against the specification's stretch of 25 %. Shorting the combiner m
 of these figures.
 
 Fix: the ladder's first segment, which every step passes, is split and 1.8 pF put at its
-middle. That pole sets the roll-off for all steps: 464 to 479 MHz at tt, 343 to 370 MHz at
-ss_cold and 587 to 599 MHz at ff_hot, a spread of 2.0 to 8.0 %, with no effect at 10 MHz.
+middle. That pole sets the roll-off for all steps: 465 to 480 MHz at tt, 343 to 371 MHz at
+ss_cold and 587 to 599 MHz at ff_hot, a spread of 2.0 to 7.9 %, with no effect at 10 MHz.
 Capacitors at the lower taps instead slowed the highest step as much as the others.

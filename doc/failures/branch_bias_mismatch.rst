@@ -8,4 +8,5 @@ cancel. ``ifbw`` with mismatch (schematic, ss_cold, 5 samples) gave |i(a)/i(b)| 
 and 14 % less in the branches, from 10/1 core devices and 2/0.5 mirror units.
 
 Fix: core devices and their mirrors at 20/2, and the mixin mirror at 4/1 units with twice
-the reference current. The same run gave up to 0.62 dB (sigma 0.14 dB).
+the reference current. The same run gave up to 0.62 dB (sigma 0.14 dB). With the final
+circuit, whose draws differ, it gave up to 0.68 dB (sigma 0.21 dB) and at most 2.5 deg.

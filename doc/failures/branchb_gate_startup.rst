@@ -11,6 +11,6 @@ at 0.77 V and -20 C the switches barely conducted, and the op-amp railed while t
 sat 50 mV high.
 
 Fix: lvt switches of 2 um, held on by a timer that 0.3 uA from the bias mirror charges into
-0.5 pF, releasing 2.0 to 2.6 us after the bias starts. The same bench gave 1.53, 0.91 and
-0.43 us at ss_cold, tt and ff_hot, and the branch current moves less than 1 % when the
+0.5 pF, releasing 1.8 to 2.6 us after the bias starts. The same bench gave 1.53, 0.89 and
+0.40 us at ss_cold, tt and ff_hot, and the branch current moves less than 1 % when the
 switches open.

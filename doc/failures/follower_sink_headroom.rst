@@ -11,6 +11,6 @@ Fix: the sink at L 0.15 (Vdsat 72 mV at ss_cold), an lvt shunt device that puts 
 follower's drain 0.7 V below VDD, X raised by about 25 mV at ss_cold, and vlob stacked on
 vref so that M5's VDS no longer depends on X. vlob's source now runs from a wide diode in
 weak inversion (Vdsat 0.1 V), because a mirror of the bias core was in triode at ss, 85 C.
-``headroom`` (schematic, -12.2 dBm IF) gave a least margin of 110 mV (the sink) at ss_cold
-and 101 mV (M5) at ss, 1.62 V, 85 C, and op-amp and follower outputs at least 278 mV from
-either rail.
+``headroom`` (schematic, IF set for -18 dBm out from the ``gain`` bench at each case) gave
+a least margin of 100 mV (the sink) at ss_cold and 68 mV (M5) at ss, 1.62 V, 85 C, and
+op-amp and follower outputs at least 252 mV from either rail.

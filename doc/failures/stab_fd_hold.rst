@@ -9,5 +9,5 @@ return ratio of 0.45 at all frequencies, with no unity crossing (schematic, tt).
 Fix: each branch loop is broken at its input port of mixin, and the other branch's input
 port is fed its DC through a large inductor and held in AC by a large capacitor, so the
 op-amp and its common-mode loop run as in operation. The bench also prints the margin of
-the common-mode loop (72, 79 and 69 deg at tt, ss_cold and ff_hot) and of the joint return
+the common-mode loop (72, 79 and 68 deg at tt, ss_cold and ff_hot) and of the joint return
 ratio at the op-amp input.
