@@ -55,7 +55,7 @@ foreach dev xssf.xm1.msky130_fd_pr__nfet_01v8 xssf.xmn1.msky130_fd_pr__nfet_01v8
   let margin = abs(@m.xtx.xcore.xvtoi.{$dev}[vds]) - abs(@m.xtx.xcore.xvtoi.{$dev}[vdsat])
   meas tran least min margin from=150n to=250n
   let least_mv = 1000 * least
-  echo "margin_mv $dev = $&least_mv"
+  echo "margin of $dev: $&least_mv mV"
   if least < worst
     let worst = least
   end
@@ -64,7 +64,7 @@ foreach dev xm6 xm7 xm8 xm9
   let margin = @m.xtx.xcore.xquad.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xtx.xcore.xquad.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran least min margin from=150n to=250n
   let least_mv = 1000 * least
-  echo "margin_mv quad.$dev = $&least_mv"
+  echo "margin of quad.$dev: $&least_mv mV"
   if least < worst
     let worst = least
   end
@@ -75,7 +75,7 @@ foreach node g5 gb xssf.nd xopamp.cmp
   meas tran lowest min low from=150n to=250n
   meas tran highest min high from=150n to=250n
   let room = 1000 * min(lowest, highest)
-  echo "rail_mv $node = $&room"
+  echo "room of $node to the rails: $&room mV"
   if room < worstamp
     let worstamp = room
   end
