@@ -1,0 +1,29 @@
+LO feedthrough from the quad's own mismatch
+===========================================
+
+After the change to ``mult=`` the LO feedthrough samples still spread far more than the
+calibration residual explains. Short runs split it into parts: the whole transmit path at the
+highest step with the LO on, the IF off and the trim forced to two codes, the LO read at RFOUT
+as a phasor over 300 to 400 ns, and the branch DC difference read from meters at the quad
+sources. Two codes give the phasor's slope against the branch DC difference, so each run gives
+the leakage left where the branch DC difference is zero, which is what an exact calibration
+leaves, and the part of it that no trim code can cancel (the part at right angles to the slope).
+Mismatch was switched on in one block at a time.
+
+The quad's threshold mismatch is the largest part. With mismatch in the quad alone
+(schematic, tt, seed 1) the leakage at zero branch offset was 1.38 mV at RFOUT (-47.2 dBm),
+1.27 mV of it out of the trim's reach, against 0.08 mV (-71.5 dBm) with no mismatch. It is
+linear in the mismatch (twice the mismatch gave twice the term) and it grew, not shrank, with
+four times the quad's area. Its path is the two 1 pF capacitors from the common-source
+nodes to ground. A threshold difference within a switching pair moves the common-source node
+between the two LO half-cycles, a square wave at f_LO of about 0.64 times the difference. The
+grounded capacitor turns it into a current at f_LO, which the pair draws from both outputs
+alike. The combiner passes common-mode current to RFOUT at 57 ohm against 425 ohm for the
+differential signal (AC at 2.43 GHz, tt), so the term reaches the output. Without the
+capacitors the term was a third as large, but the 2f_LO ripple that they were put in for
+(design note: LO feedthrough from the branch nodes) returned.
+
+Fix: one 4 pF MIM capacitor between the two common-source nodes in place of the two grounded
+ones. The 2f_LO ripple that converts to LO is the difference between the two nodes, which the
+floating capacitor holds, while the f_LO current that a threshold difference drives through it
+leaves one pair and enters the other, so it adds nothing common to the outputs.
