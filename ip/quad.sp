@@ -8,7 +8,8 @@ XM7 outn lgn a VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45
 XM8 outn lgp b VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM9 outp lgn b VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* 4 pF across the common-source nodes: holds their 2 f_LO difference, which the quad
-* would mix down to f_LO, and draws no common-mode current from a pair's own mismatch
-XCAB a b sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* 1.5 pF across the common-source nodes: holds their 2 f_LO difference, which the quad
+* would mix down to f_LO, and draws no common-mode current from a pair's own mismatch;
+* no larger, since with the switches' source resistance it sets a differential IF pole
+XCAB a b sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 .ends quad

@@ -23,7 +23,16 @@ differential signal (AC at 2.43 GHz, tt), so the term reaches the output. Withou
 capacitors the term was a third as large, but the 2f_LO ripple that they were put in for
 (design note: LO feedthrough from the branch nodes) returned.
 
-Fix: one 4 pF MIM capacitor between the two common-source nodes in place of the two grounded
+Fix: one MIM capacitor between the two common-source nodes in place of the two grounded
 ones. The 2f_LO ripple that converts to LO is the difference between the two nodes, which the
 floating capacitor holds, while the f_LO current that a threshold difference drives through it
 leaves one pair and enters the other, so it adds nothing common to the outputs.
+
+Its size came second. At 4 pF the capacitor and the switches' source resistance form a
+differential pole near 80 to 110 MHz (an estimate from the switches' 1/gm at rest), which the
+branch meters don't see, because it sits between the meters and the quad. It is now 1.5 pF.
+The same split runs with mismatch in the quad alone (schematic, seeds 1 and 4, output buffer
+and combiner as committed) left at zero branch offset -56.7 dBm at tt, -63 dBm at ss_cold and
+-52.4 dBm at ff_hot in the worse seed; 1 pF gave -50.3 dBm at ff_hot. Bench ``gain`` at the
+highest step with 1.5 pF (schematic, no mismatch): -0.22 dB at tt, -3.34 dB at ss_cold,
+-4.68 dB at ff_hot, against -0.26, -3.41 and -4.70 dB with 4 pF.
