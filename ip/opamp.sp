@@ -24,9 +24,9 @@ XM6N outn o1n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=8 mult=8 ad=1.16 as=1.
 XMP2P outp cmp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP2N outn cmp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Miller 0.31 pF with 1.5 kohm: gain 46, pole 4.5 MHz, unity near 230 MHz in the stage
-XRZP o1p czp VSS sky130_fd_pr__res_high_po_0p35 l=0.5
+XRZP o1p czp VSS sky130_fd_pr__res_high_po_0p35 l=0.51
 XCCP czp outp sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-XRZN o1n czn VSS sky130_fd_pr__res_high_po_0p35 l=0.5
+XRZN o1n czn VSS sky130_fd_pr__res_high_po_0p35 l=0.51
 XCCN czn outn sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * output common mode: held at vcm, near the DC level of the M5 gate, and fast enough

@@ -329,8 +329,8 @@ proc quad {} {
     # stack's metal3 1.34 um clear of the capacitor (capm.11); b's via2 sits
     # in the bottom plate's margin at the right, clear of the top plate (capm.8)
     set xstack 9.0
-    set xcap 34.5
-    set wcap 44.0
+    set wcap 27.4
+    set xcap [expr {12.5 + $wcap / 2.0}]
     set xtail [dict create a [expr {$xstack + 1.3}] b [expr {$xcap + $wcap / 2.0 + 0.3}]]
 
     foreach {src row units} $rows {
@@ -437,15 +437,13 @@ proc quad {} {
     set ringbot [expr {$ycentre - ($rowgap + 2 * 4.29 + 1.2) / 2.0}]
 
     # tail capacitor across a and b: a reaches the top plate on metal4 from a
-    # via stack at the left, b the bottom plate through via2 under it. The
-    # generator's 30 um limit is a default of its dialog, not a rule.
-    device Cab sky130_fd_pr__cap_mim_m3_1 $xcap $ycentre 0 w $wcap l $wcap \
-        wmax $wcap lmax $wcap
+    # via stack at the left, b the bottom plate through via2 under it
+    device Cab sky130_fd_pr__cap_mim_m3_1 $xcap $ycentre 0 w $wcap l $wcap
     set y0 [expr {$yrow(a) - 0.65}]
     set y1 [expr {$yrow(a) + 0.65}]
     via via2 $xstack $y0 [expr {$xstack + 1.3}] $y1
     via via3 $xstack $y0 [expr {$xstack + 1.3}] $y1
-    pin a metal4 $xstack $y0 [expr {$xcap - 20.0}] $y1
+    pin a metal4 $xstack $y0 [expr {$xcap - $wcap / 2.0 + 2.0}] $y1
     set xb [dict get $xtail b]
     set y0 [expr {$yrow(b) - 0.65}]
     set y1 [expr {$yrow(b) + 0.65}]
@@ -1372,9 +1370,8 @@ proc opamp {} {
     set xrz 1.0
     set yrz -26.0
     # at l 0.5 the generator draws 0.34 um of resistor body, which Magic's
-    # 0.35 um width rule (poly.1a) flags; 0.51 is the shortest clean bar, but
-    # the schematic has 0.5, which LVS holds the drawing to
-    device RZ sky130_fd_pr__res_high_po_0p35 $xrz $yrz 0 l 0.5 nx 2 guard 0
+    # 0.35 um width rule (poly.1a) flags: 0.51 is the shortest clean bar
+    device RZ sky130_fd_pr__res_high_po_0p35 $xrz $yrz 0 l 0.51 nx 2 guard 0
     set xzn [expr {$xrz - 0.415}]
     set xzp [expr {$xrz + 0.415}]
     foreach {xr0 yr0 ylow} [list $xr(0) [expr {$yb + 0.55}] $yt $xr(7) [expr {$yb - 0.05}] $yt] {
