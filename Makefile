@@ -6,7 +6,7 @@ COSIM_FLAGS = --x-initial-edge --top-module sar_cosim
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout top design pytest signoff test clean
+.PHONY: all cosim layout merged top design pytest signoff test clean
 
 all: cosim
 
@@ -38,8 +38,24 @@ build/layout/.done: layout/core.tcl
 	for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || exit 1; done
 	touch $@
 
+# the signed-off cells extracted, their parallel fingers merged into one
+# device each (m=N mult=N), for the main benches
+MERGED_CELLS = vtoi quad
+
+merged: build/merged/.done
+
+build/merged/.done: build/layout/.done layout/merge_fingers.py ip/*.sp
+	rm -rf build/merged
+	mkdir -p build/merged
+	signoff extract signoff/dobgain_core.toml $(MERGED_CELLS)
+	for cell in $(MERGED_CELLS); do \
+		python3 layout/merge_fingers.py build/extracted/$$cell.spice \
+			build/merged/$$cell.spice || exit 1; \
+	done
+	touch $@
+
 # the whole circuit at tt: gain, LO feedthrough and supply power
-top: cosim
+top: cosim merged
 	signoff sim signoff/dobgain.toml top --corner tt --samples 0
 
 # one block design bench, e.g. make design BENCH=sense CORNER=ss_cold
@@ -52,7 +68,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # every configuration whole; only SIGNOFF PASS is signed off, OPEN lists signoff/pending
-signoff: cosim layout
+signoff: cosim merged
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
