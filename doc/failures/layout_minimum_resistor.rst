@@ -9,9 +9,7 @@ nothing. At l = 0.505 um and above the body is 0.35 um and Magic is clean, but t
 extraction then reads l = 0.51 um, which LVS refuses against the schematic's 0.5 um
 (sizes within 1 %).
 
-Not fixed in the drawing, since the drawing must match the schematic. The cure is a
-schematic of l = 0.51 um for both resistors (about 9 ohm more, 0.6 % by the
-generator's estimate, which moves the Miller zero by as much), after which the drawing
-takes the same length. A copy of this
-revision with both the schematic and the drawing at 0.51 um passes the core's sign-off
-configuration whole (``signoff run signoff/dobgain_core.toml``: SIGNOFF PASS).
+Fix: both resistors are l = 0.51 um in the op-amp's schematic and in the drawing
+(about 9 ohm more, 0.6 % by the generator's estimate, which moves the Miller zero by as
+much). Magic's DRC of ``opamp`` and ``vtoi`` is then clean, and the core's sign-off
+configuration passes whole (``signoff run signoff/dobgain_core.toml``: SIGNOFF PASS).

@@ -1,0 +1,16 @@
+Extracted V-to-I stage over the gain bench's allowance
+======================================================
+
+With ``vtoi`` simulated from its extraction, the gain bench at tt took 20.9 minutes and
+stopped at its 20-minute allowance; on the schematic it takes about 7. Magic writes
+every finger as a device of its own: the flat ``vtoi`` held 389 MOS devices where the
+schematic has 80, each with its own model evaluation at every time step of a 2.43 GHz
+transient.
+
+Fix: ``make merged`` extracts ``vtoi`` and the quad and writes each set of parallel
+fingers (same nets, w and l; drain and source in either order) as one device with
+m = N and mult = N, its junction areas the mean of the fingers', so that m = N keeps
+their total. ``vtoi`` becomes 80 MOS lines and the quad 6. The sign-off checks that
+the merged netlist still matches the schematic. The gain bench at tt on the merged
+extraction gives the same figures to the fourth decimal (conversion gain -1.9176 dB)
+in 6.9 minutes.
