@@ -39,7 +39,7 @@ build/layout/.done: layout/core.tcl
 	touch $@
 
 # the signed-off cells extracted, their parallel fingers merged into one
-# device each (m=N mult=N), for the main benches
+# device each (m=N mult=N) under the schematic's name, for the main benches
 MERGED_CELLS = vtoi quad
 
 merged: build/merged/.done
@@ -50,7 +50,7 @@ build/merged/.done: build/layout/.done layout/merge_fingers.py ip/*.sp
 	signoff extract signoff/dobgain_core.toml $(MERGED_CELLS)
 	for cell in $(MERGED_CELLS); do \
 		python3 layout/merge_fingers.py build/extracted/$$cell.spice \
-			build/merged/$$cell.spice || exit 1; \
+			build/merged/$$cell.spice ip/*.sp || exit 1; \
 	done
 	touch $@
 

@@ -2,6 +2,7 @@
 
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
@@ -19,6 +20,14 @@ def joined(lines):
     return out
 
 
+def mos(line):
+    """The words of a kit MOS instance line, or None for any other line."""
+    words = line.split()
+    if len(words) > 6 and words[0][0] in "Xx" and MOS.fullmatch(words[5]):
+        return words
+    return None
+
+
 def merge(lines):
     """The lines with each set of parallel MOS fingers written as one device of m=N mult=N.
 
@@ -28,8 +37,8 @@ def merge(lines):
     groups = {}
     out = []
     for line in joined(lines):
-        words = line.split()
-        if len(words) < 7 or words[0][0] not in "Xx" or not MOS.fullmatch(words[5]):
+        words = mos(line)
+        if not words:
             out.append(line)
             continue
         name, drain, gate, source, body, model = words[:6]
@@ -61,16 +70,88 @@ def merge(lines):
     return out
 
 
-def main(source, target):
+def subcircuits(paths):
+    """Each subcircuit of the schematic files: its ports and its instance lines."""
+    cells = {}
+    for path in paths:
+        cell = None
+        for line in joined(Path(path).read_text().splitlines()):
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                cell = cells[words[1]] = (words[2:], [])
+            elif words and words[0].lower() == ".ends":
+                cell = None
+            elif cell and words and words[0][0] in "Xx":
+                cell[1].append(words)
+    return cells
+
+
+def schematic_mos(cells, name, nets=None, path=""):
+    """Each MOS device below a cell, flattened: (name, nets, model, w, l, m).
+
+    A device inside an instance is named by the instance path joined with dots, as
+    ngspice names it when it expands the schematic (xmixin.XM5); a net inside an
+    instance takes the instance path joined with _, as the extraction names it.
+    """
+    ports, lines = cells[name]
+    nets = nets or {port: port for port in ports}
+    local = lambda net: nets.get(net, path.replace(".", "_") + net)
+    for words in lines:
+        if mos(" ".join(words)):
+            values = dict(word.split("=", 1) for word in words[6:])
+            fingers = int(values.get("m", 1)) * int(values.get("nf", 1))
+            width = float(values["w"]) / int(values.get("nf", 1))
+            yield (path + words[0], [local(n) for n in words[1:5]], words[5],
+                   width, float(values["l"]), fingers)
+        elif words[-1] in cells:
+            inner = cells[words[-1]][0]
+            yield from schematic_mos(cells, words[-1],
+                                     dict(zip(inner, map(local, words[1:-1]))),
+                                     path + words[0] + ".")
+
+
+def named(lines, cell, schematics):
+    """The merged lines with each MOS device that matches one schematic device, and no
+    other device matches (nets, model, w, l and finger count), under that device's name,
+    so that a probe written for the schematic reaches it."""
+    def key(nets, model, w, l, m):
+        drain, gate, source, body = (n.lower() for n in nets)
+        return (frozenset((drain, source)), gate, body, model, round(w, 4), round(l, 4), m)
+
+    def line_key(words):
+        values = dict(word.split("=", 1) for word in words[6:])
+        return key(words[1:5], words[5], float(values["w"]), float(values["l"]),
+                   int(values.get("m", 1)))
+
+    found = {}
+    for name, nets, model, w, l, m in schematic_mos(subcircuits(schematics), cell):
+        found.setdefault(key(nets, model, w, l, m), []).append(name)
+    drawn = Counter(line_key(mos(line)) for line in lines if mos(line))
+    out = []
+    for line in lines:
+        words = mos(line)
+        if words:
+            names = found.get(line_key(words), [])
+            if len(names) == 1 and drawn[line_key(words)] == 1:
+                line = " ".join([names[0]] + words[1:])
+        out.append(line)
+    return out
+
+
+def main(source, target, schematics):
     lines = Path(source).read_text().splitlines()
     merged = merge(lines)
-    Path(target).write_text("\n".join(merged) + "\n")
-    before = sum(1 for line in lines if MOS.search(line))
-    after = sum(1 for line in merged if MOS.search(line))
-    print(f"merge_fingers: {Path(source).name}: {before} MOS lines to {after}")
+    cell = next(line.split()[1] for line in merged if line.lower().startswith(".subckt"))
+    renamed = named(merged, cell, schematics)
+    Path(target).write_text("\n".join(renamed) + "\n")
+    before = sum(1 for line in joined(lines) if mos(line))
+    after = sum(1 for line in renamed if mos(line))
+    kept = sum(1 for old, new in zip(merged, renamed) if old != new)
+    print(f"merge_fingers: {Path(source).name}: {before} MOS devices to {after}, "
+          f"{kept} under their schematic names")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 4:
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice SCHEMATIC.sp ...")
+    main(sys.argv[1], sys.argv[2], sys.argv[3:])

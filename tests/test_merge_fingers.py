@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).parent.parent
 CASE = Path(__file__).parent / "cases" / "fingers.spice"
+SCHEMATIC = Path(__file__).parent / "cases" / "fingers_schematic.sp"
 
 spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" / "merge_fingers.py")
 merge_fingers = importlib.util.module_from_spec(spec)
@@ -31,7 +32,7 @@ def merged():
 def test_parallel_fingers_join(merged):
     found = devices(merged)
     # X1 is X0 flipped, X3 continues on a second line; X5 differs in w
-    assert sorted(found) == ["X0", "X2", "X4", "X5", "X6", "X7"]
+    assert sorted(found) == ["X0", "X2", "X4", "X5", "X6", "X7", "X8"]
     assert found["X0"].split()[1:6] == ["outp", "inp", "tail", "VSS", "sky130_fd_pr__nfet_01v8"]
     assert values(found["X0"])["m"] == "2" and values(found["X0"])["mult"] == "2"
     assert values(found["X2"])["m"] == "2" and values(found["X2"])["mult"] == "2"
@@ -52,6 +53,16 @@ def test_single_and_multiplied_devices_kept(merged):
     assert found["X7"] == "X7 outp outn sky130_fd_pr__cap_mim_m3_1 l=10 w=10"
     assert "Cw0 VSS tail 4.5e-15" in merged
     assert merged[0] == "* finger merge case" and merged[-1] == ".ends pair"
+
+
+def test_schematic_names(merged):
+    renamed = devices(merge_fingers.named(merged, "pair", [SCHEMATIC]))
+    # the inner instance's devices by their path, an inner net through xin_
+    assert renamed["xin.XM1"].split()[1:4] == ["outp", "inp", "tail"]
+    assert renamed["xin.XM3"].split()[1:4] == ["outp", "inp", "tail"]
+    assert sorted(renamed["xin.XM4"].split()[1:4]) == ["VSS", "inp", "xin_mid"]
+    # XM2 (nf=2) fits both X2 and X6, so neither takes its name; X4 is a dummy
+    assert sorted(renamed) == ["X2", "X4", "X6", "X7", "xin.XM1", "xin.XM3", "xin.XM4"]
 
 
 def operating_point(folder, netlist):
@@ -89,7 +100,7 @@ print i(vip) i(vin)
 
 def test_merged_netlist_simulates_the_same(tmp_path):
     merged = tmp_path / "merged.spice"
-    merge_fingers.main(CASE, merged)
+    merge_fingers.main(CASE, merged, [SCHEMATIC])
     fingers = operating_point(tmp_path, CASE)
     joined = operating_point(tmp_path, merged)
     for name, current in fingers.items():
