@@ -18,10 +18,15 @@ batch Magic session and prints Magic's DRC count for each, counted on a flat cop
 draw the plot below from the GDS, run
 ``$PYTHON_EXE doc/plot_layout.py build/layout doc/layout.png``.
 
+The main configuration simulates ``vtoi`` and ``quad`` from their extractions with the
+parallel fingers merged, which ``make merged`` writes to ``build/merged/CELL.spice``
+(see Merged extraction below); ``make test`` builds them before the sign-off runs.
+
 .. figure:: layout.png
 
    ``vtoi`` (left) and ``quad`` (right), from the GDS of this revision's ``make layout``;
-   drawn layout, not extracted. In ``vtoi`` the mixer is at the upper right with its
+   drawn layout, not extracted. The quad is 43.6 um by 27.8 um, most of it the
+   capacitor ``XCAB``. In ``vtoi`` the mixer is at the upper right with its
    coupling capacitors at its left, the op-amp below it, the ladder at the lower left
    beside the op-amp and the follower above the ladder.
 
@@ -83,13 +88,13 @@ Floorplan
      - ``ifg`` ``ib_ssf`` ``ib_mix`` ``ib_op`` metal2; ``G1`` ``G0`` metal1; ``vref``
        ``vcas`` ``a`` metal4; ``b`` metal3; ``VDD`` ``VSS`` metal5
    * - ``quad``
-     - 2675
+     - 1213
      - ``a`` ``b`` metal4; ``lgp`` ``lgn`` metal2; ``outp`` ``outn`` metal3; ``VSS``
        metal1
 
 The areas are the bounding boxes that the sign-off reports. The blocks inside ``vtoi``
-take, by their own bounding boxes, 1551 um2 (``ssf``), 2879 um2 (``ladder``), 8570 um2
-(``mixin``) and 4699 um2 (``opamp``), 17699 um2 in all; the rest of ``vtoi`` is space
+take, by their own bounding boxes, 1548 um2 (``ssf``), 2877 um2 (``ladder``), 8570 um2
+(``mixin``) and 4699 um2 (``opamp``), 17694 um2 in all; the rest of ``vtoi`` is space
 that the placement leaves between them and the supply straps. ``vtoi`` wires its blocks
 as follows:
 
@@ -115,8 +120,8 @@ pairs share one in x. Neighbouring units share their source column, which is the
 pair's tail node ``a`` or ``b``; each drain is the middle column of a unit. A dummy
 unit closes each strip, its gates tied to its own source. The gate lines run above and
 below each strip, and the two lines between the strips serve both; ``lgp`` and ``lgn``
-see the same wiring. One substrate ring surrounds both strips. The 4 pF capacitor
-``XCAB`` (44 um square) sits to the right: ``a`` reaches its top plate on metal4, ``b``
+see the same wiring. One substrate ring surrounds both strips. The 1.5 pF capacitor
+``XCAB`` (27.4 um square) sits to the right: ``a`` reaches its top plate on metal4, ``b``
 its bottom plate through via2 in the plate's margin.
 
 **Ladder.** The res_high_po bars are 5.73 um wide, in one orientation, side by side at
@@ -160,16 +165,13 @@ Differences from the schematics
 -------------------------------
 
 Sign-off's LVS merges parallel devices and series resistors before it compares sizes,
-so a resistor drawn as segments in series matches its schematic as one device. The MIM
-capacitors of 31.6 and 44 um are drawn by the kit's generator with its 30 um limit raised
-(``wmax``, ``lmax``), which is a default of its dialog, not a rule.
+so a resistor drawn as segments in series matches its schematic as one device. The
+mixer's coupling capacitors of 31.6 um are drawn by the kit's generator with its 30 um
+limit raised (``wmax``, ``lmax``), which is a default of its dialog, not a rule.
 
-One mismatch with the rules remains. The op-amp's zero resistors ``XRZP`` and ``XRZN``
-(l = 0.5 um, the generator's minimum) are drawn at the schematic's length, where the
-generator leaves 0.34 um of resistor body and Magic's rules report two errors of the
-0.35 um width rule (P+ poly.1a); KLayout's deck finds none. At l = 0.51 um the drawing is
-clean, and the schematic must then read l = 0.51 um; a copy of this revision with both
-at 0.51 um passes the core's configuration whole.
+The op-amp's zero resistors ``XRZP`` and ``XRZN`` are l = 0.51 um in the schematic and
+the drawing. At the generator's minimum of 0.5 um it leaves 0.34 um of resistor body,
+which Magic's 0.35 um width rule (P+ poly.1a) flags.
 
 Extracted nets and probes
 -------------------------
@@ -177,10 +179,12 @@ Extracted nets and probes
 The extracted ``vtoi`` is flat. Its ports keep the schematic's names, and so do the nets
 between its blocks (``ssfo``, ``x``, ``g5``, ``gb``), so a probe such as
 ``v(xvtoi.ssfo)`` works on the schematic and on the extracted cell alike. The nets inside
-a block take the block's instance name as a prefix (``xmixin_g3x``, ``xopamp_o1p``).
-Devices are renumbered and every finger is a device of its own, so a probe of a
-device's current, or a netlist edit by instance name, stops working once ``vtoi`` is
-extracted.
+a block take the block's instance name as a prefix (``xmixin_g3x``, ``xopamp_o1p``),
+so a probe of such a net, such as ``v(xvtoi.xssf.nd)``, stops working once ``vtoi`` is
+extracted. Magic renumbers the devices and writes every finger as a device of its own;
+the merged netlist that the main configuration simulates gives the schematic's names
+back (see Merged extraction), so a probe of a device's current works on both, but a
+netlist edit that looks for a leaf's subcircuit finds none.
 
 .. list-table:: Extracted wiring capacitance of the main nets (fF), ``signoff extract``
    :header-rows: 1
@@ -210,9 +214,9 @@ extracted.
      - 0.6, 2.7
      -
    * - ``a``, ``b`` in ``quad``
-     - 186.4, 219.7
-     - 6.6, 39.6
-     - most of it between ``a`` and ``b``, across ``XCAB``
+     - 83.2, 98.4
+     - 4.9, 19.8
+     - 66.5 fF of each between ``a`` and ``b``, beside ``XCAB``
 
 The branch-b gate nodes ``xmixin_g3x`` and ``xmixin_g3g`` carry 36 and 38 fF to VSS,
 most of it the bottom plates of ``XCX`` and ``XCG``, which the schematic puts on the gate
@@ -254,16 +258,16 @@ i(a) - i(b) of each step, the steps between them and the branch balance
      - no violation
      - no violation
    * - DRC, Magic
-     - 2 errors (``XRZP``, ``XRZN``, see above)
+     - no violation
      - no violation
    * - LVS
      - 95 devices, 12 ports match
      - 5 devices, 7 ports match
    * - wiring capacitance (fF)
      - 1479
-     - 256
+     - 133
 
-.. list-table:: Rows on the drawn core, extracted ``vtoi`` and ``quad``
+.. list-table:: Rows on the drawn core, extracted ``vtoi`` and ``quad``, the same run
    :header-rows: 1
 
    * - Corner
@@ -271,82 +275,146 @@ i(a) - i(b) of each step, the steps between them and the branch balance
      - Steps (dB), limit 2.4 to 3.6
      - Branch balance (dB), limit 1.0
    * - tt
-     - 0.805 to 2.228
+     - 0.805 to 2.229
      - 2.926 to 2.964
-     - 0.234 to 0.237
+     - 0.234 to 0.236
    * - ss_cold
      - 0.729 to 2.027
      - 2.943 to 2.974
-     - 0.389 to 0.392
+     - 0.389 to 0.393
    * - ff_hot
      - 0.884 to 2.391
      - 2.834 to 2.912
      - 0.869 to 0.870
 
-The same bench on the schematics (``signoff sim ... --schematic``) gives the same steps
-to 0.001 dB and a branch balance of 0.11 dB at tt, 0.51 dB at ss_cold and 0.74 dB at
-ff_hot. The whole run of the configuration, with its planted fault, takes about 45 s.
+The same bench on the schematics (``signoff sim ... coregm --corner C --schematic``)
+gives the same steps to 0.001 dB and a branch balance of 0.106 to 0.109 dB at tt, 0.510
+to 0.513 dB at ss_cold and 0.734 to 0.735 dB at ff_hot. The whole run of the
+configuration, with its planted fault, takes about 15 s.
+
+Merged extraction
+-----------------
+
+Magic writes every finger as a device of its own: the flat ``vtoi`` holds 389 MOS
+devices where its schematic has 80, and a transient of the whole path spends most of
+its time on them. ``make merged`` runs ``signoff extract signoff/dobgain_core.toml vtoi
+quad`` and then ``layout/merge_fingers.py`` on each netlist, with the schematics of
+``ip/`` beside it:
+
+* Fingers with the same model, nets, w and l, drain and source in either order, become
+  one device with m = N and mult = N and the mean of their junction areas, so that
+  m = N keeps the total. Shorted dummies of one strip become one shorted device.
+* A merged device that matches one schematic device alone, by nets, model, w, l and
+  finger count, takes that device's name, with the instance path before it
+  (``xmixin.XM5``, ``XM6`` in the quad): ngspice then gives it the schematic's probe
+  path, ``@m.xtx.xcore.xvtoi.xmixin.xm5.msky130_fd_pr__nfet_01v8[id]``.
+* Capacitors, resistors and the wiring capacitance pass unchanged.
+
+``vtoi`` becomes 80 MOS devices, 39 of them under their schematic names (every MOS
+device of its four leaves; the rest are dummies and the transistors of kit cells), and
+the quad 6, 4 named. ``signoff/dobgain.toml`` names these netlists (``extracted`` of
+its ``[[cell]]`` keys), and the sign-off checks each against the schematic before it
+simulates it; DRC and LVS of the GDS stay in the core's configuration. ``make merged``
+fails where the extraction doesn't match the schematic. The test
+``tests/test_merge_fingers.py`` merges a small case and checks that ngspice gives the
+same drain currents before and after.
 
 Main benches on the extracted core
 ----------------------------------
 
-The main configuration simulates ``vtoi`` and the quad from their schematics until they
-get layout keys there. To run its benches on the drawn cells, add to
-``signoff/dobgain.toml``::
+``signoff/dobgain.toml`` simulates ``vtoi`` and the quad from ``build/merged/``, every
+other block from its schematic. The decks include ``ip/vtoi.sp`` and the sign-off puts
+the extracted cell in its place; the command bench ``stab`` lists ``vtoi`` in place of
+its four leaves. The table gives one run of each bench, ``signoff sim -j 2
+signoff/dobgain.toml BENCH --corner C`` (``cal`` and ``top`` with ``--samples 0``: the
+corner without mismatch), beside the same run with ``--schematic``. The wall times are
+of runs made on this machine, most of them two at a time.
 
-    [[cell]]
-    name = "vtoi"
-    layout = "build/layout/vtoi.gds"
-    [[cell]]
-    name = "quad"
-    layout = "build/layout/quad.gds"
-
-The decks include ``ip/vtoi.sp``, and signoff puts the extracted ``vtoi`` in its place;
-the command bench ``stab`` also needs ``vtoi`` in place of ``ssf``, ``ladder``,
-``mixin`` and ``opamp`` in its cell list. The table gives one run of each short bench at
-tt with ``signoff sim ... --corner tt`` in such a configuration (extracted ``vtoi`` and
-quad, every other block from its schematic), against the same run of this revision's
-``signoff/dobgain.toml`` (schematic).
-
-.. list-table:: Main benches at tt
+.. list-table:: Main benches, one run each, extracted ``vtoi`` and quad against schematic
    :header-rows: 1
 
-   * - Figure
-     - Extracted vtoi and quad
+   * - Bench, corner
+     - Figure
+     - Extracted
      - Schematic
-   * - ifbw: bw_mhz, four steps
-     - 447.2 to 462.5
-     - 473.7 to 485.4
-   * - ifbw: spread_pct
-     - 3.42
-     - 2.46
-   * - ifbw: ratio_db (branch_balance), 10, 80, 160 MHz
-     - 0.155 to 0.486
-     - 0.029 to 0.130
-   * - ifbw: phase_deg (branch_antiphase)
-     - 0.10 to 1.53
-     - 0.61 to 1.87
-   * - trim: range_mv, lsb_mv
-     - 45.32 to 45.68, 0.357
-     - 45.30 to 45.66, 0.357
-   * - trim: gm_ms
-     - 2.201
-     - 2.202
-   * - gain: gain_max_db, step_db
-     - -1.917, 2.922 to 2.962
-     - -1.867, 2.922 to 2.962
+     - Wall time, extracted / schematic
+   * - gain, tt
+     - gain_max_db (conversion_gain); step_db
+     - -0.091; 2.926 to 2.965
+     - -0.317; 2.927 to 2.966
+     - 8.6 / 7.1 min
+   * - gain, ss_cold
+     - gain_max_db; step_db
+     - -3.624; 2.936 to 2.970
+     - -3.384; 2.937 to 2.970
+     - 8.5 / 7.4 min
+   * - gain, ff_hot
+     - gain_max_db; step_db
+     - -4.091; 2.843 to 2.918
+     - -4.850; 2.845 to 2.920
+     - 8.1 / 6.8 min
+   * - ifbw, tt
+     - bw_mhz; spread_pct
+     - 433.1 to 450.6; 4.05
+     - 457.7 to 472.4; 3.21
+     - 11 / 3 s
+   * - ifbw, tt
+     - ratio_db (branch_balance); phase_deg (branch_antiphase)
+     - 0.152 to 0.455; 0.13 to 1.58
+     - 0.005 to 0.104; 0.36 to 1.92
+     -
+   * - trim, tt
+     - range_mv; lsb_mv; gm_ms
+     - 45.32 to 45.68; 0.3570; 2.2011
+     - 45.30 to 45.65; 0.3568; 2.2022
+     - 94 / 72 s
+   * - comp, tt
+     - compression_db
+     - 0.129
+     - 0.135
+     - 11.0 / 9.1 min
+   * - twotone, tt
+     - oip3_dbm
+     - 0.40
+     - 0.04
+     - 3.9 / 3.1 min
+   * - startup, tt
+     - settle_us (startup)
+     - 0.861
+     - 0.868
+     - 5 / 3 s
+   * - cal, tt, no mismatch
+     - cycles; gm_ms; offset_pre_mv; residual_mv
+     - 51; 2.184; 3.652; 1.295
+     - 51; 2.185; 3.653; 1.339
+     - 68 / 46 s
+   * - top, tt, no mismatch
+     - gain_db; lo_ft_dbm; power_mw
+     - -0.598; -54.69; 17.51
+     - -0.612; -51.22; 17.51
+     - 4.2 / 3.5 min
+   * - stab, tt
+     - pm_ssf, pm_cascode, pm_diode, pm_outbuf (deg)
+     - does not run
+     - 75.3, 96.6, 93.2, 90.4 (least of each)
+     - 4 / 16 s
 
-Two benches don't run as they stand. ``gain`` needs 21 minutes with the extracted
-``vtoi`` (7.7 on the schematic) and stops at its 20-minute allowance; the figures above
-are from a run allowed 45 minutes. The flat ``vtoi`` has every finger as a device of its
-own, 442 in all. ``stab`` stops at once (``stab: no subcircuit ssf to cut``): it cuts the
-follower's loop at ``XM2`` inside ``ssf`` and the op-amp's common-mode loop at ``XMC1``
-inside ``opamp``, neither of which exists in the flat cell, and it cuts the cascode, diode
-and joint loops at the ports of ``xmixin`` and ``xopamp`` in the schematic of ``vtoi``
-that it reads from ``ip/vtoi.sp``, whose leaf subcircuits are then missing. Only the
-output buffer's cut lies outside ``vtoi``. The benches ``comp`` and ``headroom`` probe
-devices inside the leaves (``@m.xtx.xcore.xvtoi.xssf.xm1...``) and nets such as
-``xvtoi.xssf.nd``, which the extracted cell names ``xssf_nd``.
+The V-to-I stage's transconductance agrees within 0.05 % (trim gm_ms), and the gain
+steps within 0.002 dB. The conversion gain differs by -0.24 to +0.76 dB over the
+corners, after the V-to-I stage: the drawn quad's drain and source junctions are
+0.825 um2 a finger, where its schematic gives 1.45 um2. The branch balance is up to
+0.35 dB worse than the schematic's at tt; at 10 MHz on the core alone (``coregm``) it
+is 0.13 dB worse, most of which the extracted nets above account for.
+
+``stab`` stops at once (``stab: no subcircuit ssf to cut``): it cuts the follower's
+loop at ``XM2`` inside ``ssf`` and the op-amp's common-mode loop at ``XMC1`` inside
+``opamp``, and the cascode, diode and joint loops at the ports of ``xmixin`` and
+``xopamp`` in the schematic of ``vtoi``, none of which is a subcircuit in the flat
+cell. ``headroom``, outside this configuration, reads nets inside the leaves
+(``v(xtx.xcore.xvtoi.xssf.nd)``, ``xopamp.cmp``), which the extracted cell names
+``xssf_nd`` and ``xopamp_cmp``; its device probes reach the merged devices. ``cal``
+(the quad's ``XM6`` to ``XM9``) and ``startup`` (the mixer's ``XM5`` and ``XM4C``)
+probe device currents, which run extracted through the merged names.
 
 The planted fault ``quad_gate_swap`` exchanges the gate nets of M8 and M9 in the
 script, which draws the lower pair switching with the wrong LO phase. LVS of the quad

@@ -10,7 +10,9 @@ transient.
 Fix: ``make merged`` extracts ``vtoi`` and the quad and writes each set of parallel
 fingers (same nets, w and l; drain and source in either order) as one device with
 m = N and mult = N, its junction areas the mean of the fingers', so that m = N keeps
-their total. ``vtoi`` becomes 80 MOS lines and the quad 6. The sign-off checks that
-the merged netlist still matches the schematic. The gain bench at tt on the merged
-extraction gives the same figures to the fourth decimal (conversion gain -1.9176 dB)
-in 6.9 minutes.
+their total. ``vtoi`` becomes 80 MOS devices and the quad 6. The sign-off checks that
+the merged netlist still matches the schematic. With the quad's earlier 4 pF capacitor,
+the gain bench at tt gave a conversion gain of -1.9176 dB on the finger-by-finger
+extraction and on the merged one, in 20.9 and 6.9 minutes. On this revision it takes
+8.6 minutes on the merged extraction against 7.1 on the schematic (see the core
+layout's section on the main benches).
