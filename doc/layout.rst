@@ -363,6 +363,16 @@ of runs made on this machine, most of them two at a time.
      - 0.152 to 0.455; 0.13 to 1.58
      - 0.005 to 0.104; 0.36 to 1.92
      -
+   * - ifbw, ss_cold
+     - bw_mhz; ratio_db
+     - 325.8 to 354.3; 0.441 to 0.632
+     - 339.4 to 366.4; 0.336 to 0.402
+     - 11 / 3 s
+   * - ifbw, ff_hot
+     - bw_mhz; ratio_db
+     - 543.9 to 552.5; 0.099 to 0.191
+     - 574.7 to 586.7; 0.263 to 0.328
+     - 11 / 3 s
    * - trim, tt
      - range_mv; lsb_mv; gm_ms
      - 45.32 to 45.68; 0.3570; 2.2011
@@ -402,9 +412,10 @@ of runs made on this machine, most of them two at a time.
 The V-to-I stage's transconductance agrees within 0.05 % (trim gm_ms), and the gain
 steps within 0.002 dB. The conversion gain differs by -0.24 to +0.76 dB over the
 corners, after the V-to-I stage: the drawn quad's drain and source junctions are
-0.825 um2 a finger, where its schematic gives 1.45 um2. The branch balance is up to
-0.35 dB worse than the schematic's at tt; at 10 MHz on the core alone (``coregm``) it
-is 0.13 dB worse, most of which the extracted nets above account for.
+0.825 um2 a finger, where its schematic gives 1.45 um2. The IF bandwidth is 5 % lower
+at every corner. The branch balance (ifbw) is 0.35 dB worse than the schematic's at tt
+and 0.23 dB worse at ss_cold, 0.14 dB better at ff_hot, and at most 0.63 dB against
+the limit of 1.0 dB.
 
 ``stab`` stops at once (``stab: no subcircuit ssf to cut``): it cuts the follower's
 loop at ``XM2`` inside ``ssf`` and the op-amp's common-mode loop at ``XMC1`` inside
