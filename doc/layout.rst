@@ -412,7 +412,7 @@ of runs made on this machine, most of them two at a time.
 The V-to-I stage's transconductance agrees within 0.05 % (trim gm_ms), and the gain
 steps within 0.002 dB. The conversion gain differs by -0.24 to +0.76 dB over the
 corners, after the V-to-I stage: the drawn quad's drain and source junctions are
-0.825 um2 a finger, where its schematic gives 1.45 um2. The IF bandwidth is 5 % lower
+0.825 um2 a finger, where its schematic gives 1.45 um2. The IF bandwidth is 4 to 6 % lower
 at every corner. The branch balance (ifbw) is 0.35 dB worse than the schematic's at tt
 and 0.23 dB worse at ss_cold, 0.14 dB better at ff_hot, and at most 0.63 dB against
 the limit of 1.0 dB.
