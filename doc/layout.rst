@@ -412,10 +412,10 @@ of runs made on this machine, most of them two at a time.
 The V-to-I stage's transconductance agrees within 0.05 % (trim gm_ms), and the gain
 steps within 0.002 dB. The conversion gain differs by -0.24 to +0.76 dB over the
 corners, after the V-to-I stage: the drawn quad's drain and source junctions are
-0.825 um2 a finger, where its schematic gives 1.45 um2. The IF bandwidth is 4 to 6 % lower
-at every corner. The branch balance (ifbw) is 0.35 dB worse than the schematic's at tt
-and 0.23 dB worse at ss_cold, 0.14 dB better at ff_hot, and at most 0.63 dB against
-the limit of 1.0 dB.
+0.825 um2 a finger, where its schematic gives 1.45 um2. The IF bandwidth is 4 to 6 %
+lower at every corner. The branch balance (ifbw) is 0.35 dB worse than the
+schematic's at tt and 0.23 dB worse at ss_cold, 0.14 dB better at ff_hot, and at most
+0.63 dB against the limit of 1.0 dB.
 
 ``stab`` stops at once (``stab: no subcircuit ssf to cut``): it cuts the follower's
 loop at ``XM2`` inside ``ssf`` and the op-amp's common-mode loop at ``XMC1`` inside
@@ -423,7 +423,7 @@ loop at ``XM2`` inside ``ssf`` and the op-amp's common-mode loop at ``XMC1`` ins
 ``xopamp`` in the schematic of ``vtoi``, none of which is a subcircuit in the flat
 cell. ``headroom``, outside this configuration, reads nets inside the leaves
 (``v(xtx.xcore.xvtoi.xssf.nd)``, ``xopamp.cmp``), which the extracted cell names
-``xssf_nd`` and ``xopamp_cmp``; its device probes reach the merged devices. ``cal``
+``xssf_nd`` and ``xopamp_cmp``; its device probes name merged devices that exist. ``cal``
 (the quad's ``XM6`` to ``XM9``) and ``startup`` (the mixer's ``XM5`` and ``XM4C``)
 probe device currents, which run extracted through the merged names.
 
