@@ -27,19 +27,21 @@ XO3 ib_op vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps
 XO4 ib_dac vbn VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * IF bias: a follower-density diode over a resistor, vifb at its gate; 120 uA so the
-* decoupled vifb comes up well inside the start-up time
+* decoupled vifb comes up well inside the start-up time. The resistor sets X (0.25 V at
+* ss_cold, 0.36 V at ss 1.62 V 85 C): X rises with the bias current at hot, and with the
+* quad above it the branch devices must fit under 1.62 V there.
 XP3 vifb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 m=6 mult=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRF1 vifb vifb vfs vfs sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 m=6 mult=6 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XRVA vfs VSS VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRVB vfs VSS VSS sky130_fd_pr__res_high_po_1p41 l=40
-XRVC vfs VSS VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRVA vfs VSS VSS sky130_fd_pr__res_high_po_1p41 l=31
+XRVB vfs VSS VSS sky130_fd_pr__res_high_po_1p41 l=31
+XRVC vfs VSS VSS sky130_fd_pr__res_high_po_1p41 l=31
 XCF0 vifb VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * reference input: its own copy of the IF bias generator, so the IF that reaches vifb
 * through the input bias resistor never reaches vref
 XP6 vrin vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRF2 vrin vrin vrs vrs sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 m=2 mult=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
-XRV2 vrs VSS VSS sky130_fd_pr__res_high_po_1p41 l=40
+XRV2 vrs VSS VSS sky130_fd_pr__res_high_po_1p41 l=31
 
 * follower replica at one sixteenth of ssf, one finger of M1: vref tracks ssfo at every
 * corner; the shunt replica sits at the density of M2, so its drain sits where M1's does

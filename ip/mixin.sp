@@ -14,10 +14,10 @@ XRGG dref g3g VSS sky130_fd_pr__res_high_po_0p35 l=200
 
 * branch a: common gate, body on its source (isolated p-well), 530 uA, gm/Id 11
 XM5 a g5 s5 s5 sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 116 ohm, gm5 R = 0.7: brings gm5 down to the gm of one M4 half times the 0.91 of
-* its coupling capacitor; gm R tracks over corners with the constant-gm bias
-XRS5 s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.8
-XRS5B s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.8
+* 122 ohm, gm5 R = 0.75: brings gm5 down to the gm of one M4 half times the 0.91 of
+* its coupling capacitor, less what M4 loses to its own gds; gm R tracks over corners
+XRS5 s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.95
+XRS5B s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.95
 
 * branch b: the diode at X in two halves of 270 uA, gm/Id 15, each mirrored 1:1;
 * the X half is the unit term of the branch admittance, the G half the amplified term

@@ -20,9 +20,10 @@ XRC2 o1n cmg VSS sky130_fd_pr__res_high_po_0p35 l=80
 * second stages, 360 uA and 4 mS each: the output pole stays above 1 GHz with 0.2 pF
 XM6P outp o1p VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6N outn o1n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt sources: cmp sits 0.6 V below VDD, which leaves the common-mode pair its VDS at ss_cold
-XMP2P outp cmp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2N outn cmp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=10 mult=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* lvt sources: cmp sits 0.6 V below VDD, which leaves the common-mode pair its VDS at ss_cold;
+* 100 um for a Vdsat of 0.26 V, since g5 sits at the M5 gate, only 0.27 V below VDD at ss 1.62 V 85 C
+XMP2P outp cmp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2N outn cmp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=20 mult=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * Miller 0.31 pF with 1.5 kohm: gain 46, pole 4.5 MHz, unity near 230 MHz in the stage
 XRZP o1p czp VSS sky130_fd_pr__res_high_po_0p35 l=0.5
 XCCP czp outp sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
@@ -40,5 +41,5 @@ XRS2 outn cms VSS sky130_fd_pr__res_high_po_0p35 l=40
 XMC1 VDD cms ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 cmp vcmf ct VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCT ct nbc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPD cmp cmp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPD cmp cmp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends opamp
