@@ -1,5 +1,5 @@
 IF bandwidth and balance of the branch currents
-.param gain1=1 gain0=1 rtank=1e12
+.param gain1=1 gain0=1 rtank=1e12 lohold=0.6
 
 * supplies and pins
 vdd VDD 0 {vdd}
@@ -32,6 +32,11 @@ rif ifs IFIN 50
 
 .include benches/opened.inc
 
+* LO held static: lohold across the gates puts them lohold/2 either side of vlob through the
+* equal gate resistors, as the LO does at its peak (one pair on); 0 ties them at vlob, as at
+* its crossing (both pairs half on)
+vlohold lgp lgn dc {lohold}
+
 * combiner shorted in AC for the second sweep of each step, to show that the
 * output tank does not set the bandwidth
 rtankp outp VDD {rtank}
@@ -60,13 +65,16 @@ foreach step 3 2 1 0
     alterparam gain0 = 0
   end
 
-  * loaded as in operation: difference current and branch ratio
+  * one pair on, loaded as in operation: switch currents, branch currents and their ratio
+  alterparam lohold = 0.6
   alterparam rtank = 1e12
   reset
   ac dec 40 1e6 20e9
-  let idiff = i(vma) - i(vmb)
+  let iswitch = i(vmp) - i(vmn)
+  let ibranch = i(vma) - i(vmb)
   let ratio = i(vma) / i(vmb)
-  wrdata ifbw_g{$step}.txt idiff
+  wrdata ifbw_g{$step}.txt iswitch
+  wrdata ifbw_branch_g{$step}.txt ibranch
   wrdata ifbw_ratio_g{$step}.txt ratio
   destroy all
 
@@ -74,8 +82,17 @@ foreach step 3 2 1 0
   alterparam rtank = 1e-3
   reset
   ac dec 40 1e6 20e9
-  let idiff = i(vma) - i(vmb)
-  wrdata ifbw_short_g{$step}.txt idiff
+  let iswitch = i(vmp) - i(vmn)
+  wrdata ifbw_short_g{$step}.txt iswitch
+  destroy all
+
+  * both pairs half on: branch ratio at the LO crossing
+  alterparam lohold = 0
+  alterparam rtank = 1e12
+  reset
+  ac dec 40 1e6 20e9
+  let ratio = i(vma) / i(vmb)
+  wrdata ifbw_ratio_cross_g{$step}.txt ratio
   destroy all
 end
 .endc

@@ -1,11 +1,13 @@
-* transmit path opened at the quad sources for current meters
+* transmit path opened at the quad's sources and outputs for current meters
 .include ip/vtoi.sp
 xbias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob VDD 0 bias
 xifin IFIN ifg vifb fast 0 ifin
 xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op VDD 0 vtoi
 vma a aq 0
 vmb b bq 0
-xquad aq bq lgp lgn outp outn 0 quad
+xquad aq bq lgp lgn outpq outnq 0 quad
+vmp outpq outp 0
+vmn outnq outn 0
 xlobias LOP LON lgp lgn hold vlob VDD 0 lobias
 xcombiner outp outn VDD combiner
 xoutbuf outn RFOUT VDD 0 outbuf

@@ -100,7 +100,7 @@ def gain(options, folder):
 
 
 def ifbw(options, folder):
-    """Bandwidth of the difference current, and balance of the two branch currents."""
+    """Bandwidth of the switch currents, and balance of the two branch currents."""
 
     def response_at(frequency, value, point):
         # interpolate log magnitude and unwrapped phase against log frequency
@@ -114,36 +114,44 @@ def ifbw(options, folder):
         phase = np.interp(np.log10(point), log_frequency, np.unwrap(np.angle(value)))
         return np.exp(magnitude + 1j * phase)
 
-    bandwidths, ratios, phases = [], [], []
-    for step in reversed(range(STEPS)):
-        # bandwidth loaded as in operation, checked against the combiner shorted
-        path = folder / f"ifbw_g{step}.txt"
+    def read(name):
+        path = folder / name
         frequency, response = read_ac(path)
         progress(f"{path.name}: {len(frequency)} points, "
                  f"{frequency[0]:g} Hz to {frequency[-1]:g} Hz")
-        bandwidth = bandwidth_3db(frequency, response, options.fref)
-        frequency, response = read_ac(folder / f"ifbw_short_g{step}.txt")
-        shorted = bandwidth_3db(frequency, response, options.fref)
-        progress(f"step {step}: -3 dB at {bandwidth / 1e6:.1f} MHz, "
-                 f"{shorted / 1e6:.1f} MHz with the combiner shorted")
+        return frequency, response
+
+    bandwidths, branch_bandwidths, ratios, phases = [], [], [], []
+    for step in reversed(range(STEPS)):
+        # switch currents with one pair on, checked against the combiner shorted
+        bandwidth = bandwidth_3db(*read(f"ifbw_g{step}.txt"), options.fref)
+        shorted = bandwidth_3db(*read(f"ifbw_short_g{step}.txt"), options.fref)
+        branch = bandwidth_3db(*read(f"ifbw_branch_g{step}.txt"), options.fref)
+        progress(f"step {step}: -3 dB at {bandwidth / 1e6:.1f} MHz in the switches, "
+                 f"{shorted / 1e6:.1f} MHz with the combiner shorted, "
+                 f"{branch / 1e6:.1f} MHz at the branch outputs")
         if abs(bandwidth / shorted - 1) > options.tank_tolerance:
             raise PostError(
                 f"step {step}: the -3 dB point moves from {shorted / 1e6:.1f} MHz with the "
                 f"combiner shorted to {bandwidth / 1e6:.1f} MHz with it in place, so the "
                 "output tank sets it, not the V-to-I stage")
         bandwidths.append(bandwidth / 1e6)
+        branch_bandwidths.append(branch / 1e6)
 
-        # branch ratio i(a)/i(b), ideally -1
-        path = folder / f"ifbw_ratio_g{step}.txt"
-        frequency, ratio = read_ac(path)
-        for point in options.balance_mhz:
-            value = response_at(frequency, ratio, point * 1e6)
-            ratios.append(abs(20 * math.log10(abs(value))))
-            phases.append(180.0 - abs(math.degrees(np.angle(value))))
-            progress(f"step {step}, {point:g} MHz: |i(a)/i(b)| {20 * math.log10(abs(value)):+.3f} dB, "
-                     f"{phases[-1]:.2f} deg from antiphase")
+        # branch ratio i(a)/i(b), ideally -1, with one pair on and at the LO crossing
+        for state, name in (("one pair on", f"ifbw_ratio_g{step}.txt"),
+                            ("crossing", f"ifbw_ratio_cross_g{step}.txt")):
+            frequency, ratio = read(name)
+            for point in options.balance_mhz:
+                value = response_at(frequency, ratio, point * 1e6)
+                ratios.append(abs(20 * math.log10(abs(value))))
+                phases.append(180.0 - abs(math.degrees(np.angle(value))))
+                progress(f"step {step}, {state}, {point:g} MHz: |i(a)/i(b)| "
+                         f"{20 * math.log10(abs(value)):+.3f} dB, "
+                         f"{phases[-1]:.2f} deg from antiphase")
     return ([("bw_mhz", bandwidth) for bandwidth in bandwidths]
             + [("spread_pct", spread_pct(bandwidths))]
+            + [("bw_branch_mhz", bandwidth) for bandwidth in branch_bandwidths]
             + [("ratio_db", ratio) for ratio in ratios]
             + [("phase_deg", phase) for phase in phases])
 
@@ -215,8 +223,9 @@ def parser():
     sub.set_defaults(handler=gain)
 
     sub = commands.add_parser(
-        "ifbw", help="bw_mhz, spread_pct, ratio_db and phase_deg from ifbw_g*.txt, "
-        "ifbw_short_g*.txt and ifbw_ratio_g*.txt (steps 0 to 3)")
+        "ifbw", help="bw_mhz, spread_pct, bw_branch_mhz, ratio_db and phase_deg from "
+        "ifbw_g*.txt, ifbw_short_g*.txt, ifbw_branch_g*.txt, ifbw_ratio_g*.txt and "
+        "ifbw_ratio_cross_g*.txt (steps 0 to 3)")
     sub.add_argument("--fref", type=float, default=10e6, help="reference frequency (Hz)")
     sub.add_argument("--balance-mhz", type=float, nargs="+", default=[10.0, 80.0, 160.0],
                      help="frequencies of the branch balance figures (MHz)")

@@ -122,8 +122,9 @@ def test_gain_shows_a_settling_window(tmp_path, settling):
     assert printed["ifg_drift_mv"][0] == pytest.approx(2.0, abs=0.05)
 
 
-def write_ifbw(folder, corners, ratios=None, shorted=None):
-    """Difference currents of single-pole roll-off, and a branch ratio for each step."""
+def write_ifbw(folder, corners, ratios=None, shorted=None, crossing=None, branch=None):
+    """Switch and branch difference currents of single-pole roll-off, and the branch ratio
+    with one pair on and at the crossing, for each step."""
     frequency = np.logspace(5, 10, 251)
     for step, corner in enumerate(corners):
         response = 2e-3 / (1 + 1j * frequency / corner)
@@ -131,8 +132,13 @@ def write_ifbw(folder, corners, ratios=None, shorted=None):
         short_corner = corner if shorted is None else shorted[step]
         write_ac(folder / f"ifbw_short_g{step}.txt", frequency,
                  2e-3 / (1 + 1j * frequency / short_corner))
+        branch_corner = 2 * corner if branch is None else branch[step]
+        write_ac(folder / f"ifbw_branch_g{step}.txt", frequency,
+                 2e-3 / (1 + 1j * frequency / branch_corner))
         ratio = -np.ones(len(frequency)) if ratios is None else ratios[step](frequency)
         write_ac(folder / f"ifbw_ratio_g{step}.txt", frequency, ratio + 0j)
+        cross = -np.ones(len(frequency)) if crossing is None else crossing[step](frequency)
+        write_ac(folder / f"ifbw_ratio_cross_g{step}.txt", frequency, cross + 0j)
     return frequency
 
 
@@ -144,8 +150,11 @@ def test_ifbw(tmp_path):
     assert printed["bw_mhz"] == pytest.approx(expected, rel=2e-3)
     spread = (max(expected) - min(expected)) / min(expected) * 100
     assert printed["spread_pct"] == pytest.approx([spread], abs=0.3)
-    assert printed["ratio_db"] == pytest.approx([0.0] * 12, abs=1e-9)
-    assert printed["phase_deg"] == pytest.approx([0.0] * 12, abs=1e-9)
+    assert printed["bw_branch_mhz"] == pytest.approx(
+        [2 * corner * np.sqrt(1 + 2 * (IF / (2 * corner)) ** 2) / 1e6
+         for corner in corners[::-1]], rel=2e-3)
+    assert printed["ratio_db"] == pytest.approx([0.0] * 24, abs=1e-9)
+    assert printed["phase_deg"] == pytest.approx([0.0] * 24, abs=1e-9)
 
 
 def test_ifbw_spread_takes_both_ends(tmp_path):
@@ -161,7 +170,8 @@ def test_ifbw_spread_takes_both_ends(tmp_path):
 
 def test_ifbw_balance(tmp_path):
     # branch a 10 % strong with a 0.1 ns delay, branch b 10 % strong with a 0.1 ns lead:
-    # both give 0.828 dB, and 0.36, 2.88, 5.76 deg from antiphase at 10, 80, 160 MHz
+    # both give 0.828 dB, and 0.36, 2.88, 5.76 deg from antiphase at 10, 80, 160 MHz;
+    # balanced at the crossing
     def strong_a(frequency):
         return -1.1 * np.exp(-2j * np.pi * frequency * 0.1e-9)
 
@@ -170,15 +180,29 @@ def test_ifbw_balance(tmp_path):
 
     write_ifbw(tmp_path, [150e6] * 4, ratios=[strong_a, strong_b, strong_a, strong_b])
     printed = figures(run_post(tmp_path, "ifbw"))
-    assert printed["ratio_db"] == pytest.approx([20 * np.log10(1.1)] * 12, abs=1e-3)
-    assert printed["phase_deg"] == pytest.approx([0.36, 2.88, 5.76] * 4, abs=0.01)
+    assert printed["ratio_db"] == pytest.approx(
+        ([20 * np.log10(1.1)] * 3 + [0.0] * 3) * 4, abs=1e-3)
+    assert printed["phase_deg"] == pytest.approx(([0.36, 2.88, 5.76] + [0.0] * 3) * 4, abs=0.01)
+
+
+def test_ifbw_balance_at_crossing(tmp_path):
+    # the crossing is judged too: branch b 2 dB weak there alone, in both step orders
+    def weak_b(frequency):
+        return -np.ones(len(frequency)) * 10 ** (2 / 20)
+
+    for crossing in ([weak_b] + [None] * 3, [None] * 3 + [weak_b]):
+        crossing = [c or (lambda f: -np.ones(len(f))) for c in crossing]
+        write_ifbw(tmp_path, [150e6] * 4, crossing=crossing)
+        printed = figures(run_post(tmp_path, "ifbw"))
+        assert max(printed["ratio_db"]) == pytest.approx(2.0, abs=1e-6)
+        assert sorted(printed["ratio_db"])[-4] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_ifbw_in_phase_branches(tmp_path):
     # equal currents in phase are 180 deg from antiphase, not 0
     write_ifbw(tmp_path, [150e6] * 4, ratios=[lambda f: np.ones(len(f))] * 4)
     printed = figures(run_post(tmp_path, "ifbw"))
-    assert printed["phase_deg"] == pytest.approx([180.0] * 12, abs=1e-6)
+    assert printed["phase_deg"] == pytest.approx(([180.0] * 3 + [0.0] * 3) * 4, abs=1e-6)
 
 
 def test_ifbw_tank_limited(tmp_path):
@@ -191,6 +215,18 @@ def test_ifbw_missing_ratio(tmp_path):
     write_ifbw(tmp_path, [150e6] * 4)
     (tmp_path / "ifbw_ratio_g2.txt").unlink()
     assert_failed(run_post(tmp_path, "ifbw"), "ifbw_ratio_g2.txt: no such file")
+
+
+def test_ifbw_missing_crossing(tmp_path):
+    write_ifbw(tmp_path, [150e6] * 4)
+    (tmp_path / "ifbw_ratio_cross_g0.txt").unlink()
+    assert_failed(run_post(tmp_path, "ifbw"), "ifbw_ratio_cross_g0.txt: no such file")
+
+
+def test_ifbw_missing_branch(tmp_path):
+    write_ifbw(tmp_path, [150e6] * 4)
+    (tmp_path / "ifbw_branch_g3.txt").unlink()
+    assert_failed(run_post(tmp_path, "ifbw"), "ifbw_branch_g3.txt: no such file")
 
 
 def test_ifbw_balance_outside_sweep(tmp_path):
