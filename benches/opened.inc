@@ -2,7 +2,7 @@
 .include ip/vtoi.sp
 xbias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob VDD 0 bias
 xifin IFIN ifg vifb fast 0 ifin
-xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op VDD 0 vtoi
+xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op EN VDD 0 vtoi
 vma a aq 0
 vmb b bq 0
 xquad aq bq lgp lgn outpq outnq 0 quad

@@ -52,7 +52,7 @@ rif ifs IFIN 50
 * transmit path with the quad static
 xbias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob VDD 0 bias
 xifin IFIN ifg vifb clr 0 ifin
-xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op VDD 0 vtoi
+xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op EN VDD 0 vtoi
 xquad a b lgp lgn outp outn 0 quad
 xlobias LOP LON lgp lgn clr vlob VDD 0 lobias
 xcombiner outp outn VDD combiner

@@ -1,7 +1,7 @@
 * up-converter core
 .include vtoi.sp
-.subckt core ifg a b lgp lgn outp outn G1 G0 vref vcas ib_ssf ib_mix ib_op VDD VSS
-xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op VDD VSS vtoi
+.subckt core ifg a b lgp lgn outp outn G1 G0 vref vcas ib_ssf ib_mix ib_op EN VDD VSS
+xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op EN VDD VSS vtoi
 xquad a b lgp lgn outp outn VSS quad
 
 * wire loads, estimated

@@ -1,5 +1,5 @@
 * micromixer input
-.subckt mixin X a b g5 gb vcas ib VDD VSS
+.subckt mixin X a b g5 gb vcas ib EN VDD VSS
 
 * bias mirror, 50 uA in at ib, 10 uA a unit; 4/1 units keep the branch bias within
 * about 1 % of the reference, since the branch balance follows gm R of M5
@@ -45,6 +45,10 @@ XCD g5 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XMT tmr ib VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCT tmr VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XIT tmr VSS VSS VDD VDD settle sky130_fd_sc_hd__inv_1
+* restart: EN low empties the timer, since without bias current it would keep its
+* charge and leave the gates untied through the next start
+XIR EN VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_1
+XSR tmr enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt: a regular switch at 0.77 V barely conducts at ss_cold
 XSX dref settle g3x VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSG dref settle g3g VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
