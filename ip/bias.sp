@@ -49,7 +49,7 @@ XPR rnd vbp VDD VDD sky130_fd_pr__pfet_01v8 w=14.3 l=2 m=2 mult=2 ad=4.15 as=4.1
 XR1 rnd vrin vref vref sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XR2 vref rnd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 m=2 mult=2 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XSR vref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 0.4 pF on the follower's drain: the dominant pole of the replica loop, 29 to 65 deg of
+* 0.8 pF on the follower's drain: the dominant pole of the replica loop, 29 to 65 deg of
 * phase margin at tt
 XCR rnd VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

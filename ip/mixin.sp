@@ -14,8 +14,9 @@ XRGG dref g3g VSS sky130_fd_pr__res_high_po_0p35 l=200
 
 * branch a: common gate, body on its source (isolated p-well), 530 uA, gm/Id 11
 XM5 a g5 s5 s5 sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 122 ohm, gm5 R = 0.75: brings gm5 down to the gm of one M4 half times the 0.91 of
-* its coupling capacitor, less what M4 loses to its own gds; gm R tracks over corners
+* 122 ohm, gm5 R = 0.75: brings gm5 down to c gm4 y4c / (y4c + gds4), the gm of one M4
+* half times the 0.91 (c) of its coupling capacitor times the 0.95 of M4's current that
+* reaches the cascode (y4c, 3.7 mS) past M4's own gds (0.19 mS); gm R tracks over corners
 XRS5 s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.95
 XRS5B s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.95
 
@@ -30,6 +31,9 @@ XM4G m4d g3g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1
 XM4C b vcas s4c s4c sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRS4C s4c m4d VSS sky130_fd_pr__res_high_po_5p73 l=2.8
 XRS4CB s4c m4d VSS sky130_fd_pr__res_high_po_5p73 l=2.8
+* 2 pF at the cascode gate: b's swing through M4C's Cgd would otherwise move vcas,
+* whose only other hold is the filter in bias at the far end of the line
+XCV vcas VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * gate drive, 2 pF each against 0.2 pF of gates: X on one half, the op-amp's
 * branch-b output on the other

@@ -9,7 +9,7 @@ loop, broken at vref on the follower's source, gave 29.2 deg of phase margin at 
 crossing at 355 MHz (schematic). Its two poles, at the follower's drain (rnd) and at vref, sat
 close together.
 
-Fix: 0.4 pF from rnd to VDD (XCR, MIM 20 x 20 um) makes the drain the dominant pole. The
+Fix: 0.8 pF from rnd to VDD (XCR, MIM 20 x 20 um) makes the drain the dominant pole. The
 crossing falls to 47 MHz, well above the 3 MHz reference filters.
 
 ``stab`` (schematic, every step; the least value over the steps) after the fix:
