@@ -1,58 +1,44 @@
 Headroom at the -18 dBm output peak
-.include ip/txpath.sp
 .param pif=-12.2
 .param vif={2*sqrt(2*50*1e-3*10**(pif/10))}
+.param gain1=1 gain0=1
 
-* supplies and pins, highest step
-vdd VDD 0 {vdd}
-ven EN 0 {vdd}
-vg1 G1 0 {vdd}
-vg0 G0 0 {vdd}
-vclr clr 0 0
-vset set 0 {vdd}
-
-* IF at pif available; the input filter is shorted for the first 100 ns, so the
-* coupling capacitor holds its steady charge when the IF reaches the follower
-vif ifs 0 dc 0 sin(0 {vif} 10e6)
+* IF at pif available, at or above the level that gives -18 dBm out at every corner; started
+* 4.55 deg early, the phase lead of the input coupling at 10 MHz, so that the coupling
+* starts near its steady state
+vif ifs 0 dc 0 sin(0 {vif} 10e6 0 0 -4.55)
 rif ifs IFIN 50
-vfast fast 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-* LO 2.43 GHz, 0.4 V a side, 50 ohm a side
-vlop lops 0 dc 0 sin(0 0.4 2.43e9)
-vlon lons 0 dc 0 sin(0 -0.4 2.43e9)
-rlop lops LOP 50
-rlon lons LON 50
 
-* calibrated state: trim at mid-scale, sense released
-xtx IFIN LOP LON RFOUT EN G1 G0 fast clr clr clr set clr clr clr clr clr clr clr clr sp sn VDD 0 txpath
-rload RFOUT 0 50
+.include benches/drive.inc
 
 * device margins need the schematic: vds and vdsat of each branch device
-.save v(VDD) v(xtx.xcore.xvtoi.g5) v(xtx.xcore.xvtoi.gb) v(xtx.xcore.xvtoi.xssf.nd)
-+ v(xtx.xcore.xvtoi.xopamp.cmp) v(xtx.xcore.xvtoi.ssfo) v(xtx.xcore.xvtoi.X)
-+ @m.xtx.xcore.xvtoi.xssf.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xvtoi.xssf.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xvtoi.xssf.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xvtoi.xssf.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xvtoi.xssf.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtx.xcore.xvtoi.xssf.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xtx.xcore.xvtoi.xssf.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xtx.xcore.xvtoi.xssf.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xtx.xcore.xvtoi.xmixin.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xvtoi.xmixin.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xvtoi.xmixin.xm3x.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xvtoi.xmixin.xm3x.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xvtoi.xmixin.xm3g.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xvtoi.xmixin.xm3g.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xvtoi.xmixin.xm4x.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xvtoi.xmixin.xm4x.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xvtoi.xmixin.xm4g.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xvtoi.xmixin.xm4g.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xvtoi.xmixin.xm4c.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xvtoi.xmixin.xm4c.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xquad.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xquad.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xquad.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xquad.xm7.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xquad.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xquad.xm8.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xtx.xcore.xquad.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xtx.xcore.xquad.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+.save v(VDD) v(xvtoi.g5) v(xvtoi.gb) v(xvtoi.xssf.nd) v(xvtoi.xopamp.cmp)
++ v(xvtoi.xopamp.o1p) v(xvtoi.xopamp.o1n) v(xvtoi.ssfo) v(xvtoi.X)
++ @m.xvtoi.xssf.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xvtoi.xssf.xm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xvtoi.xssf.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xvtoi.xssf.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xvtoi.xssf.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xvtoi.xssf.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xvtoi.xssf.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xvtoi.xssf.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xvtoi.xmixin.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xvtoi.xmixin.xm5.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xvtoi.xmixin.xm3x.msky130_fd_pr__nfet_01v8[vds] @m.xvtoi.xmixin.xm3x.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xvtoi.xmixin.xm3g.msky130_fd_pr__nfet_01v8[vds] @m.xvtoi.xmixin.xm3g.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xvtoi.xmixin.xm4x.msky130_fd_pr__nfet_01v8[vds] @m.xvtoi.xmixin.xm4x.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xvtoi.xmixin.xm4g.msky130_fd_pr__nfet_01v8[vds] @m.xvtoi.xmixin.xm4g.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xvtoi.xmixin.xm4c.msky130_fd_pr__nfet_01v8[vds] @m.xvtoi.xmixin.xm4c.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xquad.xm6.msky130_fd_pr__nfet_01v8[vds] @m.xquad.xm6.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xquad.xm7.msky130_fd_pr__nfet_01v8[vds] @m.xquad.xm7.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xquad.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xquad.xm8.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xquad.xm9.msky130_fd_pr__nfet_01v8[vds] @m.xquad.xm9.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xvtoi.xssf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xvtoi.xssf.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 .tran 4p 250n 0 4p
 .control
 set num_threads=1
 run
 
-* window: one IF period, 150 ns after the filter short is released
+* window: the IF periods from 150 ns, LO periods and both IF peaks in it
 let worst = 10
 let worstamp = 10000
 foreach dev xssf.xm1.msky130_fd_pr__nfet_01v8 xssf.xmn1.msky130_fd_pr__nfet_01v8 xssf.xm2.msky130_fd_pr__pfet_01v8_lvt xssf.xmp1.msky130_fd_pr__pfet_01v8 xmixin.xm5.msky130_fd_pr__nfet_01v8 xmixin.xm3x.msky130_fd_pr__nfet_01v8 xmixin.xm3g.msky130_fd_pr__nfet_01v8 xmixin.xm4x.msky130_fd_pr__nfet_01v8 xmixin.xm4g.msky130_fd_pr__nfet_01v8 xmixin.xm4c.msky130_fd_pr__nfet_01v8
-  let margin = abs(@m.xtx.xcore.xvtoi.{$dev}[vds]) - abs(@m.xtx.xcore.xvtoi.{$dev}[vdsat])
+  let margin = abs(@m.xvtoi.{$dev}[vds]) - abs(@m.xvtoi.{$dev}[vdsat])
   meas tran least min margin from=150n to=250n
   let least_mv = 1000 * least
   echo "margin of $dev: $&least_mv mV"
@@ -61,7 +47,7 @@ foreach dev xssf.xm1.msky130_fd_pr__nfet_01v8 xssf.xmn1.msky130_fd_pr__nfet_01v8
   end
 end
 foreach dev xm6 xm7 xm8 xm9
-  let margin = @m.xtx.xcore.xquad.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xtx.xcore.xquad.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = @m.xquad.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xquad.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran least min margin from=150n to=250n
   let least_mv = 1000 * least
   echo "margin of quad.$dev: $&least_mv mV"
@@ -69,9 +55,9 @@ foreach dev xm6 xm7 xm8 xm9
     let worst = least
   end
 end
-foreach node g5 gb xssf.nd xopamp.cmp
-  let low = v(xtx.xcore.xvtoi.{$node})
-  let high = v(VDD) - v(xtx.xcore.xvtoi.{$node})
+foreach node g5 gb xopamp.o1p xopamp.o1n xssf.nd xopamp.cmp
+  let low = v(xvtoi.{$node})
+  let high = v(VDD) - v(xvtoi.{$node})
   meas tran lowest min low from=150n to=250n
   meas tran highest min high from=150n to=250n
   let room = 1000 * min(lowest, highest)
@@ -80,11 +66,17 @@ foreach node g5 gb xssf.nd xopamp.cmp
     let worstamp = room
   end
 end
-meas tran ssfo_min min v(xtx.xcore.xvtoi.ssfo) from=150n to=250n
-meas tran x_avg avg v(xtx.xcore.xvtoi.X) from=150n to=250n
+
+* least current in the follower's two devices (R7)
+meas tran m1_least min @m.xvtoi.xssf.xm1.msky130_fd_pr__nfet_01v8[id] from=150n to=250n
+meas tran m2_least min @m.xvtoi.xssf.xm2.msky130_fd_pr__pfet_01v8_lvt[id] from=150n to=250n
+meas tran ssfo_min min v(xvtoi.ssfo) from=150n to=250n
+meas tran x_avg avg v(xvtoi.X) from=150n to=250n
 let headroom_mv = 1000 * worst
 let rail_mv = worstamp
+let follower_ua = 1e6 * min(m1_least, abs(m2_least))
 echo "headroom_mv = $&headroom_mv"
 echo "rail_mv = $&rail_mv"
+echo "follower_ua = $&follower_ua"
 .endc
 .end
