@@ -40,19 +40,20 @@ currents with one pair on.
 =========================  ===========  ===========  ===========  ===========
 corner                     crossing dB  one pair dB  phase, deg   bw_mhz
 =========================  ===========  ===========  ===========  ===========
-tt                         0.25         0.51         1.96         204 to 228
-ss_cold                    0.55         0.83         1.66         148 to 171
-ff_hot                     0.21         0.16         2.40         269 to 292
-ss_hot_low                 0.89         0.26         3.63         194 to 220
-ff_hot_low                 0.19         0.37         1.86         181 to 201
-ss_cold_passive_low        0.61         0.97         2.75         241 to 279
-ff_hot_passive_high        0.27         0.11         1.44         172 to 185
-ss_hot_low_passive_high    0.44         0.24         2.63         157 to 177
+tt                         0.25         0.52         2.02         203 to 228
+ss_cold                    0.56         0.82         1.70         148 to 171
+ff_hot                     0.19         0.17         2.48         269 to 295
+ss_hot_low                 0.93         0.27         3.74         194 to 221
+ff_hot_low                 0.16         0.38         1.90         181 to 203
+ss_cold_passive_low        0.61         0.97         2.83         240 to 279
+ff_hot_passive_high        0.26         0.10         1.47         172 to 187
+ss_hot_low_passive_high    0.46         0.25         2.66         157 to 178
 =========================  ===========  ===========  ===========  ===========
 
 Branch a is strong at the cold corners and weak at ss_hot_low, because M5's gm still
 rises with its VDS near the knee. The two ends leave 0.03 dB (ss_cold_passive_low) and
-0.11 dB (ss_hot_low) to the 1 dB row.
+0.07 dB (ss_hot_low) to the 1 dB row. The figures include the later changes to the
+follower's drain source and the 2 pF at the cascode gate.
 
 The stack still has only 50 mV to spare at ss_hot_low. The quad's VGS is its largest term:
 an lvt quad of the same size lifts the common-source nodes by 0.11 V there.

@@ -12,21 +12,25 @@ close together.
 Fix: 0.8 pF from rnd to VDD (XCR, MIM 20 x 20 um) makes the drain the dominant pole. The
 crossing falls to 47 MHz, well above the 3 MHz reference filters.
 
-``stab`` (schematic, every step; the least value over the steps) after the fix:
+``stab`` (schematic, every step, the least value over the steps; cascode and diode are
+the lesser of their own loop and the joint one) after the fix:
 
 ==================  ======  =======  ======
 loop                tt      ss_cold  ff_hot
 ==================  ======  =======  ======
-ssf                 75.6    72.8     83.6
-cascode             96.4    95.0     97.9
-diode               93.3    94.9     94.6
-joint (at X)        96.9    95.7     97.9
-joint, gates tied   94.6    96.5     94.9
+ssf                 77.6    76.1     81.5
+cascode             96.3    94.9     98.0
+diode               93.3    95.3     94.6
+joint (at X)        97.1    95.9     98.0
+joint, gates tied   94.8    96.6     95.0
 op-amp CM           65.3    75.3     57.3
-vref replica        64.5    63.1     66.8
+vref replica        67.9    66.5     70.1
 vlob follower       103.9   104.1    103.5
 outbuf              90.4    86.9     100.5
 ==================  ======  =======  ======
+
+At the five crossing corners (``benches/design/crossings.toml``) the least margin is 63.4 deg
+(op-amp CM, ff, 1.98 V, 85 C, res and cap high).
 
 The vlob follower has no loop through any break outside the device: its source conducts like
 1/gm, so the double injection reads zero there. Its own feedback, which would ring with a
