@@ -33,7 +33,7 @@ XRS4C s4c m4d VSS sky130_fd_pr__res_high_po_5p73 l=2.8
 XRS4CB s4c m4d VSS sky130_fd_pr__res_high_po_5p73 l=2.8
 * 2 pF at the cascode gate: b's swing through M4C's Cgd would otherwise move vcas,
 * whose only other hold is the filter in bias at the far end of the line
-XCV vcas VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCV vcas VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * gate drive, 2 pF each against 0.2 pF of gates: X on one half, the op-amp's
 * branch-b output on the other
