@@ -2,12 +2,12 @@
 .subckt ssf ifg ssfo ib VDD VSS
 
 * bias mirror, 50 uA in at ib
-XMP0 ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP0 ib ib VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 10x: 500 uA into the follower drain; long L keeps the follower current fixed, and
-* 160 um keeps its Vdsat under the lvt shunt device's VSG at ff_hot (40 um left it in triode)
-XMP1 nd ib VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 200 um keeps its Vdsat under the lvt shunt device's VSG at ff_hot (40 um left it in triode)
+XMP1 nd ib VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=50 mult=50 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1x into the sink diode
-XMP2 nbias ib VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 nbias ib VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN0 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 40x: 1.5 mA output sink (1.0 mA at ss_cold), leaves 1 mA in the shunt device at rest;
 * L 0.15 and 320 um for a Vdsat of 57 mV at ss_cold, so ssfo may swing down to 0.11 V
