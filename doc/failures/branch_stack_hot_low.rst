@@ -42,8 +42,8 @@ corner                     crossing dB  one pair dB  phase, deg   bw_mhz
 =========================  ===========  ===========  ===========  ===========
 tt                         0.25         0.52         2.02         203 to 228
 ss_cold                    0.56         0.82         1.70         148 to 171
-ff_hot                     0.19         0.17         2.48         269 to 295
-ss_hot_low                 0.93         0.27         3.74         194 to 221
+ff_hot                     0.19         0.17         2.48         268 to 294
+ss_hot_low                 0.93         0.27         3.76         194 to 221
 ff_hot_low                 0.16         0.38         1.90         181 to 203
 ss_cold_passive_low        0.61         0.97         2.83         240 to 279
 ff_hot_passive_high        0.26         0.10         1.47         172 to 187

@@ -18,13 +18,13 @@ the lesser of their own loop and the joint one) after the fix:
 ==================  ======  =======  ======
 loop                tt      ss_cold  ff_hot
 ==================  ======  =======  ======
-ssf                 77.6    76.1     81.5
+ssf                 78.2    76.7     81.9
 cascode             96.3    94.9     98.0
 diode               93.3    95.3     94.6
 joint (at X)        97.1    95.9     98.0
 joint, gates tied   94.8    96.6     95.0
 op-amp CM           65.3    75.3     57.3
-vref replica        67.9    66.5     70.1
+vref replica        68.0    66.5     70.1
 vlob follower       103.9   104.1    103.5
 outbuf              90.4    86.9     100.5
 ==================  ======  =======  ======
