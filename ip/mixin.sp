@@ -1,5 +1,5 @@
 * micromixer input
-.subckt mixin X a b g5 gb vcas ib VDD VSS
+.subckt mixin X a b g5 gb vcas ib EN VDD VSS
 
 * bias mirror, 50 uA in at ib, 10 uA a unit; 4/1 units keep the branch bias within
 * about 1 % of the reference, since the branch balance follows gm R of M5
@@ -14,10 +14,11 @@ XRGG dref g3g VSS sky130_fd_pr__res_high_po_0p35 l=200
 
 * branch a: common gate, body on its source (isolated p-well), 530 uA, gm/Id 11
 XM5 a g5 s5 s5 sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 116 ohm, gm5 R = 0.7: brings gm5 down to the gm of one M4 half times the 0.91 of
-* its coupling capacitor; gm R tracks over corners with the constant-gm bias
-XRS5 s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.8
-XRS5B s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.8
+* 122 ohm, gm5 R = 0.75: brings gm5 down to c gm4 y4c / (y4c + gds4), the gm of one M4
+* half times the 0.91 (c) of its coupling capacitor times the 0.95 of M4's current that
+* reaches the cascode (y4c, 3.7 mS) past M4's own gds (0.19 mS); gm R tracks over corners
+XRS5 s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.95
+XRS5B s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.95
 
 * branch b: the diode at X in two halves of 270 uA, gm/Id 15, each mirrored 1:1;
 * the X half is the unit term of the branch admittance, the G half the amplified term
@@ -30,6 +31,9 @@ XM4G m4d g3g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1
 XM4C b vcas s4c s4c sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRS4C s4c m4d VSS sky130_fd_pr__res_high_po_5p73 l=2.8
 XRS4CB s4c m4d VSS sky130_fd_pr__res_high_po_5p73 l=2.8
+* 2 pF at the cascode gate: b's swing through M4C's Cgd would otherwise move vcas,
+* whose only other hold is the filter in bias at the far end of the line
+XCV vcas VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * gate drive, 2 pF each against 0.2 pF of gates: X on one half, the op-amp's
 * branch-b output on the other
@@ -45,6 +49,10 @@ XCD g5 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XMT tmr ib VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCT tmr VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XIT tmr VSS VSS VDD VDD settle sky130_fd_sc_hd__inv_1
+* restart: EN low empties the timer, since without bias current it would keep its
+* charge and leave the gates untied through the next start
+XIR EN VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_1
+XSR tmr enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt: a regular switch at 0.77 V barely conducts at ss_cold
 XSX dref settle g3x VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSG dref settle g3g VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
