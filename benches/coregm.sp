@@ -5,6 +5,7 @@ Transconductance and branch balance of the drawn core
 vdd VDD 0 {vdd}
 vg1 G1 0 {vdd*gain1}
 vg0 G0 0 {vdd*gain0}
+ven EN 0 {vdd}
 
 * IF source, 50 ohm, at the IF bias point
 vif ifs 0 dc 1.13 ac 1
@@ -23,7 +24,7 @@ vln lgn 0 {vlob}
 
 * V-to-I stage and quad, opened at the quad's tails for current meters; the
 * quad's drains held at VDD, as the combiner holds them at the IF
-xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op VDD 0 vtoi
+xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op EN VDD 0 vtoi
 vma a aq 0
 vmb b bq 0
 xquad aq bq lgp lgn outp outn 0 quad

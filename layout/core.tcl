@@ -625,13 +625,13 @@ proc ladder {} {
     via via1 -0.6 [expr {$ring_bot - 0.3}] 0.2 [expr {$ring_bot + 0.3}]
 }
 
-# super source follower. Top row: the PMOS mirror (1:10:1, the 10 split
-# round the two unit devices) and the shunt device M2 in one n-well.
+# super source follower. Top row: the PMOS mirror (5:50:5, the 50 split
+# round the two 5-finger devices) and the shunt device M2 in one n-well.
 # Middle: the follower M1 in its own p-well over deep n-well, body ring
-# on ssfo. Bottom: the NMOS sink (1:40, the 40 split round the diode).
+# on ssfo. Bottom: the NMOS sink (2:80, the 80 split round the diode).
 proc ssf {} {
-    set pmirror {dummy 1 MP1 5 MP0 1 MP2 1 MP1 5 dummy 1}
-    set nmirror {dummy 1 MN1 20 MN0 1 MN1 20 dummy 1}
+    set pmirror {dummy 1 MP1 25 MP0 5 MP2 5 MP1 25 dummy 1}
+    set nmirror {dummy 1 MN1 40 MN0 2 MN1 40 dummy 1}
     set pdrain {MP0 ib MP1 nd MP2 nbias}
     set ndrain {MN0 nbias MN1 ssfo}
     set nfollow 16
@@ -662,12 +662,15 @@ proc ssf {} {
             if {$first eq ""} {set first $x0}
             set last $x1
         }
+        # MP0's drain columns up to the strap; nbias's band spans MP2
         if {$name eq "MP0"} {
-            set xc [expr {$xd - 0.395}]
-            rect metal1 [expr {$xc - 0.115}] [expr {$yp + 1.9}] [expr {$xc + 0.115}] [expr {$yp + 2.3}]
-            set xib $xc
+            for {set j 0} {$j <= $n} {incr j 2} {
+                set xc [expr {$xd + ($j - $n / 2.0) * 0.79}]
+                rect metal1 [expr {$xc - 0.115}] [expr {$yp + 1.9}] [expr {$xc + 0.115}] [expr {$yp + 2.3}]
+            }
+            set xib [expr {$xd - 0.395}]
         }
-        if {$name eq "MP2"} {set xnb [expr {$xd - 0.395}]}
+        if {$name eq "MP2"} {set xnb [expr {$xd + $n / 2.0 * 0.79}]}
         set x [expr {$x + $width + $gap}]
     }
     set pleft -0.54
@@ -710,9 +713,11 @@ proc ssf {} {
             rect metal1 [expr {$xd - 0.4}] [expr {$yn - 2.39}] [expr {$xd + 0.4}] [expr {$yn - 1.9}]
         }
         if {$name eq "MN0"} {
-            set xc [expr {$xd - 0.24}]
-            rect metal1 [expr {$xc - 0.115}] [expr {$yn + 1.9}] [expr {$xc + 0.115}] [expr {$yn + 2.3}]
-            set xnb0 $xc
+            for {set j 0} {$j <= $n} {incr j 2} {
+                set xc [expr {$xd + ($j - $n / 2.0) * 0.48}]
+                rect metal1 [expr {$xc - 0.115}] [expr {$yn + 1.9}] [expr {$xc + 0.115}] [expr {$yn + 2.3}]
+            }
+            set xnb0 [expr {$xd + $n / 2.0 * 0.48}]
         }
         set gap [lindex $gaps [expr {$k - 1}]]
         set x [expr {$x + $width + $gap}]
@@ -745,7 +750,7 @@ proc ssf {} {
     set xso [expr {$right + 2.0}]
     rect metal2 $pleft [expr {$yp + [lindex $B 0]}] [expr {$xj2 + 0.18}] [expr {$yp + [lindex $B 1]}]
     via via1 [expr {$xj2 - 0.18}] [expr {$yp + [lindex $B 0]}] [expr {$xj2 + 0.18}] [expr {$yp + [lindex $B 1]}]
-    rect metal2 [expr {$xm1 - $half}] [expr {$yf + 1.2}] [expr {$xm1 + $half}] [expr {$yf + 2.3}]
+    rect metal2 [expr {$xm1 - $half}] [expr {$yf + 1.2}] [expr {max($xm1 + $half, $xnd + 0.3)}] [expr {$yf + 2.3}]
     via via2 [expr {$xnd - 0.3}] [expr {$yp + [lindex $B 0]}] [expr {$xnd + 0.3}] [expr {$yp + [lindex $B 1]}]
     via via2 [expr {$xnd - 0.3}] [expr {$yf + 1.2}] [expr {$xnd + 0.3}] [expr {$yf + 2.3}]
     rect metal3 [expr {$xnd - 0.3}] [expr {$yf + 1.2}] [expr {$xnd + 0.3}] [expr {$yp + [lindex $B 1]}]
@@ -1015,23 +1020,25 @@ proc mixin {} {
     pin b metal3 [expr {$xbp - 0.3}] $yb $xright [expr {$yb + 0.6}]
 
     # degeneration: s5 over X and s4c over m4d, bars in the order of the wells
-    set xrs [list RS5 [expr {-$xh}] s5 RS4C -3.1 s4c RS4CB 3.1 s4c RS5B $xh s5]
+    set xrs [list RS5 [expr {-$xh}] 2.95 RS4C -3.1 2.8 RS4CB 3.1 2.8 RS5B $xh 2.95]
     set hb 2.865
     set rtop [expr {2.8 / 2.0 + 2.02}]
-    foreach {name xc net} $xrs {
-        device $name sky130_fd_pr__res_high_po_5p73 $xc $y4 0 l 2.8 guard 0
+    set rtop5 [expr {2.95 / 2.0 + 2.02}]
+    foreach {name xc l} $xrs {
+        device $name sky130_fd_pr__res_high_po_5p73 $xc $y4 0 l $l guard 0
     }
     foreach xc [list [expr {-$xh}] $xh] {
-        rect metal1 [expr {$xc - 2.5}] [expr {$y4 + $rtop - 1.0}] [expr {$xc + 2.5}] [expr {$y3 - 4.0}]
+        rect metal1 [expr {$xc - 2.5}] [expr {$y4 + $rtop5 - 1.0}] [expr {$xc + 2.5}] [expr {$y3 - 4.0}]
     }
     rect metal1 -5.5 [expr {$y4 + $rtop - 1.0}] 5.5 [expr {$y3 - 4.0}]
     rect metal1 [expr {-3.1 - $hb}] [expr {$y4 - $rtop}] [expr {3.1 + $hb}] [expr {$y4 - $rtop + 1.0}]
     # X down from the mirror's band onto RS5 and RS5B, m4d onto RS4C
     set ylow [expr {$y4 - $rtop + 0.5}]
+    set ylow5 [expr {$y4 - $rtop5 + 0.5}]
     foreach xc {-10.5 10.5} {
         via via2 [expr {$xc - 0.3}] [expr {$y2 - 0.95}] [expr {$xc + 0.3}] [expr {$y2 - 0.35}]
-        rect metal3 [expr {$xc - 0.3}] [expr {$ylow - 0.3}] [expr {$xc + 0.3}] [expr {$y2 - 0.35}]
-        stack metal1 metal3 [expr {$xc - 0.3}] [expr {$ylow - 0.3}] [expr {$xc + 0.3}] [expr {$ylow + 0.3}]
+        rect metal3 [expr {$xc - 0.3}] [expr {$ylow5 - 0.3}] [expr {$xc + 0.3}] [expr {$y2 - 0.35}]
+        stack metal1 metal3 [expr {$xc - 0.3}] [expr {$ylow5 - 0.3}] [expr {$xc + 0.3}] [expr {$ylow5 + 0.3}]
     }
     set xm -1.5
     via via2 [expr {$xm - 0.3}] [expr {$y2 - 0.05}] [expr {$xm + 0.3}] [expr {$y2 + 0.55}]
@@ -1147,6 +1154,53 @@ proc mixin {} {
     # settle down to the switches' gate strap, on metal2 over the ring
     pinstub $xy $ypi [expr {$y2 - 1.275}]
     rect metal2 [expr {$xy - 0.1}] [expr {$y2 - 1.465}] -27.78 [expr {$y2 - 1.085}]
+
+    # restart: a second inverter EN -> enb beside the first, and the timer's
+    # reset switch XSR between the rows at the right of the n-well
+    set xr0 [expr {$xi + 0.46 + 1.38}]
+    stdcell XIR sky130_fd_sc_hd__inv_1 $xr0 $yi
+    # its n-well joined to the top row's, closer than their spacing
+    rect nwell [expr {$xr0 + 1.0}] [expr {$yi + 1.305}] -29.0 [expr {$y1 - 3.0}]
+    set xen [expr {$xr0 + 0.445}]
+    set xeb [expr {$xr0 + 0.905}]
+    pinstub $xen $ypi 20.0
+    pin EN metal2 [expr {$xen - 0.1}] $ypi [expr {$xen + 0.1}] 20.0
+    set xsr 7.2
+    set ysr 7.6
+    device XSR sky130_fd_pr__nfet_01v8 $xsr $ysr 0 w 1 l 0.15 nf 1 guard 0
+    # enb along the gap between the rows onto XSR's lower gate contact
+    set ye [expr {$ypi - 0.19}]
+    pinstub $xeb $ypi $ypi
+    rect metal2 [expr {$xeb - 0.16}] $ye [expr {$xsr + 0.16}] [expr {$ye + 0.38}]
+    rect metal1 [expr {$xsr - 0.145}] $ye [expr {$xsr + 0.145}] [expr {$ysr - 0.66}]
+    via via1 [expr {$xsr - 0.16}] $ye [expr {$xsr + 0.16}] [expr {$ye + 0.38}]
+    rect metal1 [expr {$xsr - 0.145}] [expr {$ysr + 0.66}] [expr {$xsr + 0.145}] [expr {$ysr + 0.96}]
+    # drain up to tmr's metal3 line, clear of XCT's plate; source right to
+    # XCT's VSS riser
+    set xd0 [expr {$xsr - 0.24}]
+    via via1 [expr {$xd0 - 0.16}] [expr {$ysr - 0.19}] [expr {$xd0 + 0.16}] [expr {$ysr + 0.19}]
+    rect metal2 [expr {$xd0 - 0.16}] [expr {$ysr - 0.19}] [expr {$xd0 + 0.16}] [expr {$ysr + 1.3}]
+    set xt [expr {$xst + 0.7}]
+    rect metal2 $xt [expr {$ysr + 0.7}] [expr {$xd0 + 0.16}] [expr {$ysr + 1.3}]
+    via via2 $xt [expr {$ysr + 0.7}] [expr {$xt + 0.6}] [expr {$ysr + 1.3}]
+    rect metal3 $xt [expr {$ysr + 0.7}] [expr {$xt + 0.6}] [expr {$ytm + 0.3}]
+    set xs0 [expr {$xsr + 0.24}]
+    via via1 [expr {$xs0 - 0.16}] [expr {$ysr - 0.19}] [expr {$xs0 + 0.16}] [expr {$ysr + 0.19}]
+    rect metal2 [expr {$xs0 - 0.16}] [expr {$ysr - 0.19}] [expr {$xcm + 1.2}] [expr {$ysr + 0.19}]
+
+    # cascode-gate capacitor XCV below the b line, right of the op-amp: vcas
+    # on metal4 onto its top plate, its bottom plate up to the VSS band
+    set xcv 32.5
+    set ycv -56.0
+    device XCV sky130_fd_pr__cap_mim_m3_1 $xcv $ycv 0 w 32 l 32 wmax 32 lmax 32
+    set yv -45.0
+    via via3 [expr {$xvc - 0.3}] $ybottom [expr {$xvc + 0.3}] [expr {$ybottom + 0.6}]
+    rect metal4 [expr {$xvc - 0.3}] [expr {$yv - 0.3}] [expr {$xvc + 0.3}] [expr {$ybottom + 0.6}]
+    rect metal4 [expr {$xvc - 0.3}] [expr {$yv - 0.3}] [expr {$xcv - 13.0}] [expr {$yv + 0.3}]
+    set xvm [expr {$xcv + 16.0 - 0.73 + 0.25}]
+    via via2 $xvm [expr {$ycv - 0.3}] [expr {$xvm + 1.2}] [expr {$ycv + 0.3}]
+    rect metal2 $xvm [expr {$ycv - 0.3}] [expr {$xvm + 1.2}] [expr {$y2 - 1.25}]
+    rect metal2 [expr {$xright - 0.6}] [expr {$y2 - 1.85}] [expr {$xvm + 1.2}] [expr {$y2 - 1.25}]
 }
 
 # active-cascode op-amp. Top row, in one n-well: the bias mirror, the input
@@ -1207,38 +1261,43 @@ proc opamp {} {
     }
 
     # PMOS output sources: pairs sharing a drain, outp and outn in the order
-    # ABBA ABBA AB, two dummies at each end; the diode MPD at the right
+    # ABBA ABBA ABBA ABBA ABBA, two dummies at each end; the diode MPD at the right
     set cols {VDD VDD VDD}
     set fg {tie tie}
-    foreach d {outp outn outn outp outp outn outn outp outp outn} {
+    foreach d [lrepeat 5 outp outn outn outp] {
         lappend cols $d VDD
         lappend fg cmp cmp
     }
     lappend cols VDD VDD
     lappend fg tie tie
-    set xmo 34.4
+    set nmo [expr {[llength $fg]}]
+    set hmo [expr {$nmo * 0.64 / 2.0}]
+    set xmo [expr {26.72 + $hmo}]
     set mb [dict create VDD {-2.3 -1.7} outp {-1.3 -0.7} outn {-0.3 0.3}]
     strip MO sky130_fd_pr__pfet_01v8_lvt $xmo $ya 5 0.35 $cols $fg {cmp 1} $mb
-    set xmpd 43.8
-    fingers MPD sky130_fd_pr__pfet_01v8_lvt $xmpd $ya 5 0.35 1 cmp VDD [dict create VDD {-2.3 -1.7}]
-    set xd [expr {$xmpd - 0.32}]
-    rect metal1 [expr {$xd - 0.115}] [expr {$ya + 2.705}] [expr {$xmpd + 0.155}] [expr {$ya + 2.935}]
-    rect metal1 [expr {$xd - 0.115}] [expr {$ya + 2.3}] [expr {$xd + 0.115}] [expr {$ya + 2.935}]
-    rect metal1 [expr {$xmpd - 0.145}] [expr {$ya - 3.2}] [expr {$xmpd + 0.145}] [expr {$ya - 2.705}]
+    # the diode: two fingers, cmp on the middle column, strapped to both
+    # upper gate contacts
+    set xmpd [expr {$xmo + $hmo + 1.4 + 0.64}]
+    fingers MPD sky130_fd_pr__pfet_01v8_lvt $xmpd $ya 5 0.35 2 VDD cmp [dict create VDD {-2.3 -1.7}]
+    rect metal1 [expr {$xmpd - 0.465}] [expr {$ya + 2.705}] [expr {$xmpd + 0.465}] [expr {$ya + 2.935}]
+    rect metal1 [expr {$xmpd - 0.115}] [expr {$ya + 2.3}] [expr {$xmpd + 0.115}] [expr {$ya + 2.935}]
+    foreach xg [list [expr {$xmpd - 0.32}] [expr {$xmpd + 0.32}]] {
+        rect metal1 [expr {$xg - 0.145}] [expr {$ya - 3.2}] [expr {$xg + 0.145}] [expr {$ya - 2.705}]
+    }
     set ycmp [expr {$ya + 2.82 + 0.55}]
     rect metal1 [expr {$xmo + 5.0}] [expr {$ycmp - 0.15}] [expr {$xmpd + 0.145}] [expr {$ycmp + 0.15}]
     rect metal1 [expr {$xmpd - 0.145}] [expr {$ya + 2.82}] [expr {$xmpd + 0.145}] $ycmp
-    rect metal2 26.0 [expr {$ya - 1.3}] [expr {$xmo + 7.7}] [expr {$ya - 0.7}]
-    rect metal2 26.0 [expr {$ya - 0.3}] [expr {$xmo + 7.7}] [expr {$ya + 0.3}]
-    rect metal2 [expr {$xmo - 7.7}] [expr {$ya - 2.3}] [expr {$xmpd + 1.6}] [expr {$ya - 1.7}]
+    rect metal2 26.0 [expr {$ya - 1.3}] [expr {$xmo + $hmo}] [expr {$ya - 0.7}]
+    rect metal2 26.0 [expr {$ya - 0.3}] [expr {$xmo + $hmo}] [expr {$ya + 0.3}]
+    rect metal2 [expr {$xmo - $hmo}] [expr {$ya - 2.3}] [expr {$xmpd + 2.2}] [expr {$ya - 1.7}]
 
     # n-well and its ring
     set nl -9.4
-    set nr 45.6
+    set nr [expr {$xmpd + 0.64 + 1.48}]
     rect nwell [expr {$nl - 0.3}] [expr {$ya - 5.0}] [expr {$nr + 0.3}] [expr {$ya + 5.0}]
     ring [expr {($nl + $nr) / 2.0}] $ya [expr {$nr - $nl}] 9.4 n {l r t b}
     via via1 [expr {$nr - 0.2}] [expr {$ya - 2.3}] [expr {$nr + 0.2}] [expr {$ya - 1.7}]
-    rect metal2 [expr {$xmpd + 1.6}] [expr {$ya - 2.3}] [expr {$nr + 1.5}] [expr {$ya - 1.7}]
+    rect metal2 [expr {$xmpd + 2.2}] [expr {$ya - 2.3}] [expr {$nr + 1.5}] [expr {$ya - 1.7}]
     pin VDD metal2 [expr {$nr + 0.9}] [expr {$ya - 2.3}] [expr {$nr + 1.5}] [expr {$ya - 1.7}]
     via via1 [expr {$nl - 0.2}] [expr {$ya + 0.35}] [expr {$nl + 0.2}] [expr {$ya + 0.75}]
     rect metal2 [expr {$nl - 0.2}] [expr {$ya + 0.35}] -7.0 [expr {$ya + 0.75}]
@@ -1493,8 +1552,13 @@ proc opamp {} {
 # gb rise from the op-amp's outputs. VDD and VSS are metal5 straps round the
 # blocks. a and b leave at the right, the side facing the quad.
 proc vtoi {} {
-    global placed
-    set place {ssf -138.3 -12.7 ladder -109.3 -58.8 mixin 0.0 0.0 opamp -50.0 -55.6}
+    global placed pins
+    # the follower right-aligned on its ssfo riser, over the ladder's ssfo pin
+    set xladder -109.3
+    lassign $pins(ladder,ssfo) lx0 _ lx1 _
+    lassign $pins(ssf,ssfo) sx0 _ sx1 _
+    set xssf [expr {$xladder + ($lx0 + $lx1) / 2.0 - ($sx0 + $sx1) / 2.0}]
+    set place [list ssf $xssf -12.7 ladder $xladder -58.8 mixin 0.0 0.0 opamp -50.0 -55.6]
     foreach {cell dx dy} $place {
         box values ${dx}um ${dy}um ${dx}um ${dy}um
         getcell $cell child 0 0 parent ${dx}um ${dy}um
@@ -1627,7 +1691,7 @@ proc vtoi {} {
     # their right ends, the others at their left
     foreach {cell net name layer} {ssf ifg ifg metal2 ladder G1 G1 metal1 ladder G0 G0 metal1
             ssf ib ib_ssf metal2 mixin ib ib_mix metal2 opamp ib ib_op metal2
-            mixin a a metal4 mixin b b metal3} {
+            mixin EN EN metal2 mixin a a metal4 mixin b b metal3} {
         lassign [pinof $cell $net] x0 y0 x1 y1
         if {$name in {a b}} {
             pin $name $layer [expr {max($x0, $x1 - 2.0)}] $y0 $x1 $y1
