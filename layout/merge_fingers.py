@@ -112,8 +112,9 @@ def schematic_mos(cells, name, nets=None, path=""):
 
 def named(lines, cell, schematics):
     """The merged lines with each MOS device that matches one schematic device, and no
-    other device matches (nets, model, w, l and finger count), under that device's name,
-    so that a probe written for the schematic reaches it."""
+    other device matches (nets, model, w, l and finger count), under that device's name
+    and with its drain where the schematic has it, so that a probe or a cut written for
+    the schematic reaches it."""
     def key(nets, model, w, l, m):
         drain, gate, source, body = (n.lower() for n in nets)
         return (frozenset((drain, source)), gate, body, model, round(w, 4), round(l, 4), m)
@@ -125,7 +126,7 @@ def named(lines, cell, schematics):
 
     found = {}
     for name, nets, model, w, l, m in schematic_mos(subcircuits(schematics), cell):
-        found.setdefault(key(nets, model, w, l, m), []).append(name)
+        found.setdefault(key(nets, model, w, l, m), []).append((name, nets[0].lower()))
     drawn = Counter(line_key(mos(line)) for line in lines if mos(line))
     out = []
     for line in lines:
@@ -133,7 +134,36 @@ def named(lines, cell, schematics):
         if words:
             names = found.get(line_key(words), [])
             if len(names) == 1 and drawn[line_key(words)] == 1:
-                line = " ".join([names[0]] + words[1:])
+                name, drain = names[0]
+                line = " ".join([name] + oriented(words, drain)[1:])
+        out.append(line)
+    return out
+
+
+def oriented(words, drain):
+    """The words of a MOS line with its drain on the named net, as its schematic has it:
+    a bench that picks a device's source by position then finds it on the drawn cell."""
+    if words[1].lower() == drain or words[3].lower() != drain:
+        return words
+    swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+    values = []
+    for word in words[6:]:
+        name, value = word.split("=", 1)
+        values.append(f"{swap.get(name, name)}={value}")
+    return [words[0], words[3], words[2], words[1], words[4], words[5]] + values
+
+
+def spelled(lines, cell, schematics):
+    """The lines with each net of the cell's own level spelled as its schematic spells it
+    (the extraction writes X as x), so that a bench that looks a net up by its name finds it."""
+    ports, instances = subcircuits(schematics)[cell]
+    nets = {net for words in instances for net in words[1:-1] if "=" not in net}
+    spelling = {net.lower(): net for net in [*ports, *nets] if net != net.lower()}
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] not in "*.+" and any(w in spelling for w in words[1:]):
+            line = " ".join([words[0]] + [spelling.get(w, w) for w in words[1:]])
         out.append(line)
     return out
 
@@ -142,11 +172,11 @@ def main(source, target, schematics):
     lines = Path(source).read_text().splitlines()
     merged = merge(lines)
     cell = next(line.split()[1] for line in merged if line.lower().startswith(".subckt"))
-    renamed = named(merged, cell, schematics)
+    renamed = spelled(named(merged, cell, schematics), cell, schematics)
     Path(target).write_text("\n".join(renamed) + "\n")
     before = sum(1 for line in joined(lines) if mos(line))
     after = sum(1 for line in renamed if mos(line))
-    kept = sum(1 for old, new in zip(merged, renamed) if old != new)
+    kept = sum(1 for old, new in zip(merged, renamed) if old.split()[:1] != new.split()[:1])
     print(f"merge_fingers: {Path(source).name}: {before} MOS devices to {after}, "
           f"{kept} under their schematic names")
 

@@ -60,9 +60,25 @@ def test_schematic_names(merged):
     # the inner instance's devices by their path, an inner net through xin_
     assert renamed["xin.XM1"].split()[1:4] == ["outp", "inp", "tail"]
     assert renamed["xin.XM3"].split()[1:4] == ["outp", "inp", "tail"]
-    assert sorted(renamed["xin.XM4"].split()[1:4]) == ["VSS", "inp", "xin_mid"]
+    # the merge puts XM4's drain last (name order); the name puts it back first,
+    # its junction areas with it
+    assert devices(merged)["X8"].split()[1:4] == ["VSS", "inp", "xin_mid"]
+    assert renamed["xin.XM4"].split()[1:4] == ["xin_mid", "inp", "VSS"]
+    assert values(renamed["xin.XM4"])["ad"] == "0.29"
+    assert values(renamed["xin.XM4"])["ps"] == "2.7"
     # XM2 (nf=2) fits both X2 and X6, so neither takes its name; X4 is a dummy
     assert sorted(renamed) == ["X2", "X4", "X6", "X7", "xin.XM1", "xin.XM3", "xin.XM4"]
+
+
+def test_schematic_spelling(tmp_path):
+    # an inner net of the cell's own level back in its schematic's case; ports, names
+    # and models as they were
+    schematic = tmp_path / "top.sp"
+    schematic.write_text(".subckt top a VSS\nxin a X VSS half\n.ends top\n")
+    lines = ["X0 x a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15", "Cw0 x VSS 1e-15",
+             "* x"]
+    assert merge_fingers.spelled(lines, "top", [schematic]) == [
+        "X0 X a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15", "Cw0 X VSS 1e-15", "* x"]
 
 
 def operating_point(folder, netlist):
