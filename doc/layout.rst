@@ -26,8 +26,9 @@ parallel fingers merged, which ``make merged`` writes to ``build/merged/CELL.spi
 
    ``vtoi`` (left) and ``quad`` (right), from the GDS of this revision's ``make layout``;
    drawn layout, not extracted. The quad is 43.6 um by 27.8 um, most of it the
-   capacitor ``XCAB``. In ``vtoi`` the mixer is at the upper right with its
-   coupling capacitors at its left, the op-amp below it, the ladder at the lower left
+   capacitor ``XCAB``. ``vtoi`` is 244.1 um by 144.1 um. The mixer is at the upper
+   right with its coupling capacitors at its left and its cascode-gate capacitor
+   ``XCV`` at its lower right, the op-amp below the mixer, the ladder at the lower left
    beside the op-amp and the follower above the ladder.
 
 Script
@@ -84,27 +85,31 @@ Floorplan
      - Area (um2)
      - Ports and their metal
    * - ``vtoi``
-     - 26951
-     - ``ifg`` ``ib_ssf`` ``ib_mix`` ``ib_op`` metal2; ``G1`` ``G0`` metal1; ``vref``
-       ``vcas`` ``a`` metal4; ``b`` metal3; ``VDD`` ``VSS`` metal5
+     - 35175
+     - ``ifg`` ``ib_ssf`` ``ib_mix`` ``ib_op`` ``EN`` metal2; ``G1`` ``G0`` metal1;
+       ``vref`` ``vcas`` ``a`` metal4; ``b`` metal3; ``VDD`` ``VSS`` metal5
    * - ``quad``
      - 1213
      - ``a`` ``b`` metal4; ``lgp`` ``lgn`` metal2; ``outp`` ``outn`` metal3; ``VSS``
        metal1
 
-The areas are the bounding boxes that the sign-off reports. The blocks inside ``vtoi``
-take, by their own bounding boxes, 1548 um2 (``ssf``), 2877 um2 (``ladder``), 8570 um2
-(``mixin``) and 4699 um2 (``opamp``), 17694 um2 in all; the rest of ``vtoi`` is space
-that the placement leaves between them and the supply straps. ``vtoi`` wires its blocks
-as follows:
+The areas are the bounding boxes that the sign-off reports (``signoff run
+signoff/dobgain_core.toml``). The blocks inside ``vtoi`` take, by their own bounding
+boxes, 2982 um2 (``ssf``), 2877 um2 (``ladder``), 14065 um2 (``mixin``, 32 um of it
+wide for ``XCV`` alone) and 4699 um2 (``opamp``), 24623 um2 in all; the rest of ``vtoi``
+is space that the placement leaves between them and the supply straps. ``vtoi`` wires
+its blocks as follows:
 
-* ``ssfo`` drops 9 um on metal3 from the follower's output riser onto the ladder's pin.
+* ``ssfo`` drops on metal3 from the follower's output riser onto the ladder's pin. The
+  follower is placed by that riser, so it grows to the left when its rows grow.
 * ``X`` leaves the ladder's switch band on metal5 for a metal5 spine beside the
   op-amp, which drops to the op-amp's ``inn`` and rises to the mixer's metal4 line; that
   line runs over the top plate of ``XCX`` to the branch-b mirror.
 * ``g5`` and ``gb`` rise from the op-amp's outputs on metal3 and turn on metal4, about
   16 um and 52 um, to the mixer's M5 gates and to the top plate of ``XCG``.
-* ``vcas`` runs on metal4 from the mixer's M4C gates down to the op-amp's ``vcm``.
+* ``vcas`` runs on metal4 from the mixer's M4C gates down to the op-amp's ``vcm``, and
+  across to the top plate of ``XCV``.
+* ``EN`` enters on metal2 at the mixer's restart inverter, between its first two rows.
 * ``a`` and ``b`` leave the mixer at the right edge, the side that faces the quad.
 * ``VDD`` is a metal5 strap along the top and down the right, ``VSS`` one along the
   bottom, up the left and up the right; each block reaches them by a via stack from
@@ -131,11 +136,12 @@ that lead to their taps, their sources on one ``X`` band, and the decoder is a r
 kit cells below the ring. The 1.8 pF roll-off capacitor ``XCF`` stands at the left, its
 top plate on ``tm`` by metal4.
 
-**Follower.** The top row holds the PMOS mirror (1:10:1, the 10 split round the two
-unit devices) and the shunt device M2 (lvt, 24 fingers of 0.35 um) in one n-well. The
-follower M1 sits in its own p-well over deep n-well, its body ring on ``ssfo``. The
-bottom row holds the NMOS sink (1:40 at l = 0.15 um, the 40 split into two halves of
-20 round the diode) with a dummy at each end.
+**Follower.** The top row holds the PMOS mirror (MP0, MP1 and MP2 at 5, 50 and 5
+fingers of 4 um by 0.5 um, MP1 split into two halves of 25 round MP0 and MP2) and the
+shunt device M2 (lvt, 24 fingers of 0.35 um) in one n-well. The follower M1 sits in its
+own p-well over deep n-well, its body ring on ``ssfo``. The bottom row holds the NMOS
+sink (MN0 and MN1 at 2 and 80 fingers of 4 um by 0.15 um, MN1 split into two halves of
+40 round MN0) with a dummy at each end.
 
 **Mixer.** The four branch-b mirror halves M3X, M3G, M4X and M4G are one strip of 56
 fingers (4 um by 0.3 um) with two dummies at each end. Two fingers that share a drain
@@ -145,19 +151,24 @@ devices share one centroid. M5 and M4C, 14 fingers each, sit in three p-wells ov
 deep n-well, n-well strips between them: M5 in two halves of seven round M4C, each well
 ringed on its own source (``s5`` or ``s4c``), the two M5 sources joined on metal4. Their
 degeneration bars sit below in the same order (RS5, RS4C, RS4CB, RS5B), each pair in
-parallel. The bias mirror (MP1 MP0 MP1, l = 1 um) and the start-up source XMT share one
-n-well; the reference diode XMR and the start-up switches stand at the left of the
-mirror strip. The 200 kohm gate resistors are eight 25 um segments each in one array of
-16 bars, and the coupling capacitors ``XCX`` and ``XCG`` (31.6 um square) stand at the
-left.
+parallel: RS5 and RS5B 2.95 um long, RS4C and RS4CB 2.8 um. The bias mirror (MP1 MP0
+MP1, l = 1 um) and the start-up source XMT share one n-well; the reference diode XMR and
+the start-up switches stand at the left of the mirror strip. The 200 kohm gate resistors
+are eight 25 um segments each in one array of 16 bars, and the coupling capacitors
+``XCX`` and ``XCG`` (31.6 um square) stand at the left. The timer's inverter ``XIT`` and
+the restart inverter ``XIR`` are kit cells in one row with a tap between the first two
+rows; the restart switch ``XSR`` (1 um by 0.15 um) stands right of the mirror's n-well,
+its drain on ``tmr``'s metal3 line and its source on the VSS riser of the timer
+capacitor ``XCT``. The 2.05 pF cascode-gate capacitor ``XCV`` (32 um square) stands below
+the ``b`` line, right of the op-amp.
 
 **Op-amp.** The input pair M1 and M2 is twelve two-finger units (4 um by 0.15 um) in the
 order ABBA ABBA ABBA with a dummy unit at each end, sharing the ``tail`` columns, so the
 two devices share a centroid. The loads M3 and M4 are one strip in the order ABBA with
 a dummy at each end. The second stages M6P and M6N are one strip in the order ABBA ABBA
-and the output sources MP2P and MP2N one strip in the order ABBA ABBA AB (their
-centroids a fifth of a pair apart), each with two dummies at each end; the diode MPD
-stands beside the output sources. The 80 kohm and 40 kohm resistors are
+and the output sources MP2P and MP2N (20 fingers of 5 um by 0.35 um each) one strip in
+the order ABBA five times, each with two dummies at each end; the diode MPD, two
+fingers on one drain column, stands beside the output sources. The 80 kohm and 40 kohm resistors are
 20 um segments in one array of 12 bars, the 50 kohm reference filter four 12.5 um
 segments.
 
@@ -166,8 +177,9 @@ Differences from the schematics
 
 Sign-off's LVS merges parallel devices and series resistors before it compares sizes,
 so a resistor drawn as segments in series matches its schematic as one device. The
-mixer's coupling capacitors of 31.6 um are drawn by the kit's generator with its 30 um
-limit raised (``wmax``, ``lmax``), which is a default of its dialog, not a rule.
+mixer's coupling capacitors of 31.6 um and ``XCV`` of 32 um are drawn by the kit's
+generator with its 30 um limit raised (``wmax``, ``lmax``), which is a default of its
+dialog, not a rule.
 
 The op-amp's zero resistors ``XRZP`` and ``XRZN`` are l = 0.51 um in the schematic and
 the drawing. At the generator's minimum of 0.5 um it leaves 0.34 um of resistor body,
@@ -186,7 +198,7 @@ the merged netlist that the main configuration simulates gives the schematic's n
 back (see Merged extraction), so a probe of a device's current works on both, but a
 netlist edit that looks for a leaf's subcircuit finds none.
 
-.. list-table:: Extracted wiring capacitance of the main nets (fF), ``signoff extract``
+.. list-table:: Extracted wiring capacitance of the main nets (fF), ``signoff extract signoff/dobgain_core.toml vtoi quad``
    :header-rows: 1
 
    * - Net
@@ -198,19 +210,23 @@ netlist edit that looks for a leaf's subcircuit finds none.
      - 43.7
      - 90.0 fF of the total is to ``xmixin_g3x``, across ``XCX``
    * - ``ssfo``
-     - 108.7
-     - 39.8
-     - 35.7 fF to VDD, 20.8 fF to the follower's drain ``nd``
+     - 147.2
+     - 72.2
+     - 35.6 fF to VDD, 21.1 fF to the follower's drain ``nd``
    * - ``g5``
-     - 71.3
-     - 23.4
+     - 82.9
+     - 23.3
      -
    * - ``gb``
-     - 144.2
+     - 155.3
      - 17.2
      - 87.6 fF of the total is to ``xmixin_g3g``, across ``XCG``
+   * - ``vcas``
+     - 121.2
+     - 99.5
+     - beside the 2.05 pF of ``XCV``
    * - ``a``, ``b`` in ``vtoi``
-     - 17.2, 16.7
+     - 17.2, 16.6
      - 0.6, 2.7
      -
    * - ``a``, ``b`` in ``quad``
@@ -221,8 +237,7 @@ netlist edit that looks for a leaf's subcircuit finds none.
 The branch-b gate nodes ``xmixin_g3x`` and ``xmixin_g3g`` carry 36 and 38 fF to VSS,
 most of it the bottom plates of ``XCX`` and ``XCG``, which the schematic puts on the gate
 side. Together with the 90 fF across each capacitor this lowers both coupling ratios by
-about 1.2 %, which is most of the 0.13 dB that the branch balance loses at 10 MHz
-against the schematic (row ``core_branch_balance`` at tt). With the gate nodes on the
+about 1.2 %, and with them branch b against branch a. With the gate nodes on the
 top plates (``XCX g3x X``, ``XCG g3g gb``) the plates' parasitic would load X and gb
 instead.
 
@@ -261,10 +276,10 @@ i(a) - i(b) of each step, the steps between them and the branch balance
      - no violation
      - no violation
    * - LVS
-     - 95 devices, 12 ports match
+     - 99 devices, 13 ports match
      - 5 devices, 7 ports match
    * - wiring capacitance (fF)
-     - 1479
+     - 1798
      - 133
 
 .. list-table:: Rows on the drawn core, extracted ``vtoi`` and ``quad``, the same run
@@ -275,49 +290,57 @@ i(a) - i(b) of each step, the steps between them and the branch balance
      - Steps (dB), limit 2.4 to 3.6
      - Branch balance (dB), limit 1.0
    * - tt
-     - 0.805 to 2.229
-     - 2.926 to 2.964
-     - 0.234 to 0.236
+     - 0.803 to 2.224
+     - 2.924 to 2.963
+     - 0.109 to 0.111
    * - ss_cold
-     - 0.729 to 2.027
-     - 2.943 to 2.974
-     - 0.389 to 0.393
+     - 0.728 to 2.023
+     - 2.940 to 2.972
+     - 0.499 to 0.502
    * - ff_hot
-     - 0.884 to 2.391
-     - 2.834 to 2.912
-     - 0.869 to 0.870
+     - 0.887 to 2.407
+     - 2.846 to 2.918
+     - 0.755 to 0.759
 
-The same bench on the schematics (``signoff sim ... coregm --corner C --schematic``)
-gives the same steps to 0.001 dB and a branch balance of 0.106 to 0.109 dB at tt, 0.510
-to 0.513 dB at ss_cold and 0.734 to 0.735 dB at ff_hot. The whole run of the
-configuration, with its planted fault, takes about 15 s.
+The same bench on the schematics (``signoff sim -j 2 signoff/dobgain_core.toml coregm
+--corner C --schematic``) gives the same gm and steps to 0.001 dB, and a branch balance
+of 0.017 to 0.018 dB at tt, 0.620 to 0.623 dB at ss_cold and 0.621 to 0.624 dB at
+ff_hot.
+
+The planted fault ``quad_gate_swap`` exchanges the gate nets of M8 and M9 in the
+script, which draws the lower pair switching with the wrong LO phase. LVS of the quad
+catches it. The whole run of the configuration, with its planted fault, takes 17 s.
 
 Merged extraction
 -----------------
 
-Magic writes every finger as a device of its own: the flat ``vtoi`` holds 389 MOS
-devices where its schematic has 80, and a transient of the whole path spends most of
-its time on them. ``make merged`` runs ``signoff extract signoff/dobgain_core.toml vtoi
-quad`` and then ``layout/merge_fingers.py`` on each netlist, with the schematics of
-``ip/`` beside it:
+Magic writes every finger as a device of its own: the flat ``vtoi`` holds 502 MOS
+devices, and a transient of the whole path spends most of its time on them. ``make
+merged`` runs ``signoff extract signoff/dobgain_core.toml vtoi quad`` and then
+``layout/merge_fingers.py`` on each netlist, with the schematics of ``ip/`` beside it:
 
 * Fingers with the same model, nets, w and l, drain and source in either order, become
   one device with m = N and mult = N and the mean of their junction areas, so that
   m = N keeps the total. Shorted dummies of one strip become one shorted device.
 * A merged device that matches one schematic device alone, by nets, model, w, l and
   finger count, takes that device's name, with the instance path before it
-  (``xmixin.XM5``, ``XM6`` in the quad): ngspice then gives it the schematic's probe
-  path, ``@m.xtx.xcore.xvtoi.xmixin.xm5.msky130_fd_pr__nfet_01v8[id]``.
+  (``xmixin.XM5``, ``XM6`` in the quad), and its drain and source in the schematic's
+  order: ngspice then gives it the schematic's probe path,
+  ``@m.xtx.xcore.xvtoi.xmixin.xm5.msky130_fd_pr__nfet_01v8[id]``, and a bench that
+  picks its source by position finds it.
+* Each net of the cell's own level takes its schematic's spelling: the extraction
+  writes ``X`` as ``x``.
 * Capacitors, resistors and the wiring capacitance pass unchanged.
 
-``vtoi`` becomes 80 MOS devices, 39 of them under their schematic names (every MOS
+``vtoi`` becomes 83 MOS devices, 40 of them under their schematic names (every MOS
 device of its four leaves; the rest are dummies and the transistors of kit cells), and
 the quad 6, 4 named. ``signoff/dobgain.toml`` names these netlists (``extracted`` of
 its ``[[cell]]`` keys), and the sign-off checks each against the schematic before it
 simulates it; DRC and LVS of the GDS stay in the core's configuration. ``make merged``
 fails where the extraction doesn't match the schematic. The test
-``tests/test_merge_fingers.py`` merges a small case and checks that ngspice gives the
-same drain currents before and after.
+``tests/test_merge_fingers.py`` merges a small case, checks the names, the drain order
+and the spelling, and checks that ngspice gives the same drain currents before and
+after.
 
 Main benches on the extracted core
 ----------------------------------
@@ -325,10 +348,17 @@ Main benches on the extracted core
 ``signoff/dobgain.toml`` simulates ``vtoi`` and the quad from ``build/merged/``, every
 other block from its schematic. The decks include ``ip/vtoi.sp`` and the sign-off puts
 the extracted cell in its place; the command bench ``stab`` lists ``vtoi`` in place of
-its four leaves. The table gives one run of each bench, ``signoff sim -j 2
-signoff/dobgain.toml BENCH --corner C`` (``cal`` and ``top`` with ``--samples 0``: the
-corner without mismatch), beside the same run with ``--schematic``. The wall times are
-of runs made on this machine, most of them two at a time.
+its four leaves and cuts its loops on nets that the drawn stage keeps. The table gives
+one run of each bench, ``signoff sim -j 2 signoff/dobgain.toml BENCH --corner C``,
+beside the same run on the schematics: ``signoff sim -j 2 build/dobgain_schematic.toml
+BENCH --corner C``, where ``build/dobgain_schematic.toml`` is a copy of the
+configuration without the ``[[cell]]`` keys of ``vtoi`` and the quad, and with the four
+leaves of ``vtoi`` in place of ``vtoi`` in the cells of ``stab``. The wall times are of
+runs made one at a time on this machine, with other projects' simulations beside them.
+
+Against ``vtoi``'s final schematic, only these benches have been run on the drawn stage;
+``startup`` does not run on either netlist, since ``ip/txpath.sp`` still instances
+``core`` without its ``EN`` port (``unknown subckt: ... core``).
 
 .. list-table:: Main benches, one run each, extracted ``vtoi`` and quad against schematic
    :header-rows: 1
@@ -338,95 +368,47 @@ of runs made on this machine, most of them two at a time.
      - Extracted
      - Schematic
      - Wall time, extracted / schematic
-   * - gain, tt
-     - gain_max_db (conversion_gain); step_db
-     - -0.091; 2.926 to 2.965
-     - -0.317; 2.927 to 2.966
-     - 8.6 / 7.1 min
-   * - gain, ss_cold
-     - gain_max_db; step_db
-     - -3.624; 2.936 to 2.970
-     - -3.384; 2.937 to 2.970
-     - 8.5 / 7.4 min
-   * - gain, ff_hot
-     - gain_max_db; step_db
-     - -4.091; 2.843 to 2.918
-     - -4.850; 2.845 to 2.920
-     - 8.1 / 6.8 min
    * - ifbw, tt
-     - bw_mhz; spread_pct
-     - 433.1 to 450.6; 4.05
-     - 457.7 to 472.4; 3.21
-     - 11 / 3 s
+     - bw_mhz (if_bandwidth); spread_pct
+     - 190.1 to 214.8; 12.97
+     - 202.7 to 227.9; 12.42
+     - 8 / 5 s
    * - ifbw, tt
      - ratio_db (branch_balance); phase_deg (branch_antiphase)
-     - 0.152 to 0.455; 0.13 to 1.58
-     - 0.005 to 0.104; 0.36 to 1.92
+     - 0.249 to 0.927; 0.09 to 1.69
+     - 0.125 to 0.520; 0.02 to 2.02
      -
    * - ifbw, ss_cold
      - bw_mhz; ratio_db
-     - 325.8 to 354.3; 0.441 to 0.632
-     - 339.4 to 366.4; 0.336 to 0.402
-     - 11 / 3 s
+     - 140.0 to 162.9; 0.559 to 1.078
+     - 148.0 to 171.3; 0.472 to 0.822
+     - 10 / 5 s
    * - ifbw, ff_hot
      - bw_mhz; ratio_db
-     - 543.9 to 552.5; 0.099 to 0.191
-     - 574.7 to 586.7; 0.263 to 0.328
-     - 11 / 3 s
-   * - trim, tt
-     - range_mv; lsb_mv; gm_ms
-     - 45.32 to 45.68; 0.3570; 2.2011
-     - 45.30 to 45.65; 0.3568; 2.2022
-     - 94 / 72 s
-   * - comp, tt
-     - compression_db
-     - 0.129
-     - 0.135
-     - 11.0 / 9.1 min
-   * - twotone, tt
-     - oip3_dbm
-     - 0.40
-     - 0.04
-     - 3.9 / 3.1 min
-   * - startup, tt
-     - settle_us (startup)
-     - 0.861
-     - 0.868
-     - 5 / 3 s
-   * - cal, tt, no mismatch
-     - cycles; gm_ms; offset_pre_mv; residual_mv
-     - 51; 2.184; 3.652; 1.295
-     - 51; 2.185; 3.653; 1.339
-     - 68 / 46 s
-   * - top, tt, no mismatch
-     - gain_db; lo_ft_dbm; power_mw
-     - -0.598; -54.69; 17.51
-     - -0.612; -51.22; 17.51
-     - 4.2 / 3.5 min
+     - 249.3 to 274.5; 0.001 to 0.581
+     - 268.4 to 294.1; 0.028 to 0.192
+     - 8 / 5 s
    * - stab, tt
-     - pm_ssf, pm_cascode, pm_diode, pm_outbuf (deg)
-     - does not run
-     - 75.3, 96.6, 93.2, 90.4 (least of each)
-     - 4 / 16 s
+     - pm_ssf, pm_cascode, pm_diode, pm_joint, pm_joint_tie (deg, least)
+     - 79.8, 96.0, 96.0, 96.0, 93.8
+     - 78.7, 96.5, 93.3, 97.6, 95.2
+     - 41 / 38 s
+   * - stab, tt
+     - pm_cm, pm_vref, pm_vlob, pm_outbuf (deg, least)
+     - 59.4, 67.7, 103.9, 90.4
+     - 65.4, 68.0, 103.9, 90.4
+     -
+   * - gain, ss_cold
+     - gain_max_db (conversion_gain); step_db (gain_step)
+     - -3.569; 2.949 to 2.979
+     - -3.327; 2.950 to 2.980
+     - 11.3 / 7.6 min
 
-The V-to-I stage's transconductance agrees within 0.05 % (trim gm_ms), and the gain
-steps within 0.002 dB. The conversion gain differs by -0.24 to +0.76 dB over the
-corners, after the V-to-I stage: the drawn quad's drain and source junctions are
-0.825 um2 a finger, where its schematic gives 1.45 um2. The IF bandwidth is 4 to 6 %
-lower at every corner. The branch balance (ifbw) is 0.35 dB worse than the
-schematic's at tt and 0.23 dB worse at ss_cold, 0.14 dB better at ff_hot, and at most
-0.63 dB against the limit of 1.0 dB.
+The drawn stage fails ``branch_balance`` at ss_cold: 1.078 dB against the limit of 1.0,
+where the schematic gives 0.822 dB. With one pair of the quad on, the extracted ratio
+i(a)/i(b) is 0.94 dB at 10 MHz and peaks at 1.08 dB near 80 MHz; the schematic's is
+flat at 0.82 dB. Of the drawn parasitics, those on ``gb`` and on the branch-b gates
+(``xmixin_g3x``, ``xmixin_g3g``, mostly the bottom plates of ``XCX`` and ``XCG`` to VSS)
+raise it; the wiring on ``g5`` lowers it. The IF bandwidth is 5 to 7 % lower than the
+schematic's at every corner.
 
-``stab`` stops at once (``stab: no subcircuit ssf to cut``): it cuts the follower's
-loop at ``XM2`` inside ``ssf`` and the op-amp's common-mode loop at ``XMC1`` inside
-``opamp``, and the cascode, diode and joint loops at the ports of ``xmixin`` and
-``xopamp`` in the schematic of ``vtoi``, none of which is a subcircuit in the flat
-cell. ``headroom``, outside this configuration, reads nets inside the leaves
-(``v(xtx.xcore.xvtoi.xssf.nd)``, ``xopamp.cmp``), which the extracted cell names
-``xssf_nd`` and ``xopamp_cmp``; its device probes name merged devices that exist. ``cal``
-(the quad's ``XM6`` to ``XM9``) and ``startup`` (the mixer's ``XM5`` and ``XM4C``)
-probe device currents, which run extracted through the merged names.
-
-The planted fault ``quad_gate_swap`` exchanges the gate nets of M8 and M9 in the
-script, which draws the lower pair switching with the wrong LO phase. LVS of the quad
-catches it.
