@@ -1,8 +1,8 @@
 Calibration residual at the IF input
-.include ip/dobgain.sp
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=300p
 .param vif=5m
-.param tif=7.2u
+.param tlo=7.06u
+.param tif=7.21u
 
 * supply ramp from zero, EN after the ramp, highest step
 vdd VDD 0 pwl(0 0 1u {vdd})
@@ -16,57 +16,185 @@ vclk clkpin 0 pulse(0 {vdd} 0.5u 200p 200p 24.8n 50n)
 rclk clkpin CLK 50
 cpad CLK 0 1p
 
-* LO off throughout; a small IF tone after the residual is read
-bif ifs 0 v = time > tif ? vif*cos(2*pi*10e6*(time - tif)) : 0
+* LO from 0.4 V a side behind 50 ohm, started on DONE; a small IF tone
+* for the transconductance once the residual is read
+blop lops 0 v = time > tlo ? 0.4*sin(2*pi*2.43e9*(time - tlo)) : 0
+blon lons 0 v = time > tlo ? -0.4*sin(2*pi*2.43e9*(time - tlo)) : 0
+rlop lops LOP 50
+rlon lons LON 50
+bif ifs 0 v = time > tif ? vif*sin(2*pi*10e6*(time - tif)) : 0
 rif ifs IFIN 50
-vlo LOS 0 0
-rlop LOS LOP 50
-rlon LOS LON 50
 
-xdut VDD 0 IFIN LOP LON CLK EN G1 G0 RFOUT DONE dobgain
+.include benches/metered.inc
 rload RFOUT 0 50
 
-.save v(DONE) v(xdut.hold)
-+ @m.xdut.xtxpath.xcore.xquad.xm6.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xtxpath.xcore.xquad.xm7.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xtxpath.xcore.xquad.xm8.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xtxpath.xcore.xquad.xm9.msky130_fd_pr__nfet_01v8[id]
-.tran 10p 7.6u 0 1n
+.save v(VDD) v(DONE) v(hold) v(connect) v(swap) v(strobe) v(a) v(b)
++ v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
++ i(vba) i(vbb) i(vqa) i(vqb)
+* a tight truncation error keeps the LO-rate steps well under 20 ps without breakpoints
+.option trtol=0.3
+.tran 10p 7.4u 0 1n
 .control
 set num_threads=1
 run
-let ia = @m.xdut.xtxpath.xcore.xquad.xm6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtxpath.xcore.xquad.xm7.msky130_fd_pr__nfet_01v8[id]
-let ib = @m.xdut.xtxpath.xcore.xquad.xm8.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtxpath.xcore.xquad.xm9.msky130_fd_pr__nfet_01v8[id]
-let idiff = ia - ib
+let mid = v(VDD)[length(time) - 1] / 2
 
-* search length, from the logic's own outputs
+* logic timing from its own outputs; a failed measure keeps an old value
 let thold = -1
+let trelease = -1
 let tdone = -1
-meas tran thold when v(xdut.hold)=0.9 rise=1
-meas tran tdone when v(done)=0.9 rise=1
-if thold < 0 | tdone < 0 | tdone > 6.0e-6
-  echo "error: the search did not finish before the residual window"
+meas tran thold when v(hold)=mid rise=1
+meas tran trelease when v(hold)=mid fall=1
+meas tran tdone when v(done)=mid rise=1
+if thold < 0 | trelease < 0 | tdone < 0
+  echo "error: the search did not finish"
   quit 1
 end
-let cycles = (tdone - thold) / 50n
+
+* the LO must start on DONE, within 50 ns
+let lo_delay_ns = 1e9 * (7.06e-6 - tdone)
+echo "lo_delay_ns = $&lo_delay_ns"
+if lo_delay_ns < 0 | lo_delay_ns > 50
+  echo "error: the LO does not start within 50 ns of DONE"
+  quit 1
+end
+
+* search length, hold rising to the code
+let cycles = (trelease - thold) / 50n
 echo "cycles = $&cycles"
 
-* transconductance at 10 MHz: one-bin DFT over two IF periods
-* (tif and vif repeated: .param values are not vectors here)
-let cosine = idiff * cos(2*pi*10e6*(time - 7.2e-6))
-let sine = idiff * sin(2*pi*10e6*(time - 7.2e-6))
-meas tran cos_int integ cosine from=7.4u to=7.6u
-meas tran sin_int integ sine from=7.4u to=7.6u
-let gm = sqrt(cos_int^2 + sin_int^2) / 100n / 5m
+* codes: the swapped search shows 2 c2 in the clock before the result
+let code = 128*(v(t7) gt mid) + 64*(v(t6) gt mid) + 32*(v(t5) gt mid) + 16*(v(t4) gt mid)
++ + 8*(v(t3) gt mid) + 4*(v(t2) gt mid) + 2*(v(t1) gt mid) + (v(t0) gt mid)
+let before = trelease - 25n
+let after = trelease + 25n
+let twice = -1
+let code_stored = -1
+meas tran twice find code at=$&before
+meas tran code_stored find code at=$&after
+if twice < 0 | code_stored < 0
+  echo "error: no codes read"
+  quit 1
+end
+let code_swapped = twice / 2
+let code_direct = code_stored - code_swapped
+echo "code_direct = $&code_direct"
+echo "code_swapped = $&code_swapped"
+echo "code_stored = $&code_stored"
 
-* offsets in operation: before the search at mid-scale, and after it
-meas tran pre avg idiff from=3.0u to=3.2u
-meas tran post avg idiff from=7.0u to=7.2u
-let offset_pre_mv = 1e3 * abs(pre) / gm
-let residual_mv = 1e3 * abs(post) / gm
+* transconductance at 10 MHz: one-bin DFT over one IF period
+let idiff = i(vqa) - i(vqb)
+let cosine = idiff * cos(2*pi*10e6*(time - 7.21e-6))
+let sine = idiff * sin(2*pi*10e6*(time - 7.21e-6))
+let cos_int = 0
+let sin_int = 0
+meas tran cos_int integ cosine from=7.3u to=7.4u
+meas tran sin_int integ sine from=7.3u to=7.4u
+let gm = 2 * sqrt(cos_int^2 + sin_int^2) / 100n / 5m
+if gm < 1e-4
+  echo "error: no transconductance measured"
+  quit 1
+end
 let gm_ms = 1e3 * gm
 echo "gm_ms = $&gm_ms"
+
+* offsets: before the search at mid-scale, quad static; after it from 50 ns after
+* DONE over 243 LO periods, each branch and their difference
+let pre = 0
+meas tran pre avg idiff from=4.0u to=4.1u
+let offset_pre_mv = 1e3 * abs(pre) / gm
 echo "offset_pre_mv = $&offset_pre_mv"
+let from = tdone + 50n
+let to = tdone + 150n
+let post = 1
+let qa = -1
+let qb = -1
+let va_op = -1
+let vb_op = -1
+meas tran post avg idiff from=$&from to=$&to
+meas tran qa avg i(vqa) from=$&from to=$&to
+meas tran qb avg i(vqb) from=$&from to=$&to
+meas tran va_op avg v(a) from=$&from to=$&to
+meas tran vb_op avg v(b) from=$&from to=$&to
+if va_op < 0 | vb_op < 0 | qa > 0 | qb > 0
+  echo "error: no operating point after DONE"
+  quit 1
+end
+let ia_op_ua = -1e6 * qa
+let ib_op_ua = -1e6 * qb
+let residual_ua = 1e6 * post
+let residual_mv = 1e3 * abs(post) / gm
+echo "va_op_v = $&va_op"
+echo "vb_op_v = $&vb_op"
+echo "ia_op_ua = $&ia_op_ua"
+echo "ib_op_ua = $&ib_op_ua"
+echo "residual_ua = $&residual_ua"
 echo "residual_mv = $&residual_mv"
+
+* branch nodes from the release of eq to the end of each strobe, the whole trial
+* (trim step and eq included), and the branch currents over the 50 ns in which
+* the sense integrates before each strobe
+let branch = i(vba) - i(vbb)
+let shift_a = 0
+let shift_b = 0
+let trial_a = 0
+let trial_b = 0
+let k = 1
+let failed = 0
+repeat 14
+  let ts = -1
+  meas tran ts when v(strobe)=mid rise=$&k
+  let from = ts - 100n
+  let settle = ts - 50n
+  let to = ts + 50n
+  let amax = -1
+  let amin = -1
+  let bmax = -1
+  let bmin = -1
+  let cmax = -1
+  let cmin = -1
+  let dmax = -1
+  let dmin = -1
+  let ibr = 0
+  meas tran amax max v(a) from=$&settle to=$&to
+  meas tran amin min v(a) from=$&settle to=$&to
+  meas tran bmax max v(b) from=$&settle to=$&to
+  meas tran bmin min v(b) from=$&settle to=$&to
+  meas tran cmax max v(a) from=$&from to=$&to
+  meas tran cmin min v(a) from=$&from to=$&to
+  meas tran dmax max v(b) from=$&from to=$&to
+  meas tran dmin min v(b) from=$&from to=$&to
+  meas tran ibr avg branch from=$&settle to=$&ts
+  if ts < 0 | amin < 0 | bmin < 0 | cmin < 0 | dmin < 0
+    let failed = failed + 1
+  end
+  let shift_a = max(shift_a, max(abs(amax - va_op), abs(amin - va_op)))
+  let shift_b = max(shift_b, max(abs(bmax - vb_op), abs(bmin - vb_op)))
+  let trial_a = max(trial_a, max(abs(cmax - va_op), abs(cmin - va_op)))
+  let trial_b = max(trial_b, max(abs(dmax - vb_op), abs(dmin - vb_op)))
+  if k eq 1
+    let branch_first = ibr
+  end
+  if k eq 14
+    let branch_last = ibr
+  end
+  let k = k + 1
+end
+if failed > 0
+  echo "error: $&failed trials not found"
+  quit 1
+end
+let shift_a_mv = 1e3 * shift_a
+let shift_b_mv = 1e3 * shift_b
+echo "shift_a_mv = $&shift_a_mv"
+echo "shift_b_mv = $&shift_b_mv"
+let trial_a_mv = 1e3 * trial_a
+let trial_b_mv = 1e3 * trial_b
+echo "trial_a_mv = $&trial_a_mv"
+echo "trial_b_mv = $&trial_b_mv"
+let branch_first_ua = 1e6 * branch_first
+let first_strobe_error_ua = 1e6 * (branch_first - branch_last)
+echo "branch_first_ua = $&branch_first_ua"
+echo "first_strobe_error_ua = $&first_strobe_error_ua"
 .endc
 .end

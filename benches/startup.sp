@@ -19,6 +19,7 @@ rt1 t1 low 1
 rt0 t0 low 1
 rhalf half low 1
 rhold hold low 1
+rconnect connect low 1
 rswap swap low 1
 req eq low 1
 rfast VDD fast 1
@@ -29,7 +30,7 @@ vlo LOS 0 0
 rlop LOS LOP 50
 rlon LOS LON 50
 
-xtx IFIN LOP LON RFOUT EN G1 G0 fast hold swap eq t7 t6 t5 t4 t3 t2 t1 t0 half sp sn VDD 0 txpath
+xtx IFIN LOP LON RFOUT EN G1 G0 fast hold connect swap eq t7 t6 t5 t4 t3 t2 t1 t0 half sp sn VDD 0 txpath
 rload RFOUT 0 50
 
 .save @m.xtx.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]

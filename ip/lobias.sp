@@ -1,15 +1,22 @@
 * LO coupling and bias
 .subckt lobias LOP LON lgp lgn hold vlob VDD VSS
 
-* AC coupling, 1 pF against about 60 fF of quad gate
-XCP LOP lgp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCN LON lgn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* AC coupling, 1 pF against about 90 fF of quad gate and switch
+XCP LOP lcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCN LON lcn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* gate bias, 20 kohm: corner 8 MHz, 70 uA from vlob while held
-XRP vlob lgp VSS sky130_fd_pr__res_high_po_0p35 l=21.5
-XRN vlob lgn VSS sky130_fd_pr__res_high_po_0p35 l=21.5
+* gate bias, 20 kohm: corner 8 MHz
+XRP vlob lcp VSS sky130_fd_pr__res_high_po_0p35 l=21.5
+XRN vlob lcn VSS sky130_fd_pr__res_high_po_0p35 l=21.5
 
-* hold: both gates low, quad off during the search
-XSP lgp hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN lgn hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold: the quad gates are cut from the coupling capacitors and pulled low,
+* so the capacitors stay at vlob and the quad is biased again within a
+* few 20 ns time constants of its release; a pfet alone, because the LO
+* keeps its channel at vlob +- 0.38 V, far above an nfet's reach, in a well
+* of its own on the capacitor side: tied to VDD, its junctions open on the
+* LO peaks above VDD and move the gate bias
+XSP lcp hold lgp lcp sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.64 pd=26.32 ps=35.16
+XSN lcn hold lgn lcn sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.64 pd=26.32 ps=35.16
+XLP lgp hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLN lgn hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lobias

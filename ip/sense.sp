@@ -1,30 +1,97 @@
 * calibration current sense
 .subckt sense a b hold swap eq sp sn VDD VSS
 
-* mirror for the 550 uA branch share; lvt keeps sn near VDD - 0.7 V,
-* L 1.5 for gain at sp and a 2.4 uA sigma offset (removed by the swap)
-XMD sn sn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=600 l=1.5 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
-XMO sp sn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=600 l=1.5 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98
+* mirror for the 550 uA branch share: lvt at W/L 1600 leaves sn 0.17 V above
+* the branch nodes at ss_cold; 900 um2 each for a 2.4 uA sigma offset,
+* which the swap removes
+XMD sn sn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1200 l=0.75 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.4
+XMO sp sn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1200 l=0.75 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.4
 
-* switch drives: direct when hold and not swap, crossed when hold and swap
+* decode: direct when hold and not swap, crossed when hold and swap,
+* sample when eq and not hold
 XIS swap VSS VSS VDD VDD swapn sky130_fd_sc_hd__inv_1
 XND hold swapn VSS VSS VDD VDD directn sky130_fd_sc_hd__nand2_1
 XNX hold swap VSS VSS VDD VDD crossn sky130_fd_sc_hd__nand2_1
 XID directn VSS VSS VDD VDD direct sky130_fd_sc_hd__inv_1
 XIX crossn VSS VSS VDD VDD cross sky130_fd_sc_hd__inv_1
 XIE eq VSS VSS VDD VDD eqn sky130_fd_sc_hd__inv_1
+XIH hold VSS VSS VDD VDD holdn sky130_fd_sc_hd__inv_1
+XNS hold eqn VSS VSS VDD VDD sample sky130_fd_sc_hd__nor2_1
+XISN sample VSS VSS VDD VDD samplen sky130_fd_sc_hd__inv_1
 
-* transmission gates: the pfet carries the current at tt and ff, the nfet
-* at ss_cold where sn falls to 0.8 V; regular-VT pfet at L 0.2 because an lvt
-* or L 0.15 switch leaks 0.3 to 2 uA into a and b at ff_hot when released
-XPAD a directn sn VDD sky130_fd_pr__pfet_01v8 w=100 l=0.2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-XNAD a direct sn VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XPBO b directn sp VDD sky130_fd_pr__pfet_01v8 w=100 l=0.2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-XNBO b direct sp VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XPBD b crossn sn VDD sky130_fd_pr__pfet_01v8 w=100 l=0.2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-XNBD b cross sn VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-XPAO a crossn sp VDD sky130_fd_pr__pfet_01v8 w=100 l=0.2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-XNAO a cross sp VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* target: the static branch voltage sampled before the search, mixed with VDD
+* and VSS on capacitors of 500, 209 and 116 um2; this predicts the branch
+* voltage with the LO running (0.4 V a side from 50 ohm) to within 5 mV at the
+* three corners
+XSA a sample ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSB b sample ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCS ts VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
+XCD td VSS sky130_fd_pr__cap_mim_m3_1 w=14.45 l=14.45
+XCG tg VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+XRD td samplen VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRG tg sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDP td holdn ts VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDN td hold ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMGP tg holdn ts VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMGN tg hold ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* amplifier bias, 10 uA while held; 40 uA in each stage
+XPB rb holdn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB rb nb VSS sky130_fd_pr__res_high_po_0p35 l=130
+XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* branch a amplifier, two stages: raises its common-gate device until a
+* reaches ts; the second stage runs at the first stage's load density, so
+* the amplifier has no systematic offset and its output reaches VDD - 0.1 V
+XTA tla nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNA1 la a tla VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNA2 pa ts tla VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPA1 la la VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPA2 pa la VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQA oa pa VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XLA oa nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Miller compensation, 1 pF and 5 kohm
+XCA oa za sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRZA za pa VSS sky130_fd_pr__res_high_po_0p35 l=5.4
+
+* branch b amplifier
+XTB tlb nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB1 lb b tlb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB2 pb ts tlb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB1 lb lb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB2 pb lb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQB ob pb VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XLB ob nb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCB ob zb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRZB zb pb VSS sky130_fd_pr__res_high_po_0p35 l=5.4
+
+* gate steering: each amplifier drives the device of its branch that the
+* swap selects, the other gate is held at VSS
+XGADP oa directn gad VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGADN oa direct gad VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGADL gad directn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGAXP oa crossn gax VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGAXN oa cross gax VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGAXL gax crossn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGBDP ob directn gbd VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGBDN ob direct gbd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGBDL gbd directn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGBXP ob crossn gbx VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGBXN ob cross gbx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGBXL gbx crossn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* common-gate devices, the only path from the branch nodes to the mirror;
+* lvt and wide so the amplifiers reach their gates at ss_cold, L 0.25 so a
+* step of sp moves its branch node by 2 % of the step, not 6 %
+XCAD sn gad a VSS sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+XCAX sp gax a VSS sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+XCBD sp gbd b VSS sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+XCBX sn gbx b VSS sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+
+* clamps: when a large error pulls sp down towards the branch node, these
+* feed sp from VDD, so the common-gate device on sp keeps its branch node
+XKB VDD gbd sp VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.25 nf=6 ad=6.5 as=8.7 pd=46.7 ps=62.3
+XKA VDD gax sp VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.25 nf=6 ad=6.5 as=8.7 pd=46.7 ps=62.3
 
 * equaliser: carries only the difference current
 XPEQ sp eqn sn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

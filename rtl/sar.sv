@@ -9,17 +9,20 @@ module sar (
     output logic       swap,
     output logic       eq,
     output logic       strobe,
+    output logic       connect,
     output logic       done
 );
 
-    localparam int WAIT_CLOCKS   = 40;
-    localparam int SETTLE_CLOCKS = 4;
+    localparam int WAIT_CLOCKS    = 60;
+    localparam int CONNECT_CLOCKS = 2;
+    localparam int SETTLE_CLOCKS  = 4;
+    localparam int RELEASE_CLOCKS = 4;
     localparam logic [7:0] MID_SCALE = 8'd128;
     localparam logic [6:0] FIRST_TRIAL = 7'b100_0000;
 
-    typedef enum logic [2:0] {WAIT, SETTLE, SEARCH, RESULT, IDLE} state_t;
+    typedef enum logic [2:0] {WAIT, SETTLE, SEARCH, RESULT, RELEASE, IDLE} state_t;
     // one bit: set trial and equalise, settle, strobe and keep
-    typedef enum logic [1:0] {TRIAL, RELEASE, DECIDE} beat_t;
+    typedef enum logic [1:0] {TRIAL, INTEGRATE, DECIDE} beat_t;
 
     // reset release synchroniser
     logic [1:0] release_sync;
@@ -62,11 +65,17 @@ module sar (
             swap        <= 1'b0;
             eq          <= 1'b0;
             strobe      <= 1'b0;
+            connect     <= 1'b0;
             done        <= 1'b0;
         end else begin
             unique case (state)
+                // eq samples the static branch voltage until a clock before
+                // the sense connects, and the sense connects before hold
                 WAIT: begin
                     count <= count + 6'd1;
+                    eq    <= count < 6'(WAIT_CLOCKS - CONNECT_CLOCKS - 2);
+                    if (count == 6'(WAIT_CLOCKS - CONNECT_CLOCKS - 1))
+                        connect <= 1'b1;
                     if (count == 6'(WAIT_CLOCKS - 1)) begin
                         count <= '0;
                         hold  <= 1'b1;
@@ -88,9 +97,9 @@ module sar (
                     unique case (beat)
                         TRIAL: begin
                             eq   <= 1'b0;
-                            beat <= RELEASE;
+                            beat <= INTEGRATE;
                         end
-                        RELEASE: begin
+                        INTEGRATE: begin
                             strobe <= 1'b1;
                             beat   <= DECIDE;
                         end
@@ -121,13 +130,24 @@ module sar (
                     endcase
                 end
 
+                // the quad takes its gates back while the sense still holds
+                // the branch nodes; done releases them
                 RESULT: begin
                     trim  <= {1'b0, direct_code} + {1'b0, code};
                     hold  <= 1'b0;
                     half  <= 1'b0;
                     swap  <= 1'b0;
-                    done  <= 1'b1;
-                    state <= IDLE;
+                    count <= '0;
+                    state <= RELEASE;
+                end
+
+                RELEASE: begin
+                    count <= count + 6'd1;
+                    if (count == 6'(RELEASE_CLOCKS - 1)) begin
+                        connect <= 1'b0;
+                        done    <= 1'b1;
+                        state   <= IDLE;
+                    end
                 end
 
                 IDLE: ;

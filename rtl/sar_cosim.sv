@@ -2,20 +2,21 @@
 // one vector each way: vlnggen reorders ports
 module sar_cosim (
     input  logic [2:0]  din,
-    output logic [13:0] dout
+    output logic [14:0] dout
 );
 
     sar sequencer (
-        .clk   (din[0]),
-        .en    (din[1]),
-        .cmp   (din[2]),
-        .trim  (dout[7:0]),
-        .half  (dout[8]),
-        .hold  (dout[9]),
-        .swap  (dout[10]),
-        .eq    (dout[11]),
-        .strobe(dout[12]),
-        .done  (dout[13])
+        .clk    (din[0]),
+        .en     (din[1]),
+        .cmp    (din[2]),
+        .trim   (dout[7:0]),
+        .half   (dout[8]),
+        .hold   (dout[9]),
+        .swap   (dout[10]),
+        .eq     (dout[11]),
+        .strobe (dout[12]),
+        .done   (dout[13]),
+        .connect(dout[14])
     );
 
 endmodule
