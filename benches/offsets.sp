@@ -25,13 +25,15 @@ rlon LON 0 50
 .include benches/metered.inc
 rload RFOUT 0 50
 
-* planted offset: kit resistors, 0.5 uS each at least
-xpa VDD a 0 sky130_fd_pr__res_high_po_0p35 l={0.35/(325*ga)}
-xpb VDD b 0 sky130_fd_pr__res_high_po_0p35 l={0.35/(325*gb)}
+* planted offset: kit resistors, 0.5 uS each at least, metered
+xpa VDD pa 0 sky130_fd_pr__res_high_po_0p35 l={0.35/(325*ga)}
+xpb VDD pb 0 sky130_fd_pr__res_high_po_0p35 l={0.35/(325*gb)}
+vpa pa a 0
+vpb pb b 0
 
 .save v(VDD) v(DONE) v(hold) v(swap) v(strobe)
 + v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-+ i(vba) i(vbb) i(vda) i(vdb)
++ i(vba) i(vbb) i(vda) i(vdb) i(vpa) i(vpb)
 .tran 10p 7.06u 0 1n
 .control
 set num_threads=1
@@ -69,8 +71,8 @@ echo "code_direct = $&code_direct"
 echo "code_swapped = $&code_swapped"
 echo "code_stored = $&code_stored"
 
-* net branch currents, branch less trim, each node and their difference
-let net = -i(vba) - i(vda) + i(vbb) + i(vdb)
+* net branch currents: branch less trim and planted current, a less b
+let net = -i(vba) - i(vda) - i(vpa) + i(vbb) + i(vdb) + i(vpb)
 let trim = i(vda) - i(vdb)
 
 * one LSB from the first two trials, 64 LSB apart

@@ -2,9 +2,9 @@ Calibration logic
 =================
 
 The module ``sar`` (``rtl/sar.sv``) runs the start-up search of the trim code that nulls
-the carrier leakage. It drives the trim DAC, the half-LSB cell, the hold and swap
-switches, the equaliser of the sense node and the comparator strobe, and it reads one
-comparator decision a bit. On transistors it runs inside ngspice through ``d_cosim``
+the carrier leakage. It drives the trim DAC, the half-LSB cell, the quad hold, the
+connection and swap of the sense, the equaliser of the sense node and the comparator
+strobe, and it reads one comparator decision a bit. On transistors it runs inside ngspice through ``d_cosim``
 (``ip/logic.sp``), behind kit standard cells.
 
 Sequence
@@ -13,18 +13,27 @@ Sequence
 1. EN low resets the logic asynchronously: ``trim`` = 128 (mid-scale, no differential
    current) and every other output low. The release of the reset passes through two
    flip-flops on ``clk``, so a slow EN edge is safe.
-2. The logic waits 40 clocks with ``done`` low. The analog side uses the low ``done`` to
-   short its slow bias filters.
-3. ``hold`` and ``half`` rise together and stay high through the whole search. The sense
+2. The logic waits 60 clocks with ``done`` low. The analog side uses the low ``done`` to
+   short its slow bias filters. ``eq`` is high for the first 56 of these clocks: with
+   the sense disconnected it samples the static branch voltage, from which the sense
+   makes its target (see *Calibration blocks*).
+3. ``eq`` falls one clock before ``connect`` rises, so the sample is taken before the
+   sense acts on the branch nodes. ``connect`` rises two clocks before ``hold``: the sense
+   moves the branch nodes to the target while the quad still conducts, and no node is
+   left without a source when the quad is switched off.
+4. ``hold`` and ``half`` rise together and stay high through the whole search. The sense
    node settles for 4 clocks with ``trim`` at 128.
-4. A 7-bit search gives the direct code :math:`c_1` with ``swap`` low. During a search
+5. A 7-bit search gives the direct code :math:`c_1` with ``swap`` low. During a search
    the DAC sees ``trim`` = :math:`2c`, where :math:`c` is the 7-bit trial code, first
    64 (``trim`` = 128). A bit is kept when ``cmp`` is 1.
-5. ``swap`` rises, ``trim`` returns to 128 and the node settles for 4 clocks.
-6. A second 7-bit search gives :math:`c_2` with ``swap`` high. The decision is inverted:
+6. ``swap`` rises, ``trim`` returns to 128 and the node settles for 4 clocks.
+7. A second 7-bit search gives :math:`c_2` with ``swap`` high. The decision is inverted:
    a bit is kept when ``cmp`` is 0.
-7. One clock later ``trim`` = :math:`c_1 + c_2`, ``hold``, ``half`` and ``swap`` fall and
-   ``done`` rises. The result stays until EN falls.
+8. One clock later ``trim`` = :math:`c_1 + c_2` and ``hold``, ``half`` and ``swap`` fall.
+   The quad gates are biased again while the sense still holds the branch nodes.
+9. Four clocks later ``connect`` falls and ``done`` rises. The branch nodes are then at
+   the voltage that the quad gives them with the LO running, so you can start the LO and
+   the IF on ``done``. The result stays until EN falls.
 
 Each bit takes three clocks:
 
@@ -98,13 +107,17 @@ Ports
      - half-LSB cell on, during the search
    * - ``hold``
      - out
-     - quad gates low and sense switches on, during the search
+     - quad gates low, during the search
+   * - ``connect``
+     - out
+     - sense holds the branch nodes, from two clocks before ``hold`` to ``done``
    * - ``swap``
      - out
      - sense reversed, during the second search
    * - ``eq``
      - out
-     - equalise the high-gain sense node, first clock of each bit
+     - equalise the high-gain sense node, first clock of each bit; during the wait,
+       sample the static branch voltage
    * - ``strobe``
      - out
      - comparator clock, third clock of each bit
@@ -125,8 +138,11 @@ Timing
      - 1 to 2
      - 100 ns at most
    * - wait, ``done`` low
-     - 40
-     - 2.0 us
+     - 60
+     - 3.0 us
+   * - ``connect`` rising to ``hold`` rising
+     - 2
+     - 100 ns
    * - settle, direct
      - 4
      - 200 ns
@@ -142,9 +158,18 @@ Timing
    * - sum
      - 1
      - 50 ns
-   * - ``hold`` rising to ``done`` rising
+   * - ``hold`` rising to the code, ``hold`` falling
      - 51
      - 2.55 us (the specification's limit is 64)
+   * - ``hold`` falling to ``done`` rising
+     - 4
+     - 200 ns
+
+The wait lets the branch currents settle before the first strobe. With 40 clocks, the
+differential branch current at ss_cold still moved by 0.39 uA (0.7 LSB) between the first
+strobe and the last; with 60 clocks it moves by 0.02 uA (bench ``cal``, schematic, no
+mismatch). The four clocks between the code and ``done`` let the quad gates return to
+their bias before the sense lets go of the branch nodes.
 
 Every output comes straight from a flip-flop, so no output glitches.
 
@@ -163,13 +188,13 @@ ngspice's ``vlnggen`` reorders ports:
      - ``clk``, ``en``, ``cmp``
    * - ``dout[7:0]``
      - ``trim``
-   * - ``dout[8]`` to ``dout[13]``
-     - ``half``, ``hold``, ``swap``, ``eq``, ``strobe``, ``done``
+   * - ``dout[8]`` to ``dout[14]``
+     - ``half``, ``hold``, ``swap``, ``eq``, ``strobe``, ``done``, ``connect``
 
 ``make cosim`` builds ``build/cosim/sar_cosim.so`` with Verilator from the sources. The
 subcircuit ``logic`` in ``ip/logic.sp`` has the ports
 
-``clki en cmpq t7 t6 t5 t4 t3 t2 t1 t0 half hold swap eq strobe done VDD VSS``
+``clki en cmpq t7 t6 t5 t4 t3 t2 t1 t0 half hold swap eq strobe done connect VDD VSS``
 
 Each input passes through a ``sky130_fd_sc_hd__buf_1`` and an ``adc_bridge`` into
 ``d_cosim``. Each output passes through a ``dac_bridge`` with 100 ps edges and a

@@ -20,14 +20,14 @@ XNS hold eqn VSS VSS VDD VDD sample sky130_fd_sc_hd__nor2_1
 XISN sample VSS VSS VDD VDD samplen sky130_fd_sc_hd__inv_1
 
 * target: the static branch voltage sampled before the search, mixed with VDD
-* and VSS on capacitors of 500, 209 and 116 um2; this predicts the branch
-* voltage with the LO running (0.4 V a side from 50 ohm) to within 5 mV at the
-* three corners
+* and VSS on capacitors of 500, 236 and 142 um2 (the amplifier inputs add to
+* the first); this predicts the branch voltage with the LO running (0.4 V a
+* side from 50 ohm) to within 3 mV at the three corners
 XSA a sample ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSB b sample ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCS ts VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
-XCD td VSS sky130_fd_pr__cap_mim_m3_1 w=14.45 l=14.45
-XCG tg VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+XCD td VSS sky130_fd_pr__cap_mim_m3_1 w=15.35 l=15.35
+XCG tg VSS sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
 XRD td samplen VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRG tg sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMDP td holdn ts VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -66,18 +66,20 @@ XCB ob zb sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRZB zb pb VSS sky130_fd_pr__res_high_po_0p35 l=5.4
 
 * gate steering: each amplifier drives the device of its branch that the
-* swap selects, the other gate is held at VSS
-XGADP oa directn gad VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGADN oa direct gad VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* swap selects, the other gate is held at VSS; the pfet passes the gate
+* level and is wide, 300 ohm, so the amplifier and not the switch holds the
+* gate against the drain swing coupled through the gate-drain capacitance
+XGADP oa directn gad VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XGADN oa direct gad VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGADL gad directn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGAXP oa crossn gax VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGAXN oa cross gax VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGAXP oa crossn gax VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XGAXN oa cross gax VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGAXL gax crossn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGBDP ob directn gbd VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGBDN ob direct gbd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGBDP ob directn gbd VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XGBDN ob direct gbd VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGBDL gbd directn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGBXP ob crossn gbx VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGBXN ob cross gbx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGBXP ob crossn gbx VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XGBXN ob cross gbx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGBXL gbx crossn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-gate devices, the only path from the branch nodes to the mirror;
@@ -92,6 +94,11 @@ XCBX sn gbx b VSS sky130_fd_pr__nfet_01v8_lvt w=360 l=0.25 nf=36 ad=52.2 as=55.1
 * feed sp from VDD, so the common-gate device on sp keeps its branch node
 XKB VDD gbd sp VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.25 nf=6 ad=6.5 as=8.7 pd=46.7 ps=62.3
 XKA VDD gax sp VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=0.25 nf=6 ad=6.5 as=8.7 pd=46.7 ps=62.3
+
+* 1 pF on each side halves the slew of sp after eq falls, which reaches the
+* common-gate gate on that side through its gate-drain capacitance
+XCSP sp VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCSN sn VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * equaliser: carries only the difference current
 XPEQ sp eqn sn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,4 +1,4 @@
-* current sense: operating point, gain, offset, leakage
+* current sense: target, branch hold, gain and offset
 
 vdd VDD 0 {vdd}
 
@@ -13,116 +13,75 @@ xdac t7 t0 t0 t0 t0 t0 t0 t0 half ib a b VDD 0 trimdac
 * branch sinks: cascoded kit nfets mirrored from an ideal 600 uA
 ibr VDD nr 600u
 xmr nr nr 0 0 sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-* cascode gate 0.45 V above the mirror gate
-bcg cg 0 v = v(nr) + 0.45
+bcg cg 0 v = v(nr) + 0.3
 xma sa nr 0 0 sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xmac a cg sa 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmb sb nr 0 0 sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xmbc b cg sb 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* quad stand-in holds a and b once released, connected by the leakage test
-vqa qa 0 0.75
-vqb qb 0 0.75
-rqa a qa 1e12
-rqb b qb 1e12
-* extra sink on b: the planted difference
-idel b 0 dc 0 ac 1
+* extra sink on b: the planted difference, 0 and then one LSB each way
+idel b 0 pwl(0 0 1.2u 0 1.201u 0.75u 1.8u 0.75u 1.801u -0.75u)
 
-* control through kit buffers
-vhold hin 0 {vdd}
+* static quad stand-in: holds both nodes at vq until the sense takes them
+.param vq=0.62
+vqa qa 0 {vq}
+vqb qb 0 {vq}
+sqa a qa qctl 0 quad
+sqb b qb qctl 0 quad
+.model quad sw vt=0.9 vh=0.1 ron=50 roff=1e12
+vqc qctl 0 pwl(0 1.8 400n 1.8 401n 0)
+
+* controls through kit buffers: eq samples until 300 ns, the sense connects
+* at 350 ns; eq then equalises for 50 ns every 200 ns, released 100 ns
+* before each strobe
+vhold hin 0 pwl(0 0 350n 0 351n {vdd})
 vswap sin 0 0
-veq ein 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd} 200.1n 0)
+veq ein 0 pwl(0 {vdd} 300n {vdd} 301n 0 550n 0 551n {vdd} 600n {vdd} 601n 0
++ 750n 0 751n {vdd} 800n {vdd} 801n 0 950n 0 951n {vdd} 1000n {vdd} 1001n 0
++ 1150n 0 1151n {vdd} 1200n {vdd} 1201n 0 1350n 0 1351n {vdd} 1400n {vdd} 1401n 0
++ 1550n 0 1551n {vdd} 1600n {vdd} 1601n 0 1750n 0 1751n {vdd} 1800n {vdd} 1801n 0
++ 1950n 0 1951n {vdd} 2000n {vdd} 2001n 0)
 xbh hin 0 0 VDD VDD hold sky130_fd_sc_hd__buf_1
 xbs sin 0 0 VDD VDD swap sky130_fd_sc_hd__buf_1
 xbe ein 0 0 VDD VDD eq sky130_fd_sc_hd__buf_1
 
-* sense pins through zero sources for the leakage
-vla a ax 0
-vlb b bx 0
-xdut ax bx hold swap eq sp sn VDD 0 sense
+xdut a b hold swap eq sp sn VDD 0 sense
 
 .control
 set num_threads=1
-* operating point, direct, eq released
-op
-let vh = v(VDD)
-set vhs = "$&vh"
-let vsn = v(sn)
-let vsp = v(sp)
-let va = v(a)
-let vb = v(b)
-let drop = v(sn) - v(a)
-let ibr = -i(vla)*1e6
-echo "sn $&vsn V, sp $&vsp V, a $&va V, b $&vb V, switch drop $&drop V, branch a share $&ibr uA"
+tran 0.1n 2.1u
+* target and hold, no planted difference
+meas tran target find v(xdut.ts) at=1.1u
+meas tran va find v(a) at=1.1u
+meas tran vb find v(b) at=1.1u
+meas tran vsn find v(sn) at=1.1u
+meas tran vga find v(xdut.gad) at=1.1u
+meas tran vgb find v(xdut.gbd) at=1.1u
+let hold_a_mv = 1e3*(va - target)
+let hold_b_mv = 1e3*(vb - target)
+let headroom = vsn - va
+echo "target_v = $&target"
+echo "hold_a_mv = $&hold_a_mv"
+echo "hold_b_mv = $&hold_b_mv"
 echo "sn_v = $&vsn"
-echo "switch_drop_v = $&drop"
-
-* transresistance and offset from a DC sweep of the planted difference
-dc idel -3u 3u 0.05u
+echo "sn_above_a_v = $&headroom"
+echo "gate_a_v = $&vga"
+echo "gate_b_v = $&vgb"
+* one LSB either way, 100 ns after eq falls: the strobe instants
 let dv = v(sp) - v(sn)
-meas dc ioff when dv=0
-meas dc v1 find dv at=-0.75u
-meas dc v2 find dv at=0.75u
-let rt = (v1 - v2)/1.5e-6/1e3
-let off = ioff*1e6
-echo "rt_dc_kohm = $&rt"
-echo "offset_direct_ua = $&off"
-set offd = "$&off"
-
-* swapped: b on the diode, a on the output
-alter vswap dc = $vhs
-dc idel -3u 3u 0.05u
-let dv = v(sp) - v(sn)
-meas dc ioffs when dv=0
-meas dc w1 find dv at=-0.75u
-meas dc w2 find dv at=0.75u
-let rts = (w1 - w2)/1.5e-6/1e3
-echo "rt_swapped_kohm = $&rts"
-let offs = ioffs*1e6
-echo "offset_swapped_ua = $&offs"
-* the sense offset flips with swap, the branch and DAC difference does not
-let sns = ($offd - offs)/2
-let rest = ($offd + offs)/2
-echo "sense_offset_ua = $&sns"
-echo "branch_offset_ua = $&rest"
-alter vswap dc = 0
-
-* small-signal transresistance and its pole
-ac dec 20 1k 1g
-let zt = abs(v(sp) - v(sn))
-let zt0 = zt[0]
-meas ac f3 when zt=zt0/sqrt(2)
-let rtac = zt0/1e3
-let tau = 1/(2*pi*f3)*1e9
-echo "rt_kohm = $&rtac"
-echo "tau_ns = $&tau"
-
-* one LSB either way, 50 ns after eq falls
-alter idel dc = 0.75u
-tran 0.1n 250n
-let dvt = v(sp) - v(sn)
-meas tran dvp find dvt at=250n
-set dvps = "$&dvp"
-alter idel dc = -0.75u
-tran 0.1n 250n
-let dvt = v(sp) - v(sn)
-meas tran dvm find dvt at=250n
-let dvl = (dvm - $dvps)/2*1e3
-let dvc = (dvm + $dvps)/2*1e3
-echo "lsb_50ns_mv = $&dvl"
-echo "common_50ns_mv = $&dvc"
-
-* released: leakage into the branch nodes
-alter vhold dc = 0
-alter idel dc = 0
-alter rqa = 1
-alter rqb = 1
-op
-let vsnr = v(sn)
-let vspr = v(sp)
-echo "released: sn $&vsnr V, sp $&vspr V"
-let la = i(vla)*1e9
-let lb = i(vlb)*1e9
-echo "leak_a_na = $&la"
-echo "leak_b_na = $&lb"
+meas tran d0 find dv at=1.15u
+meas tran dp find dv at=1.55u
+meas tran dm find dv at=1.95u
+let lsb_mv = 1e3*(dm - dp)/2
+let offset_mv = 1e3*d0
+echo "lsb_mv = $&lsb_mv"
+echo "offset_mv = $&offset_mv"
+meas tran amax max v(a) from=0.6u to=2.05u
+meas tran amin min v(a) from=0.6u to=2.05u
+meas tran bmax max v(b) from=0.6u to=2.05u
+meas tran bmin min v(b) from=0.6u to=2.05u
+let swing_a_mv = 1e3*(amax - amin)
+let swing_b_mv = 1e3*(bmax - bmin)
+echo "swing_a_mv = $&swing_a_mv"
+echo "swing_b_mv = $&swing_b_mv"
 .endc
 .end
