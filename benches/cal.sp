@@ -28,7 +28,7 @@ rif ifs IFIN 50
 .include benches/metered.inc
 rload RFOUT 0 50
 
-.save v(VDD) v(DONE) v(hold) v(connect) v(swap) v(strobe) v(a) v(b)
+.save v(xsense.ts) v(VDD) v(DONE) v(hold) v(connect) v(swap) v(strobe) v(a) v(b)
 + v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 + i(vba) i(vbb) i(vqa) i(vqb)
 * a tight truncation error keeps the LO-rate steps well under 20 ps without breakpoints
@@ -97,6 +97,14 @@ if gm < 1e-4
 end
 let gm_ms = 1e3 * gm
 echo "gm_ms = $&gm_ms"
+
+* static branch voltage that the sense samples, and the target made from it
+let vs = -1
+let target = -1
+meas tran vs avg v(a) from=4.05u to=4.15u
+meas tran target avg v(xsense.ts) from=4.5u to=4.55u
+echo "static_v = $&vs"
+echo "target_v = $&target"
 
 * offsets: before the search at mid-scale, quad static; after it from 50 ns after
 * DONE over 243 LO periods, each branch and their difference

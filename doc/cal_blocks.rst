@@ -9,9 +9,10 @@ described in *Calibration logic*. Each is a leaf subcircuit in ``ip/``.
 
 All digital inputs are rail to rail from kit buffer cells; each block makes its own
 complements with kit inverters. The figures below are from the design benches
-``trimdac``, ``trimdac_mm``, ``sense``, ``sense_mm``, ``cmp``, ``cmp_mm``, ``calchain``
-and ``nodecap``, run on the schematic with ``signoff sim`` at tt (1.80 V, 27 C), ss_cold
-(1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low).
+``trimdac``, ``trimdac_mm``, ``sense``, ``cmp``, ``cmp_mm`` and ``nodecap`` and from the
+benches ``cal`` and ``offsets``, run on the schematic with ``signoff sim`` at tt (1.80 V,
+27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap
+low).
 
 Trim DAC
 --------
@@ -145,13 +146,15 @@ Current sense
      - branch nodes
    * - ``hold``
      - in
-     - 1 connects the branch nodes to the mirror; 0 opens every switch
+     - 1 connects the branch nodes to the mirror and holds them at the target (the
+       logic's ``connect``); 0 leaves them to the quad
    * - ``swap``
      - in
      - 0: ``a`` to the diode side, ``b`` to the output; 1: the other way round
    * - ``eq``
      - in
-     - 1 shorts ``sp`` to ``sn``
+     - with ``hold`` = 1, shorts ``sp`` to ``sn``; with ``hold`` = 0, samples the
+       branch voltage for the target
    * - ``sn``
      - out
      - gate and drain of the mirror diode
@@ -182,14 +185,45 @@ Current sense
      - ``b``
      - ``a``
 
-The mirror is a pair of lvt PMOS, 600 um by 1.5 um, for the 550 uA that each branch takes
-from it (600 uA less the DAC's 48 uA at mid-scale). Each connection is a transmission gate
-of a regular-VT PMOS (100 um by 0.2 um) and an lvt NMOS (60 um by 0.15 um). When ``sp``
-is above ``sn`` the output side gets more current than its branch sinks: with ``swap`` = 0
-that means branch ``a`` sinks more than branch ``b``.
+The search must see the branch currents that flow in operation. Each branch current
+moves with the voltage of its node (at tt by about 11 uA/V on ``a`` and 3 uA/V on ``b``),
+so the sense holds both nodes at the voltage that the quad gives them with the LO
+running. That voltage is not the static one. The quad rectifies the LO and raises its
+common-source nodes by 0.17 to 0.22 V over the branch current range, and by 0.19 V at
+the tt operating point; a search at the static voltage would leave 1.6 uA (2 LSB) at tt.
+
+Four lvt common-gate devices, 360 um by 0.25 um, are the only path from the branch nodes
+to an lvt pfet mirror of 1200 um by 0.75 um a side. ``swap`` selects which pair
+conducts. Each branch has a two-stage amplifier that drives the gate of its selected
+device until the branch node sits at the target ``ts``; the gate of the other device is
+held at VSS, and so are all four in operation. Each amplifier reaches its gate through
+an 8 um pfet, so the amplifier and not the switch holds the gate when the drain swings.
+Two clamp devices, 45 um, share the gates of the output-side devices and feed ``sp``
+from VDD when a large error pulls it towards the branch node. A 1 pF capacitor on
+``sp`` and on ``sn`` slows the swing of ``sp`` after ``eq`` falls.
+
+The target is made before the search. While the sense is disconnected and ``eq`` is high,
+a 500 um2 capacitor samples the mean of ``a`` and ``b`` (the static voltage
+:math:`V_s`), while capacitors of 236 um2 and 142 um2 are charged to VDD and to VSS. When
+``hold`` rises the three are joined:
+
+.. math::
+
+   V_t = \alpha V_s + \beta V_{DD}, \qquad \alpha = 0.61, \quad \beta = 0.245
+
+with the amplifier inputs counted in the first capacitor. The ratio is fitted to the
+branch voltage with the LO running, measured by bench ``cal`` (schematic, no mismatch):
+0.8455 V at tt, 0.7244 V at ss_cold and 0.9986 V at ff_hot. The sampled voltage follows
+the quad, vlob and the branch currents of each sample; the mixing stands for the LO
+rectification and assumes an LO of 0.4 V a side from 50 ohm. Over the crossings of
+supply and temperature the same ratio is estimated to hold the nodes within 16 mV. If
+the quad, its LO drive or the branch currents change, derive the ratio again from the
+branch voltage after DONE that ``cal`` prints.
 
 Bench ``sense`` holds the real DAC at code 128 with ``half`` = 1, two cascoded kit NMOS
-sinks of about 580 uA on the branch nodes, and plants an extra sink on ``b``.
+sinks of about 580 uA on the branch nodes, and a stand-in for the static quad at 0.62 V
+until the sense takes the nodes. It then plants one LSB either way on ``b``, with ``eq``
+released 100 ns before each strobe instant.
 
 .. list-table:: Current sense, schematic
    :header-rows: 1
@@ -198,52 +232,53 @@ sinks of about 580 uA on the branch nodes, and plants an extra sink on ``b``.
      - tt
      - ss_cold
      - ff_hot
+   * - target from the 0.62 V stand-in (V)
+     - 0.806
+     - 0.759
+     - 0.856
+   * - node ``a`` less the target (mV)
+     - -0.35
+     - -1.72
+     - -0.28
    * - ``sn`` (V)
-     - 1.111
-     - 0.787
-     - 1.450
-   * - switch drop, ``sn`` to ``a`` (V)
-     - 0.082
-     - 0.046
-     - 0.034
-   * - transresistance, small signal (kohm)
-     - 20.9
-     - 19.8
-     - 16.5
-   * - time constant of ``sp`` (ns)
-     - 12.3
-     - 9.8
-     - 19.8
-   * - one LSB (0.75 uA), 50 ns after ``eq`` falls (mV)
-     - 15.4
-     - 14.8
-     - 11.4
-   * - ``eq`` release residue at 50 ns (mV)
-     - -0.11
-     - -0.31
-     - -0.01
-   * - systematic offset of the sense (uA)
-     - 0.000
-     - 0.000
-     - 0.000
-   * - mismatch offset, 1 sigma, estimate (uA)
-     - 2.3
-     - 2.6
-     - 2.0
-   * - leakage into ``a`` or ``b`` with ``hold`` = 0 (nA)
-     - 0.001
-     - 0.0002
-     - 0.66
+     - 1.266
+     - 0.922
+     - 1.624
+   * - ``sn`` above the branch node (V)
+     - 0.460
+     - 0.165
+     - 0.769
+   * - common-gate gate (V)
+     - 1.486
+     - 1.498
+     - 1.466
+   * - one LSB (0.75 uA) at the strobe instant (mV)
+     - 4.02
+     - 3.57
+     - 3.39
+   * - ``sp`` - ``sn`` with no planted difference (mV)
+     - 0.00
+     - 2.08
+     - 0.06
+   * - largest excursion of ``a``, ``b`` over the trials (mV)
+     - 0.3, 1.4
+     - 13.5, 13.9
+     - 2.6, 4.5
 
 The sense offset is the part of the comparison that changes sign with ``swap``, and the
-chopped search removes it to first order. The estimate above is
-:math:`I\, (g_m/I_D)\, \sqrt{2}\, \sigma_{V_T}` with the kit's 10.9 mV um for lvt PMOS;
-bench ``sense_mm`` (30 samples) gave 1.7 uA at tt and 2.0 uA at ss_cold. The leakage is the same on both nodes;
-only its mismatch, tens of pA at ff_hot, reaches the LO feedthrough.
+chopped search removes it to first order. The mirror's mismatch gives about 2.4 uA at
+1 sigma (the kit's 10.9 mV um for lvt pfets over 900 um2 a side). In operation the four
+common-gate gates are at VSS and the amplifiers and their bias are off.
 
-``sn`` follows the lvt threshold: it spans 0.79 V (ss_cold) to 1.45 V (ff_hot). The DAC's
-compliance covers that range at code 128 (see the highest node voltage above, taken with 255
-units on one side).
+Quad hold
+---------
+
+``lobias`` couples the LO to the quad gates through 1 pF and biases them from vlob through
+20 kohm. During the search ``hold`` cuts each quad gate from its coupling capacitor with a
+24 um pfet and pulls it to VSS. The capacitors stay at vlob, so on release only the quad
+gate is charged, and vlob is not loaded while held. Each pfet sits in its own well, tied
+to the capacitor side: with the well on VDD its junctions opened on the LO peaks above
+VDD and raised the gate bias by 15 mV at ss_cold (see the design failures).
 
 Comparator
 ----------
@@ -300,8 +335,8 @@ and VDD - 0.53 V, in 200 ns trials with a 50 ns strobe, and decides -1, +1, -1, 
      - 1.14
 
 Bench ``cmp_mm`` ramps the input by 0.2 mV a trial: 30 samples at tt gave an offset of
-5.2 mV at 1 sigma (the input pair alone accounts for 4.3 mV), 0.25 uA through the sense's
-transresistance, which the swap also removes. The nominal trip point is within one 0.2 mV step of zero. The kickback is mostly
+5.2 mV at 1 sigma (the input pair alone accounts for 4.3 mV), about 1.3 uA through the
+sense's transresistance of about 4 kohm, which the swap also removes. The nominal trip point is within one 0.2 mV step of zero. The kickback is mostly
 common mode and recovers with the 15 ns time constant of the inputs; between ``sp`` (high
 impedance) and ``sn`` (the diode) it acts as an offset of the same sign in both ``swap``
 states, which the chopped search cancels.
@@ -310,51 +345,16 @@ Simulate the comparator with a time step of 10 ps or less: at ff_hot the latch r
 in 0.2 ns, and a 50 ps step decided 1 mV trials the wrong way. A 5 ps step gave the same
 decisions and delays as 10 ps.
 
-The chain
----------
-
-Bench ``calchain`` joins the three blocks: the DAC at code 128 with ``half`` = 1,
-``hold`` = 1, kit NMOS sinks of 600 uA on ``a`` and of 600 uA + k x 0.75 uA on ``b``, and
-four 600 ns trials (``eq`` released 50 ns before a 50 ns strobe).
-
-.. list-table:: Chain, schematic; ``sp`` - ``sn`` at the strobe (mV) and decision
-   :header-rows: 1
-
-   * - Trial
-     - expected ``q``
-     - tt
-     - ss_cold
-     - ff_hot
-   * - ``swap`` = 0, k = +1
-     - 0
-     - -15.4, 0
-     - -14.7, 0
-     - -11.3, 0
-   * - ``swap`` = 0, k = -1
-     - 1
-     - +15.2, 1
-     - +14.1, 1
-     - +11.3, 1
-   * - ``swap`` = 1, k = +1
-     - 1
-     - +15.2, 1
-     - +14.8, 1
-     - +10.9, 1
-   * - ``swap`` = 1, k = -1
-     - 0
-     - -15.4, 0
-     - -14.1, 0
-     - -11.8, 0
-
-Every decision follows the sign of k in both ``swap`` states at every corner.
+SEARCHSECTION
 
 Loading in operation
 --------------------
 
 With ``hold`` = 0 and the DAC at code 128, the DAC and the released sense together load
-each branch node with 126 fF at 4.86 GHz, twice the LO frequency (bench ``nodecap``,
-schematic; 136 fF at ss_cold, 117 fF at ff_hot). The load is the same on ``a`` and ``b``
-to within 0.01 fF.
+each branch node with 344 fF at 4.86 GHz, twice the LO frequency (bench ``nodecap``,
+schematic; 363 fF at ss_cold, 329 fF at ff_hot). The four common-gate devices of the
+sense account for about 220 fF of it. The load is the same on ``a`` and ``b`` to within
+0.01 fF, and it sits beside the quad's 1 pF on each node.
 
 Mismatch samples
 ----------------
