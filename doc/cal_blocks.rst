@@ -202,23 +202,25 @@ Two clamp devices, 45 um, share the gates of the output-side devices and feed ``
 from VDD when a large error pulls it towards the branch node. A 1 pF capacitor on
 ``sp`` and on ``sn`` slows the swing of ``sp`` after ``eq`` falls.
 
-The target is made before the search. While the sense is disconnected and ``eq`` is high,
-a 500 um2 capacitor samples the mean of ``a`` and ``b`` (the static voltage
-:math:`V_s`), while capacitors of 236 um2 and 142 um2 are charged to VDD and to VSS. When
-``hold`` rises the three are joined:
+The target is made before the search. While the sense is disconnected and ``eq`` is
+high, the node ``ts`` samples the mean of ``a`` and ``b``, the static voltage
+:math:`V_s` that the quad gives them, on 450 um2 of capacitance; a second capacitor
+from ``ts``, 367 um2, has its lower plate at VSS and a third, 67 um2, at VDD. When
+``hold`` rises, the second is switched to ``nb``, the gate voltage of the amplifiers'
+bias diode, and the third to VSS:
 
 .. math::
 
-   V_t = \alpha V_s + \beta V_{DD}, \qquad \alpha = 0.61, \quad \beta = 0.245
+   V_t = V_s + k_1 V_{nb} - k_2 V_{DD}, \qquad k_1 \approx 0.37, \quad k_2 \approx 0.067
 
-with the amplifier inputs counted in the first capacitor. The ratio is fitted to the
-branch voltage with the LO running, measured by bench ``cal`` (schematic, no mismatch):
-0.8455 V at tt, 0.7244 V at ss_cold and 0.9986 V at ff_hot. The sampled voltage follows
-the quad, vlob and the branch currents of each sample; the mixing stands for the LO
-rectification and assumes an LO of 0.4 V a side from 50 ohm. Over the crossings of
-supply and temperature the same ratio is estimated to hold the nodes within 16 mV. If
-the quad, its LO drive or the branch currents change, derive the ratio again from the
-branch voltage after DONE that ``cal`` prints.
+The sample is taken whole, because mismatch moves the static voltage and the voltage with
+the LO running alike: over three samples at ss_cold the rise was 0.1886, 0.1838 and
+0.1865 V while the static voltage spread over 58 mV (bench ``cal``, schematic). The lift
+stands for the rectification, which depends on the current density in the quad and so
+changes from corner to corner (0.1746 V at tt, 0.1886 V at ss_cold, 0.1555 V at ff_hot);
+it assumes an LO of 0.4 V a side from 50 ohm. If the quad, its LO drive or the branch
+currents change, derive :math:`k_1` and :math:`k_2` again from the static and the
+running branch voltage that ``cal`` prints (``static_v`` and ``va_op_v``).
 
 Bench ``sense`` holds the real DAC at code 128 with ``half`` = 1, two cascoded kit NMOS
 sinks of about 580 uA on the branch nodes, and a stand-in for the static quad at 0.62 V
@@ -345,7 +347,249 @@ Simulate the comparator with a time step of 10 ps or less: at ff_hot the latch r
 in 0.2 ns, and a 50 ps step decided 1 mV trials the wrong way. A 5 ps step gave the same
 decisions and delays as 10 ps.
 
-SEARCHSECTION
+The search on the whole circuit
+-------------------------------
+
+Bench ``cal`` runs the whole circuit from a supply ramp, with the logic in ``d_cosim``,
+and starts the LO 9 ns after DONE. It meters the branch, trim and quad currents with 0 V
+sources in a netlist of its own (``benches/metered.inc``), so no probe sits inside a
+drawn block. It reads the residual over the 243 LO periods from 50 ns after DONE and
+refers it to the IF input through the 10 MHz transconductance of the same run. It also
+prints each search's final code, the distance of each branch node from its voltage in
+operation (``shift_a_mv``, ``shift_b_mv``: from the release of ``eq`` to the end of each
+strobe; ``trial_a_mv``, ``trial_b_mv``: over the whole trial, with the trim step and
+``eq``), and the differential branch current over the 50 ns before the first strobe,
+less the same over the last one.
+
+The last full run of ``cal`` at ss_cold finished 16 of its 20 mismatch samples (schematic, before the present V-to-I stage and the quad's floating capacitor). Every search took 51 clocks from hold to the code.
+
+.. list-table:: Bench ``cal``, schematic, ss_cold, 16 mismatch samples
+   :header-rows: 1
+
+   * - sample
+     - offset before (mV)
+     - :math:`c_1`
+     - :math:`c_2`
+     - code
+     - shift a, b (mV)
+     - first strobe less last (uA)
+     - residual (mV)
+   * - 1
+     - 0.15
+     - 66
+     - 61
+     - 127
+     - 14.9, 8.9
+     - -0.004
+     - 0.107
+   * - 2
+     - 0.04
+     - 64
+     - 62
+     - 126
+     - 5.9, 17.2
+     - -0.029
+     - 0.164
+   * - 3
+     - 9.14
+     - 43
+     - 44
+     - 87
+     - 5.7, 8.2
+     - +0.002
+     - 0.104
+   * - 4
+     - 10.04
+     - 45
+     - 45
+     - 90
+     - 9.8, 4.4
+     - -0.040
+     - 0.159
+   * - 5
+     - 21.01
+     - 19
+     - 23
+     - 42
+     - 10.6, 14.1
+     - -0.015
+     - 0.178
+   * - 6
+     - 8.13
+     - 51
+     - 48
+     - 99
+     - 7.8, 14.8
+     - +0.032
+     - 0.088
+   * - 7
+     - 20.40
+     - 31
+     - 28
+     - 59
+     - 10.3, 11.7
+     - -0.231
+     - 0.007
+   * - 8
+     - 12.62
+     - 83
+     - 89
+     - 172
+     - 8.0, 10.5
+     - -0.173
+     - 0.135
+   * - 9
+     - 3.61
+     - 74
+     - 66
+     - 140
+     - 2.8, 4.9
+     - -0.048
+     - 0.131
+   * - 10
+     - 0.13
+     - 61
+     - 64
+     - 125
+     - 16.2, 3.4
+     - -0.026
+     - 0.222
+   * - 11
+     - 13.82
+     - 35
+     - 46
+     - 81
+     - 6.5, 10.0
+     - -0.036
+     - 0.052
+   * - 12
+     - 16.03
+     - 35
+     - 32
+     - 67
+     - 8.0, 3.5
+     - -0.028
+     - 0.172
+   * - 13
+     - 2.60
+     - 67
+     - 67
+     - 134
+     - 2.9, 9.1
+     - -0.189
+     - 0.111
+   * - 14
+     - 13.51
+     - 43
+     - 38
+     - 81
+     - 5.4, 3.6
+     - -0.024
+     - 0.027
+   * - 15
+     - 8.71
+     - 49
+     - 44
+     - 93
+     - 3.8, 6.8
+     - -0.025
+     - 0.144
+   * - 16
+     - 1.96
+     - 64
+     - 68
+     - 132
+     - 9.9, 7.1
+     - -0.021
+     - 0.093
+
+Bench ``offsets`` runs the search alone at ss_cold, with no LO, and plants an offset
+through a kit resistor from VDD into ``a`` or ``b``. It reads the residual while the sense
+still holds the branch nodes, from the branch, trim and planted currents, in LSB of the
+same run (0.579 uA at ss_cold).
+
+.. list-table:: Planted offsets, schematic, ss_cold, no mismatch
+   :header-rows: 1
+
+   * - planted (uS)
+     - offset before the search (LSB)
+     - :math:`c_1`
+     - :math:`c_2`
+     - code
+     - residual (LSB)
+   * - 79.2
+     - -116.1
+     - 5
+     - 6
+     - 11
+     - +0.05
+   * - 60.6
+     - -94.3
+     - 16
+     - 16
+     - 32
+     - +0.79
+   * - 41.9
+     - -71.6
+     - 28
+     - 28
+     - 56
+     - -0.54
+   * - 23.3
+     - -48.3
+     - 39
+     - 39
+     - 78
+     - +0.82
+   * - 4.66
+     - -24.0
+     - 51
+     - 52
+     - 103
+     - +0.08
+   * - -14.3
+     - +1.1
+     - 64
+     - 64
+     - 128
+     - +0.09
+   * - -33.4
+     - +25.6
+     - 76
+     - 76
+     - 152
+     - +0.47
+   * - -52.4
+     - +49.0
+     - 88
+     - 88
+     - 176
+     - -0.16
+   * - -71.5
+     - +71.7
+     - 99
+     - 99
+     - 198
+     - +0.51
+   * - -90.5
+     - +93.5
+     - 110
+     - 110
+     - 220
+     - +0.28
+   * - -109.6
+     - +114.7
+     - 121
+     - 121
+     - 242
+     - -0.60
+
+Every residual is within the 1 LSB that the chopped search resolves, from 116 LSB below
+mid-scale to 115 LSB above it, 11 and 12 LSB inside the ends of the trim. With no
+mismatch the sense has no offset, both searches end on the same code and their sum is
+even, so the residual spans up to 1 LSB and not the 0.5 LSB of the plan's budget; a
+sample with a sense offset of an odd number of LSB reaches the odd codes.
+
 
 Loading in operation
 --------------------

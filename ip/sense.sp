@@ -17,26 +17,25 @@ XIX crossn VSS VSS VDD VDD cross sky130_fd_sc_hd__inv_1
 XIE eq VSS VSS VDD VDD eqn sky130_fd_sc_hd__inv_1
 XIH hold VSS VSS VDD VDD holdn sky130_fd_sc_hd__inv_1
 XNS hold eqn VSS VSS VDD VDD sample sky130_fd_sc_hd__nor2_1
-XISN sample VSS VSS VDD VDD samplen sky130_fd_sc_hd__inv_1
 
-* target: the static branch voltage sampled before the search, mixed with VDD
-* and VSS on capacitors of 500, 236 and 142 um2 (the amplifier inputs add to
-* the first); this predicts the branch voltage with the LO running (0.4 V a
-* side from 50 ohm) to within 3 mV at the three corners
+* target: the static branch voltage, sampled on ts before the search; when the
+* sense connects, two capacitors lift it by 0.37 of an nfet's gate voltage
+* (nb) less 0.067 VDD, which stands for the rise that the LO gives the branch
+* nodes (0.4 V a side from 50 ohm); the lift follows the branch current from
+* corner to corner, and mismatch moves the static and the running voltage
+* alike, so the sample is taken whole
 XSA a sample ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSB b sample ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCS ts VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
-XCD td VSS sky130_fd_pr__cap_mim_m3_1 w=15.35 l=15.35
-XCG tg VSS sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-XRD td samplen VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRG tg sample VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMDP td holdn ts VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMDN td hold ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMGP tg holdn ts VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMGN tg hold ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCS ts VSS sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+XCN ts pn sky130_fd_pr__cap_mim_m3_1 w=19.15 l=19.15
+XCV ts holdn sky130_fd_pr__cap_mim_m3_1 w=8.16 l=8.16
+XPNP nb holdn pn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPNN nb hold pn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPNL pn holdn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* amplifier bias, 10 uA while held; 40 uA in each stage
-XPB rb holdn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* amplifier bias, 10 uA while sampling or held; 40 uA in each stage
+XNI eq hold VSS VSS VDD VDD idle sky130_fd_sc_hd__nor2_1
+XPB rb idle VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRB rb nb VSS sky130_fd_pr__res_high_po_0p35 l=130
 XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
