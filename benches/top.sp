@@ -16,8 +16,10 @@ vclk clkpin 0 pulse(0 {vdd} 0.5u 200p 200p 24.8n 50n)
 rclk clkpin CLK 50
 cpad CLK 0 1p
 
-* IF and LO start on DONE, which rises at 7.051 us
-bif ifs 0 v = time > tlo ? vif*cos(2*pi*10e6*(time - tlo)) : 0
+* IF and LO start on DONE, which rises at 7.051 us; the IF starts 4.55 deg
+* early, the phase lead of the 10 pF, 20 kohm coupling at 10 MHz, so that the
+* coupling starts near its steady state
+bif ifs 0 v = time > tlo ? vif*sin(2*pi*10e6*(time - tlo) + 85.45*pi/180) : 0
 rif ifs IFIN 50
 blop lops 0 v = time > tlo ? 0.4*sin(2*pi*2.43e9*(time - tlo)) : 0
 blon lons 0 v = time > tlo ? -0.4*sin(2*pi*2.43e9*(time - tlo)) : 0
