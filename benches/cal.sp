@@ -1,8 +1,8 @@
 Calibration residual at the IF input
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=300p
 .param vif=5m
-.param tlo=7.06u
-.param tif=7.21u
+.param tlo=10.06u
+.param tif=10.21u
 
 * supply ramp from zero, EN after the ramp, highest step
 vdd VDD 0 pwl(0 0 1u {vdd})
@@ -33,7 +33,7 @@ rload RFOUT 0 50
 + i(vba) i(vbb) i(vqa) i(vqb)
 * a tight truncation error keeps the LO-rate steps well under 20 ps without breakpoints
 .option trtol=0.3
-.tran 10p 7.4u 0 1n
+.tran 10p 10.4u 0 1n
 .control
 set num_threads=1
 run
@@ -52,7 +52,7 @@ if thold < 0 | trelease < 0 | tdone < 0
 end
 
 * the LO must start on DONE, within 50 ns
-let lo_delay_ns = 1e9 * (7.06e-6 - tdone)
+let lo_delay_ns = 1e9 * (10.06e-6 - tdone)
 echo "lo_delay_ns = $&lo_delay_ns"
 if lo_delay_ns < 0 | lo_delay_ns > 50
   echo "error: the LO does not start within 50 ns of DONE"
@@ -84,12 +84,12 @@ echo "code_stored = $&code_stored"
 
 * transconductance at 10 MHz: one-bin DFT over one IF period
 let idiff = i(vqa) - i(vqb)
-let cosine = idiff * cos(2*pi*10e6*(time - 7.21e-6))
-let sine = idiff * sin(2*pi*10e6*(time - 7.21e-6))
+let cosine = idiff * cos(2*pi*10e6*(time - 10.21e-6))
+let sine = idiff * sin(2*pi*10e6*(time - 10.21e-6))
 let cos_int = 0
 let sin_int = 0
-meas tran cos_int integ cosine from=7.3u to=7.4u
-meas tran sin_int integ sine from=7.3u to=7.4u
+meas tran cos_int integ cosine from=10.3u to=10.4u
+meas tran sin_int integ sine from=10.3u to=10.4u
 let gm = 2 * sqrt(cos_int^2 + sin_int^2) / 100n / 5m
 if gm < 1e-4
   echo "error: no transconductance measured"
@@ -102,7 +102,7 @@ echo "gm_ms = $&gm_ms"
 let vs = -1
 let target = -1
 meas tran vs avg v(a) from=4.05u to=4.15u
-meas tran target avg v(xsense.ts) from=4.5u to=4.55u
+meas tran target avg v(xsense.ts) from=7.5u to=7.55u
 echo "static_v = $&vs"
 echo "target_v = $&target"
 

@@ -2,7 +2,7 @@ Whole circuit: start-up, calibration, up-conversion
 .model sequencer d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=300p
 .param pif=-30
 .param vif={2*sqrt(2*50*1e-3*10**(pif/10))}
-.param tlo=7.06u
+.param tlo=10.06u
 
 * supply ramp from zero, EN after the ramp
 vdd VDD 0 pwl(0 0 1u {vdd})
@@ -16,7 +16,7 @@ vclk clkpin 0 pulse(0 {vdd} 0.5u 200p 200p 24.8n 50n)
 rclk clkpin CLK 50
 cpad CLK 0 1p
 
-* IF and LO start on DONE, which rises at 7.051 us; the IF starts 4.55 deg
+* IF and LO start on DONE, which rises at 10.051 us; the IF starts 4.55 deg
 * early, the phase lead of the 10 pF, 20 kohm coupling at 10 MHz, so that the
 * coupling starts near its steady state
 bif ifs 0 v = time > tlo ? vif*sin(2*pi*10e6*(time - tlo) + 85.45*pi/180) : 0
@@ -32,7 +32,7 @@ rload RFOUT 0 50
 .save v(rfout) v(DONE) v(VDD) i(vdd) i(vqa) i(vqb)
 * a tight truncation error keeps the LO-rate steps well under 20 ps without breakpoints
 .option trtol=0.3
-.tran 10p 7.36u 0 1n
+.tran 10p 10.36u 0 1n
 .control
 set num_threads=1
 set wr_singlescale
@@ -47,20 +47,20 @@ if tdone < 0
   echo "error: DONE did not rise"
   quit 1
 end
-let lo_delay_ns = 1e9 * (7.06e-6 - tdone)
+let lo_delay_ns = 1e9 * (10.06e-6 - tdone)
 echo "lo_delay_ns = $&lo_delay_ns"
 if lo_delay_ns < 0 | lo_delay_ns > 50
   echo "error: the LO and IF do not start within 50 ns of DONE"
   quit 1
 end
 
-* supply power and branch currents in the measured window, 100 ns from 7.16 us
+* supply power and branch currents in the measured window, 100 ns from 10.16 us
 let idd = 1
 let qa = 1
 let qb = 1
-meas tran idd avg i(vdd) from=7.16u to=7.26u
-meas tran qa avg i(vqa) from=7.16u to=7.26u
-meas tran qb avg i(vqb) from=7.16u to=7.26u
+meas tran idd avg i(vdd) from=10.16u to=10.26u
+meas tran qa avg i(vqa) from=10.16u to=10.26u
+meas tran qb avg i(vqb) from=10.16u to=10.26u
 if idd > 0 | qa > 0 | qb > 0
   echo "error: no operating point in the window"
   quit 1
@@ -83,7 +83,7 @@ let usb_dbm = vector(2)
 let lo_dbm = vector(2)
 let w = 0
 while w < 2
-  let from = 7.16e-6 + w * 100n
+  let from = 10.16e-6 + w * 100n
   let to = from + 100n
   let uc = 0
   let us = 0

@@ -13,8 +13,8 @@ module sar (
     output logic       done
 );
 
-    localparam int WAIT_CLOCKS    = 60;
-    localparam int CONNECT_CLOCKS = 2;
+    localparam int WAIT_CLOCKS    = 120;
+    localparam int CONNECT_CLOCKS = 60;
     localparam int SETTLE_CLOCKS  = 4;
     localparam int RELEASE_CLOCKS = 4;
     localparam logic [7:0] MID_SCALE = 8'd128;
@@ -36,7 +36,7 @@ module sar (
 
     state_t     state;
     beat_t      beat;
-    logic [5:0] count;
+    logic [7:0] count;
     logic [2:0] bit_index;
     logic [6:0] code;
     logic [6:0] direct_code;
@@ -72,11 +72,11 @@ module sar (
                 // eq samples the static branch voltage until a clock before
                 // the sense connects, and the sense connects before hold
                 WAIT: begin
-                    count <= count + 6'd1;
-                    eq    <= count < 6'(WAIT_CLOCKS - CONNECT_CLOCKS - 2);
-                    if (count == 6'(WAIT_CLOCKS - CONNECT_CLOCKS - 1))
+                    count <= count + 8'd1;
+                    eq    <= count < 8'(WAIT_CLOCKS - CONNECT_CLOCKS - 2);
+                    if (count == 8'(WAIT_CLOCKS - CONNECT_CLOCKS - 1))
                         connect <= 1'b1;
-                    if (count == 6'(WAIT_CLOCKS - 1)) begin
+                    if (count == 8'(WAIT_CLOCKS - 1)) begin
                         count <= '0;
                         hold  <= 1'b1;
                         half  <= 1'b1;
@@ -85,8 +85,8 @@ module sar (
                 end
 
                 SETTLE: begin
-                    count <= count + 6'd1;
-                    if (count == 6'(SETTLE_CLOCKS - 1)) begin
+                    count <= count + 8'd1;
+                    if (count == 8'(SETTLE_CLOCKS - 1)) begin
                         count <= '0;
                         eq    <= 1'b1;
                         state <= SEARCH;
@@ -142,8 +142,8 @@ module sar (
                 end
 
                 RELEASE: begin
-                    count <= count + 6'd1;
-                    if (count == 6'(RELEASE_CLOCKS - 1)) begin
+                    count <= count + 8'd1;
+                    if (count == 8'(RELEASE_CLOCKS - 1)) begin
                         connect <= 1'b0;
                         done    <= 1'b1;
                         state   <= IDLE;

@@ -2,7 +2,7 @@
 
 * supply ramp; EN high for one search a case, with slow edges
 VDD vdd 0 PWL(0 0 1u {vdd})
-VEN enpin 0 PULSE(0 {vdd} 1.5u 50n 50n 6.95u 7.5u)
+VEN enpin 0 PULSE(0 {vdd} 1.5u 50n 50n 9.95u 10.5u)
 REN enpin en 1k
 
 * 20 MHz clock from 50 ohm, 200 ps edges, pad capacitance
@@ -16,11 +16,11 @@ Xlogic clki en cmpq t7 t6 t5 t4 t3 t2 t1 t0 half hold swap eq strobe done connec
 
 * cases, changed while EN is low: target code, comparator offset, half cell (LSB)
 * 1 mid-scale; 2 to 4 offsets of either sign; 5 as 4 with no half cell
-VTARGET target 0 PWL(0 128 8.8u 128 8.81u 37.3 16.3u 37.3 16.31u 200.6
-+ 23.8u 200.6 23.81u 90.5)
-VOFFSET offset 0 PWL(0 0 8.8u 0 8.81u 3.5 16.3u 3.5 16.31u -4.2
-+ 23.8u -4.2 23.81u 5)
-VHALF weight 0 PWL(0 -1 31.3u -1 31.31u 0)
+VTARGET target 0 PWL(0 128 11.8u 128 11.81u 37.3 22.3u 37.3 22.31u 200.6
++ 32.8u 200.6 32.81u 90.5)
+VOFFSET offset 0 PWL(0 0 11.8u 0 11.81u 3.5 22.3u 3.5 22.31u -4.2
++ 32.8u -4.2 32.81u 5)
+VHALF weight 0 PWL(0 -1 43.3u -1 43.31u 0)
 
 * comparator stand-in: offset at its input, sense reversed by swap
 Bcmp cmpin 0 V={vdd}*0.5*(1-tanh(8*(v(offset)+(1-2*v(swap)/{vdd})*(
@@ -49,7 +49,7 @@ CC connect 0 20f
 set num_threads=1
 save v(vdd) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(half) v(hold) v(swap) v(done) v(connect)
 + v(target)
-tran 50p 39u 0 1n
+tran 50p 54u 0 1n
 let mid = v(vdd)[length(time) - 1] / 2
 let code = 128*(v(t7) gt mid) + 64*(v(t6) gt mid) + 32*(v(t5) gt mid) + 16*(v(t4) gt mid)
 + + 8*(v(t3) gt mid) + 4*(v(t2) gt mid) + 2*(v(t1) gt mid) + (v(t0) gt mid)
@@ -57,11 +57,11 @@ let flags = 8*(v(swap) gt mid) + 4*(v(half) gt mid) + 2*(v(hold) gt mid) + (v(do
 let failed = 0
 let case = 1
 repeat 5
-  * EN rises at 1.5 us + 7.5 us a case
-  let start = 1.5u + (case - 1) * 7.5u
+  * EN rises at 1.5 us + 10.5 us a case
+  let start = 1.5u + (case - 1) * 10.5u
   let t_idle = start + 1u
-  let t_result = start + 6.9u
-  let t_cleared = start + 7.2u
+  let t_result = start + 9.9u
+  let t_cleared = start + 10.2u
   * a failed measure keeps an old value: preset each one
   let t_hold = -1
   let t_release = -1
