@@ -204,23 +204,45 @@ from VDD when a large error pulls it towards the branch node. A 1 pF capacitor o
 
 The target is made before the search. While the sense is disconnected and ``eq`` is
 high, the node ``ts`` samples the mean of ``a`` and ``b``, the static voltage
-:math:`V_s` that the quad gives them, on 450 um2 of capacitance; a second capacitor
-from ``ts``, 367 um2, has its lower plate at VSS and a third, 67 um2, at VDD. When
+:math:`V_s` that the quad gives them, on 365 um2 of capacitance; a second capacitor
+from ``ts``, 428 um2, has its lower plate at VSS and a third, 90 um2, at VDD. When
 ``hold`` rises, the second is switched to ``nb``, the gate voltage of the amplifiers'
 bias diode, and the third to VSS:
 
 .. math::
 
-   V_t = V_s + k_1 V_{nb} - k_2 V_{DD}, \qquad k_1 \approx 0.37, \quad k_2 \approx 0.067
+   V_t = V_s + k_1 V_{nb} - k_2 V_{DD}, \qquad k_1 \approx 0.43, \quad k_2 \approx 0.091
 
 The sample is taken whole, because mismatch moves the static voltage and the voltage with
-the LO running alike: over three samples at ss_cold the rise was 0.1886, 0.1838 and
-0.1865 V while the static voltage spread over 58 mV (bench ``cal``, schematic). The lift
-stands for the rectification, which depends on the current density in the quad and so
-changes from corner to corner (0.1746 V at tt, 0.1886 V at ss_cold, 0.1555 V at ff_hot);
-it assumes an LO of 0.4 V a side from 50 ohm. If the quad, its LO drive or the branch
-currents change, derive :math:`k_1` and :math:`k_2` again from the static and the
-running branch voltage that ``cal`` prints (``static_v`` and ``va_op_v``).
+the LO running alike. The lift stands for the rectification, which depends on the current
+density in the quad and so changes from corner to corner. It assumes an LO of 0.4 V a
+side from 50 ohm. The ratios were fitted to the static and the running branch voltage
+that bench ``cal`` prints (``static_v`` and ``va_op_v``, schematic, no mismatch):
+
+.. list-table:: Target against the branch voltage with the LO running, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - static voltage :math:`V_s` (V)
+     - TT_VS
+     - SS_VS
+     - FF_VS
+   * - branch voltage with the LO running (V)
+     - TT_VOP
+     - SS_VOP
+     - FF_VOP
+   * - target (V)
+     - TT_VT
+     - SS_VT
+     - FF_VT
+
+The fit uses VDD as the proxy for the corner, so at a crossing of supply and process
+that the three corners do not contain (for example ss at 1.98 V) the target can miss by
+up to about 30 mV. If the quad, its LO drive or the branch currents change, derive
+:math:`k_1` and :math:`k_2` again from the same two figures.
 
 Bench ``sense`` holds the real DAC at code 128 with ``half`` = 1, two cascoded kit NMOS
 sinks of about 580 uA on the branch nodes, and a stand-in for the static quad at 0.62 V

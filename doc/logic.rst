@@ -13,14 +13,15 @@ Sequence
 1. EN low resets the logic asynchronously: ``trim`` = 128 (mid-scale, no differential
    current) and every other output low. The release of the reset passes through two
    flip-flops on ``clk``, so a slow EN edge is safe.
-2. The logic waits 60 clocks with ``done`` low. The analog side uses the low ``done`` to
-   short its slow bias filters. ``eq`` is high for the first 56 of these clocks: with
+2. The logic waits 120 clocks with ``done`` low. The analog side uses the low ``done`` to
+   short its slow bias filters. ``eq`` is high for the first 58 of these clocks: with
    the sense disconnected it samples the static branch voltage, from which the sense
    makes its target (see *Calibration blocks*).
 3. ``eq`` falls one clock before ``connect`` rises, so the sample is taken before the
-   sense acts on the branch nodes. ``connect`` rises two clocks before ``hold``: the sense
-   moves the branch nodes to the target while the quad still conducts, and no node is
-   left without a source when the quad is switched off.
+   sense acts on the branch nodes. ``connect`` rises 60 clocks before ``hold``: the sense
+   moves the branch nodes to the target while the quad still conducts, so no node is
+   left without a source when the quad is switched off, and the V-to-I stage settles at
+   the new node voltage before the first strobe.
 4. ``hold`` and ``half`` rise together and stay high through the whole search. The sense
    node settles for 4 clocks with ``trim`` at 128.
 5. A 7-bit search gives the direct code :math:`c_1` with ``swap`` low. During a search
@@ -110,7 +111,7 @@ Ports
      - quad gates low, during the search
    * - ``connect``
      - out
-     - sense holds the branch nodes, from two clocks before ``hold`` to ``done``
+     - sense holds the branch nodes, from 60 clocks before ``hold`` to ``done``
    * - ``swap``
      - out
      - sense reversed, during the second search
@@ -138,11 +139,11 @@ Timing
      - 1 to 2
      - 100 ns at most
    * - wait, ``done`` low
+     - 120
+     - 6.0 us
+   * - ``connect`` rising to ``hold`` rising (within the wait)
      - 60
      - 3.0 us
-   * - ``connect`` rising to ``hold`` rising
-     - 2
-     - 100 ns
    * - settle, direct
      - 4
      - 200 ns
@@ -165,10 +166,13 @@ Timing
      - 4
      - 200 ns
 
-The wait lets the branch currents settle before the first strobe. With 40 clocks, the
-differential branch current at ss_cold still moved by 0.39 uA (0.7 LSB) between the first
-strobe and the last; with 60 clocks it moves by 0.02 uA (bench ``cal``, schematic, no
-mismatch). The four clocks between the code and ``done`` let the quad gates return to
+The wait lets the branch currents settle before the first strobe. The regulating loop of
+branch b reaches its gates through coupling capacitors, so a step of the branch-node
+voltage leaves a tail of about 1 us in the branch-b current. The step comes when the
+sense takes the nodes from the static voltage to the target, about 0.2 V higher. With
+``connect`` two clocks before ``hold``, the differential branch current at ss_cold moved
+by 1.35 uA between the first strobe and the last; with ``connect`` 60 clocks before
+``hold`` it moves by 0.004 uA (bench ``cal``, schematic, no mismatch). The four clocks between the code and ``done`` let the quad gates return to
 their bias before the sense lets go of the branch nodes.
 
 Every output comes straight from a flip-flop, so no output glitches.

@@ -106,11 +106,11 @@ repeat 5
         echo "ERROR: case $&case: hold is $&periods clocks"
         let failed = failed + 1
       end
-      * the sense connects two clocks before hold and lets go with done
+      * the sense connects 60 clocks before hold and lets go with done
       let lead = (t_hold - t_connect) / 50n
       let release = (t_done - t_release) / 50n
       let lag = abs(t_disconnect - t_done) / 50n
-      if abs(lead - 2) gt 0.05 or lag gt 0.05
+      if abs(lead - 60) gt 0.05 or lag gt 0.05
         echo "ERROR: case $&case: connect leads hold by $&lead clocks, lags done by $&lag"
         let failed = failed + 1
       end
