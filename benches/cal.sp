@@ -30,7 +30,7 @@ rload RFOUT 0 50
 
 .save v(xsense.ts) v(VDD) v(DONE) v(hold) v(connect) v(swap) v(strobe) v(a) v(b)
 + v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-+ i(vba) i(vbb) i(vqa) i(vqb)
++ i(vba) i(vbb) i(vda) i(vdb) i(vqa) i(vqb)
 * a tight truncation error keeps the LO-rate steps well under 20 ps without breakpoints
 .option trtol=0.3
 .tran 10p 10.4u 0 1n
@@ -204,5 +204,25 @@ let branch_first_ua = 1e6 * branch_first
 let first_strobe_error_ua = 1e6 * (branch_first - branch_last)
 echo "branch_first_ua = $&branch_first_ua"
 echo "first_strobe_error_ua = $&first_strobe_error_ua"
+
+* one LSB from the trim of the first two trials, 64 LSB apart
+let trim = i(vda) - i(vdb)
+let t1 = -1
+let t2 = -1
+meas tran t1 when v(strobe)=mid rise=1
+meas tran t2 when v(strobe)=mid rise=2
+let trim1 = 0
+let trim2 = 0
+meas tran trim1 find trim at=$&t1
+meas tran trim2 find trim at=$&t2
+let lsb = abs(trim2 - trim1) / 64
+if t1 < 0 | t2 < 0 | lsb < 0.3e-6 | lsb > 1.5e-6
+  echo "error: no trim step seen"
+  quit 1
+end
+let lsb_ua = 1e6 * lsb
+let first_strobe_lsb = abs(branch_first - branch_last) / lsb
+echo "lsb_ua = $&lsb_ua"
+echo "first_strobe_lsb = $&first_strobe_lsb"
 .endc
 .end

@@ -227,21 +227,22 @@ that bench ``cal`` prints (``static_v`` and ``va_op_v``, schematic, no mismatch)
      - ss_cold
      - ff_hot
    * - static voltage :math:`V_s` (V)
-     - TT_VS
-     - SS_VS
-     - FF_VS
+     - 0.7246
+     - 0.5667
+     - 0.9434
    * - branch voltage with the LO running (V)
-     - TT_VOP
-     - SS_VOP
-     - FF_VOP
+     - 0.9047
+     - 0.7620
+     - 1.0968
    * - target (V)
-     - TT_VT
-     - SS_VT
-     - FF_VT
+     - 0.9008
+     - 0.7640
+     - 1.0988
 
-The fit uses VDD as the proxy for the corner, so at a crossing of supply and process
-that the three corners do not contain (for example ss at 1.98 V) the target can miss by
-up to about 30 mV. If the quad, its LO drive or the branch currents change, derive
+The fit uses VDD as the proxy for the corner: from the fit, a crossing of supply and
+process that the three corners do not contain (for example ss at 1.98 V) would move the
+target by :math:`k_2` times the change of supply, up to about 30 mV, which no run has
+checked yet. If the quad, its LO drive or the branch currents change, derive
 :math:`k_1` and :math:`k_2` again from the same two figures.
 
 Bench ``sense`` holds the real DAC at code 128 with ``half`` = 1, two cascoded kit NMOS

@@ -36,6 +36,11 @@ Sequence
    the voltage that the quad gives them with the LO running, so you can start the LO and
    the IF on ``done``. The result stays until EN falls.
 
+Taking EN low and high again without a supply ramp starts the sequence again from
+step 1, and the wait is counted again from the release of the reset. Keep the LO and the
+IF off while ``done`` is low: the sense samples the static branch voltage during the
+wait, and a running LO would lift it.
+
 Each bit takes three clocks:
 
 .. list-table::

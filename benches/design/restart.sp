@@ -16,8 +16,8 @@ cpad CLK 0 1p
 
 * LO on DONE, 0.4 V a side from 50 ohm, off while EN is low; a small IF tone
 * after the second search for the transconductance
-blop lops 0 v = (time > 10.06u & time < 10.56u) | time > 20.46u ? 0.4*sin(2*pi*2.43e9*time) : 0
-blon lons 0 v = (time > 10.06u & time < 10.56u) | time > 20.46u ? -0.4*sin(2*pi*2.43e9*time) : 0
+blop lops 0 v = time > 20.46u ? 0.4*sin(2*pi*2.43e9*(time - 20.46u)) : time > 10.06u ? (time < 10.56u ? 0.4*sin(2*pi*2.43e9*(time - 10.06u)) : 0) : 0
+blon lons 0 v = time > 20.46u ? -0.4*sin(2*pi*2.43e9*(time - 20.46u)) : time > 10.06u ? (time < 10.56u ? -0.4*sin(2*pi*2.43e9*(time - 10.06u)) : 0) : 0
 rlop lops LOP 50
 rlon lons LON 50
 bif ifs 0 v = time > 20.61u ? vif*sin(2*pi*10e6*(time - 20.61u)) : 0
@@ -86,6 +86,31 @@ repeat 2
   let residual_mv = 1e3 * abs(post) / gm
   echo "code_$&k = $&stored"
   echo "residual_mv_$&k = $&residual_mv"
+  let k = k + 1
+end
+
+* branch current at the first and last strobe of each search
+let branch = i(vba) - i(vbb)
+let k = 1
+repeat 2
+  let first = 14 * (k - 1) + 1
+  let last = 14 * k
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v(strobe)=mid rise=$&first
+  meas tran t_last when v(strobe)=mid rise=$&last
+  if t_first < 0 | t_last < 0
+    echo "error: strobes of search $&k not found"
+    quit 1
+  end
+  let from_first = t_first - 50n
+  let from_last = t_last - 50n
+  let i_first = 0
+  let i_last = 0
+  meas tran i_first avg branch from=$&from_first to=$&t_first
+  meas tran i_last avg branch from=$&from_last to=$&t_last
+  let first_strobe_error_ua = 1e6 * (i_first - i_last)
+  echo "first_strobe_error_ua_$&k = $&first_strobe_error_ua"
   let k = k + 1
 end
 .endc

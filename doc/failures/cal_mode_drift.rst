@@ -29,7 +29,7 @@ Fix:
   amplifier that holds its node at a target made before the search: the static voltage,
   sampled while the quad still holds the nodes, lifted by fractions of an nfet gate
   voltage and of VDD (see *Calibration blocks*).
-- The sense connects two clocks before the quad is held, and the logic releases the quad
+- The sense connects 60 clocks before the quad is held, and the logic releases the quad
   four clocks before DONE while the sense still holds the nodes, so no node is left
   without a source and the quad bias is back by DONE.
 - The hold cuts the quad gates from their coupling capacitors, so vlob is not loaded and
