@@ -382,11 +382,14 @@ prints each search's final code, the distance of each branch node from its volta
 operation (``shift_a_mv``, ``shift_b_mv``: from the release of ``eq`` to the end of each
 strobe; ``trial_a_mv``, ``trial_b_mv``: over the whole trial, with the trim step and
 ``eq``), and the differential branch current over the 50 ns before the first strobe,
-less the same over the last one.
+less the same over the last one, in uA and in LSB of the same run.
 
-The last full run of ``cal`` at ss_cold finished 16 of its 20 mismatch samples (schematic, before the present V-to-I stage and the quad's floating capacitor). Every search took 51 clocks from hold to the code.
+Every search took 51 clocks from ``hold`` to the code. Over 20 mismatch samples at ss_cold
+the residual was at most 0.29 mV, against the specification's 2 mV, and no branch node
+left its voltage in operation by more than 16.5 mV while the sense integrated (bench
+``cal``, schematic; the offset before the search is read with the quad static):
 
-.. list-table:: Bench ``cal``, schematic, ss_cold, 16 mismatch samples
+.. list-table:: Bench ``cal``, schematic, ss_cold, 20 mismatch samples
    :header-rows: 1
 
    * - sample
@@ -398,133 +401,165 @@ The last full run of ``cal`` at ss_cold finished 16 of its 20 mismatch samples (
      - first strobe less last (uA)
      - residual (mV)
    * - 1
-     - 0.15
-     - 66
-     - 61
-     - 127
-     - 14.9, 8.9
+     - 10.91
+     - 44
+     - 41
+     - 85
+     - 6.3, 7.9
      - -0.004
-     - 0.107
+     - 0.129
    * - 2
-     - 0.04
-     - 64
-     - 62
-     - 126
-     - 5.9, 17.2
-     - -0.029
-     - 0.164
+     - 16.78
+     - 30
+     - 37
+     - 67
+     - 7.3, 6.1
+     - -0.016
+     - 0.247
    * - 3
-     - 9.14
-     - 43
-     - 44
-     - 87
-     - 5.7, 8.2
-     - +0.002
-     - 0.104
+     - 1.39
+     - 58
+     - 63
+     - 121
+     - 5.3, 12.7
+     - -0.012
+     - 0.047
    * - 4
-     - 10.04
-     - 45
-     - 45
-     - 90
-     - 9.8, 4.4
-     - -0.040
-     - 0.159
+     - 4.68
+     - 54
+     - 55
+     - 109
+     - 12.1, 4.8
+     - -0.007
+     - 0.035
    * - 5
-     - 21.01
-     - 19
-     - 23
-     - 42
-     - 10.6, 14.1
-     - -0.015
-     - 0.178
-   * - 6
-     - 8.13
-     - 51
-     - 48
-     - 99
-     - 7.8, 14.8
-     - +0.032
-     - 0.088
-   * - 7
-     - 20.40
-     - 31
-     - 28
-     - 59
-     - 10.3, 11.7
-     - -0.231
-     - 0.007
-   * - 8
-     - 12.62
-     - 83
-     - 89
-     - 172
-     - 8.0, 10.5
-     - -0.173
-     - 0.135
-   * - 9
-     - 3.61
-     - 74
-     - 66
-     - 140
-     - 2.8, 4.9
-     - -0.048
-     - 0.131
-   * - 10
-     - 0.13
-     - 61
-     - 64
-     - 125
-     - 16.2, 3.4
-     - -0.026
-     - 0.222
-   * - 11
-     - 13.82
-     - 35
-     - 46
-     - 81
-     - 6.5, 10.0
-     - -0.036
-     - 0.052
-   * - 12
-     - 16.03
-     - 35
-     - 32
-     - 67
-     - 8.0, 3.5
-     - -0.028
-     - 0.172
-   * - 13
-     - 2.60
-     - 67
-     - 67
-     - 134
-     - 2.9, 9.1
-     - -0.189
-     - 0.111
-   * - 14
-     - 13.51
-     - 43
+     - 11.52
      - 38
-     - 81
-     - 5.4, 3.6
-     - -0.024
-     - 0.027
-   * - 15
-     - 8.71
-     - 49
      - 44
-     - 93
-     - 3.8, 6.8
-     - -0.025
+     - 82
+     - 4.5, 3.1
+     - -0.005
+     - 0.087
+   * - 6
+     - 13.09
+     - 40
+     - 41
+     - 81
+     - 3.0, 5.7
+     - -0.005
+     - 0.016
+   * - 7
+     - 27.71
+     - 109
+     - 114
+     - 223
+     - 7.8, 12.0
+     - -0.000
+     - 0.013
+   * - 8
+     - 21.84
+     - 20
+     - 24
+     - 44
+     - 4.6, 12.9
+     - -0.010
+     - 0.177
+   * - 9
+     - 10.39
+     - 46
+     - 41
+     - 87
+     - 7.9, 10.3
+     - -0.004
+     - 0.230
+   * - 10
+     - 7.51
+     - 45
+     - 53
+     - 98
+     - 6.3, 8.2
+     - -0.000
+     - 0.271
+   * - 11
+     - 16.41
+     - 38
+     - 33
+     - 71
+     - 5.8, 8.7
+     - -0.015
+     - 0.159
+   * - 12
+     - 7.70
+     - 52
+     - 45
+     - 97
+     - 3.7, 14.0
+     - -0.002
+     - 0.079
+   * - 13
+     - 20.14
+     - 29
+     - 26
+     - 55
+     - 6.2, 11.9
+     - -0.015
+     - 0.143
+   * - 14
+     - 3.31
+     - 59
+     - 56
+     - 115
+     - 8.8, 6.7
+     - -0.003
      - 0.144
-   * - 16
-     - 1.96
-     - 64
+   * - 15
+     - 15.71
+     - 34
+     - 34
      - 68
-     - 132
-     - 9.9, 7.1
-     - -0.021
-     - 0.093
+     - 3.5, 8.4
+     - -0.004
+     - 0.005
+   * - 16
+     - 24.38
+     - 17
+     - 22
+     - 39
+     - 7.2, 16.0
+     - -0.005
+     - 0.142
+   * - 17
+     - 14.92
+     - 35
+     - 35
+     - 70
+     - 5.2, 6.9
+     - -0.008
+     - 0.131
+   * - 18
+     - 14.44
+     - 35
+     - 39
+     - 74
+     - 3.2, 16.5
+     - -0.007
+     - 0.288
+   * - 19
+     - 15.01
+     - 32
+     - 36
+     - 68
+     - 8.0, 7.2
+     - +0.000
+     - 0.150
+   * - 20
+     - 1.01
+     - 67
+     - 64
+     - 131
+     - 4.8, 5.9
+     - -0.002
+     - 0.037
 
 Bench ``offsets`` runs the search alone at ss_cold, with no LO, and plants an offset
 through a kit resistor from VDD into ``a`` or ``b``. It reads the residual while the sense

@@ -35,6 +35,14 @@ Fix:
 - The hold cuts the quad gates from their coupling capacitors, so vlob is not loaded and
   the capacitors keep their bias through the search.
 
-Result: in 16 mismatch samples at ss_cold (bench ``cal``, schematic) the residual was
-0.007 to 0.22 mV, read from 50 ns after DONE with the LO starting 9 ns after DONE, and
-neither branch node left its voltage in operation by more than 17.2 mV during a trial.
+The V-to-I stage with the fully differential op-amp and the quad's floating capacitor
+moved the branch voltages: with the ratios fitted before, the target was 6.9 mV below the
+running branch voltage at tt, 6.1 mV below at ss_cold and 4.1 mV above at ff_hot (bench
+``cal``, schematic, no mismatch). The ratios were fitted again to 0.43 and 0.091, which
+leaves -3.9, +2.0 and +2.0 mV.
+
+Result, with the LO and the IF started within 10 ns of DONE and the residual read from
+50 ns after DONE (bench ``cal``, schematic): over 20 mismatch samples at ss_cold the
+residual was 0.005 to 0.29 mV and no branch node left its voltage in operation by more
+than 16.5 mV while the sense integrated; with no mismatch the residual was 0.011 mV at tt, 0.011 mV at
+ss_cold and 0.043 mV at ff_hot. Closed.
