@@ -250,7 +250,7 @@ sinks of about 580 uA on the branch nodes, and a stand-in for the static quad at
 until the sense takes the nodes. It then plants one LSB either way on ``b``, with ``eq``
 released 100 ns before each strobe instant.
 
-.. list-table:: Current sense, schematic
+.. list-table:: Current sense, schematic, with the target ratios of 0.37 and 0.067 used before the present V-to-I stage
    :header-rows: 1
 
    * - Figure
@@ -566,7 +566,7 @@ through a kit resistor from VDD into ``a`` or ``b``. It reads the residual while
 still holds the branch nodes, from the branch, trim and planted currents, in LSB of the
 same run (0.579 uA at ss_cold).
 
-.. list-table:: Planted offsets, schematic, ss_cold, no mismatch
+.. list-table:: Planted offsets, schematic, ss_cold, no mismatch, before the present V-to-I stage and the 120-clock wait
    :header-rows: 1
 
    * - planted (uS)
