@@ -30,8 +30,8 @@ rlon lons LON 50
 rload RFOUT 0 50
 
 .save v(rfout) v(DONE) v(VDD) i(vdd) i(vqa) i(vqb)
-* a tight truncation error keeps the LO-rate steps well under 20 ps without breakpoints
-.option trtol=0.3
+* a tight truncation error keeps the LO-rate steps under 20 ps without breakpoints
+.option trtol=0.05
 .tran 10p 10.36u 0 1n
 .control
 set num_threads=1
