@@ -9,9 +9,10 @@ described in *Calibration logic*. Each is a leaf subcircuit in ``ip/``.
 
 All digital inputs are rail to rail from kit buffer cells; each block makes its own
 complements with kit inverters. The figures below are from the design benches
-``trimdac``, ``trimdac_mm``, ``sense``, ``sense_mm``, ``cmp``, ``cmp_mm``, ``calchain``
-and ``nodecap``, run on the schematic with ``signoff sim`` at tt (1.80 V, 27 C), ss_cold
-(1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low).
+``trimdac``, ``trimdac_mm``, ``sense``, ``cmp``, ``cmp_mm`` and ``nodecap`` and from the
+benches ``cal`` and ``offsets``, run on the schematic with ``signoff sim`` at tt (1.80 V,
+27 C), ss_cold (1.62 V, -20 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap
+low).
 
 Trim DAC
 --------
@@ -145,13 +146,15 @@ Current sense
      - branch nodes
    * - ``hold``
      - in
-     - 1 connects the branch nodes to the mirror; 0 opens every switch
+     - 1 connects the branch nodes to the mirror and holds them at the target (the
+       logic's ``connect``); 0 leaves them to the quad
    * - ``swap``
      - in
      - 0: ``a`` to the diode side, ``b`` to the output; 1: the other way round
    * - ``eq``
      - in
-     - 1 shorts ``sp`` to ``sn``
+     - with ``hold`` = 1, shorts ``sp`` to ``sn``; with ``hold`` = 0, samples the
+       branch voltage for the target
    * - ``sn``
      - out
      - gate and drain of the mirror diode
@@ -182,68 +185,125 @@ Current sense
      - ``b``
      - ``a``
 
-The mirror is a pair of lvt PMOS, 600 um by 1.5 um, for the 550 uA that each branch takes
-from it (600 uA less the DAC's 48 uA at mid-scale). Each connection is a transmission gate
-of a regular-VT PMOS (100 um by 0.2 um) and an lvt NMOS (60 um by 0.15 um). When ``sp``
-is above ``sn`` the output side gets more current than its branch sinks: with ``swap`` = 0
-that means branch ``a`` sinks more than branch ``b``.
+The search must see the branch currents that flow in operation. Each branch current
+moves with the voltage of its node (at tt by about 11 uA/V on ``a`` and 3 uA/V on ``b``),
+so the sense holds both nodes at the voltage that the quad gives them with the LO
+running. That voltage is not the static one. The quad rectifies the LO and raises its
+common-source nodes by 0.17 to 0.22 V over the branch current range, and by 0.19 V at
+the tt operating point; a search at the static voltage would leave 1.6 uA (2 LSB) at tt.
 
-Bench ``sense`` holds the real DAC at code 128 with ``half`` = 1, two cascoded kit NMOS
-sinks of about 580 uA on the branch nodes, and plants an extra sink on ``b``.
+Four lvt common-gate devices, 360 um by 0.25 um, are the only path from the branch nodes
+to an lvt pfet mirror of 1200 um by 0.75 um a side. ``swap`` selects which pair
+conducts. Each branch has a two-stage amplifier that drives the gate of its selected
+device until the branch node sits at the target ``ts``; the gate of the other device is
+held at VSS, and so are all four in operation. Each amplifier reaches its gate through
+an 8 um pfet, so the amplifier and not the switch holds the gate when the drain swings.
+Two clamp devices, 45 um, share the gates of the output-side devices and feed ``sp``
+from VDD when a large error pulls it towards the branch node. A 1 pF capacitor on
+``sp`` and on ``sn`` slows the swing of ``sp`` after ``eq`` falls.
 
-.. list-table:: Current sense, schematic
+The target is made before the search. While the sense is disconnected and ``eq`` is
+high, the node ``ts`` samples the mean of ``a`` and ``b``, the static voltage
+:math:`V_s` that the quad gives them, on 365 um2 of capacitance; a second capacitor
+from ``ts``, 428 um2, has its lower plate at VSS and a third, 90 um2, at VDD. When
+``hold`` rises, the second is switched to ``nb``, the gate voltage of the amplifiers'
+bias diode, and the third to VSS:
+
+.. math::
+
+   V_t = V_s + k_1 V_{nb} - k_2 V_{DD}, \qquad k_1 \approx 0.43, \quad k_2 \approx 0.091
+
+The sample is taken whole, because mismatch moves the static voltage and the voltage with
+the LO running alike. The lift stands for the rectification, which depends on the current
+density in the quad and so changes from corner to corner. It assumes an LO of 0.4 V a
+side from 50 ohm. The ratios were fitted to the static and the running branch voltage
+that bench ``cal`` prints (``static_v`` and ``va_op_v``, schematic, no mismatch):
+
+.. list-table:: Target against the branch voltage with the LO running, schematic
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+   * - static voltage :math:`V_s` (V)
+     - 0.7246
+     - 0.5667
+     - 0.9434
+   * - branch voltage with the LO running (V)
+     - 0.9047
+     - 0.7620
+     - 1.0968
+   * - target (V)
+     - 0.9008
+     - 0.7640
+     - 1.0988
+
+The fit uses VDD as the proxy for the corner: from the fit, a crossing of supply and
+process that the three corners do not contain (for example ss at 1.98 V) would move the
+target by :math:`k_2` times the change of supply, up to about 30 mV, which no run has
+checked yet. If the quad, its LO drive or the branch currents change, derive
+:math:`k_1` and :math:`k_2` again from the same two figures.
+
+Bench ``sense`` holds the real DAC at code 128 with ``half`` = 1, two cascoded kit NMOS
+sinks of about 580 uA on the branch nodes, and a stand-in for the static quad at 0.62 V
+until the sense takes the nodes. It then plants one LSB either way on ``b``, with ``eq``
+released 100 ns before each strobe instant.
+
+.. list-table:: Current sense, schematic, with the target ratios of 0.37 and 0.067 used before the present V-to-I stage
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - target from the 0.62 V stand-in (V)
+     - 0.806
+     - 0.759
+     - 0.856
+   * - node ``a`` less the target (mV)
+     - -0.35
+     - -1.72
+     - -0.28
    * - ``sn`` (V)
-     - 1.111
-     - 0.787
-     - 1.450
-   * - switch drop, ``sn`` to ``a`` (V)
-     - 0.082
-     - 0.046
-     - 0.034
-   * - transresistance, small signal (kohm)
-     - 20.9
-     - 19.8
-     - 16.5
-   * - time constant of ``sp`` (ns)
-     - 12.3
-     - 9.8
-     - 19.8
-   * - one LSB (0.75 uA), 50 ns after ``eq`` falls (mV)
-     - 15.4
-     - 14.8
-     - 11.4
-   * - ``eq`` release residue at 50 ns (mV)
-     - -0.11
-     - -0.31
-     - -0.01
-   * - systematic offset of the sense (uA)
-     - 0.000
-     - 0.000
-     - 0.000
-   * - mismatch offset, 1 sigma, estimate (uA)
-     - 2.3
-     - 2.6
-     - 2.0
-   * - leakage into ``a`` or ``b`` with ``hold`` = 0 (nA)
-     - 0.001
-     - 0.0002
-     - 0.66
+     - 1.266
+     - 0.922
+     - 1.624
+   * - ``sn`` above the branch node (V)
+     - 0.460
+     - 0.165
+     - 0.769
+   * - common-gate gate (V)
+     - 1.486
+     - 1.498
+     - 1.466
+   * - one LSB (0.75 uA) at the strobe instant (mV)
+     - 4.02
+     - 3.57
+     - 3.39
+   * - ``sp`` - ``sn`` with no planted difference (mV)
+     - 0.00
+     - 2.08
+     - 0.06
+   * - largest excursion of ``a``, ``b`` over the trials (mV)
+     - 0.3, 1.4
+     - 13.5, 13.9
+     - 2.6, 4.5
 
 The sense offset is the part of the comparison that changes sign with ``swap``, and the
-chopped search removes it to first order. The estimate above is
-:math:`I\, (g_m/I_D)\, \sqrt{2}\, \sigma_{V_T}` with the kit's 10.9 mV um for lvt PMOS;
-bench ``sense_mm`` (30 samples) gave 1.7 uA at tt and 2.0 uA at ss_cold. The leakage is the same on both nodes;
-only its mismatch, tens of pA at ff_hot, reaches the LO feedthrough.
+chopped search removes it to first order. The mirror's mismatch gives about 2.4 uA at
+1 sigma (the kit's 10.9 mV um for lvt pfets over 900 um2 a side). In operation the four
+common-gate gates are at VSS and the amplifiers and their bias are off.
 
-``sn`` follows the lvt threshold: it spans 0.79 V (ss_cold) to 1.45 V (ff_hot). The DAC's
-compliance covers that range at code 128 (see the highest node voltage above, taken with 255
-units on one side).
+Quad hold
+---------
+
+``lobias`` couples the LO to the quad gates through 1 pF and biases them from vlob through
+20 kohm. During the search ``hold`` cuts each quad gate from its coupling capacitor with a
+24 um pfet and pulls it to VSS. The capacitors stay at vlob, so on release only the quad
+gate is charged, and vlob is not loaded while held. Each pfet sits in its own well, tied
+to the capacitor side: with the well on VDD its junctions opened on the LO peaks above
+VDD and raised the gate bias by 15 mV at ss_cold (see the design failures).
 
 Comparator
 ----------
@@ -300,8 +360,8 @@ and VDD - 0.53 V, in 200 ns trials with a 50 ns strobe, and decides -1, +1, -1, 
      - 1.14
 
 Bench ``cmp_mm`` ramps the input by 0.2 mV a trial: 30 samples at tt gave an offset of
-5.2 mV at 1 sigma (the input pair alone accounts for 4.3 mV), 0.25 uA through the sense's
-transresistance, which the swap also removes. The nominal trip point is within one 0.2 mV step of zero. The kickback is mostly
+5.2 mV at 1 sigma (the input pair alone accounts for 4.3 mV), about 1.3 uA through the
+sense's transresistance of about 4 kohm, which the swap also removes. The nominal trip point is within one 0.2 mV step of zero. The kickback is mostly
 common mode and recovers with the 15 ns time constant of the inputs; between ``sp`` (high
 impedance) and ``sn`` (the diode) it acts as an offset of the same sign in both ``swap``
 states, which the chopped search cancels.
@@ -310,51 +370,293 @@ Simulate the comparator with a time step of 10 ps or less: at ff_hot the latch r
 in 0.2 ns, and a 50 ps step decided 1 mV trials the wrong way. A 5 ps step gave the same
 decisions and delays as 10 ps.
 
-The chain
----------
+The search on the whole circuit
+-------------------------------
 
-Bench ``calchain`` joins the three blocks: the DAC at code 128 with ``half`` = 1,
-``hold`` = 1, kit NMOS sinks of 600 uA on ``a`` and of 600 uA + k x 0.75 uA on ``b``, and
-four 600 ns trials (``eq`` released 50 ns before a 50 ns strobe).
+Bench ``cal`` runs the whole circuit from a supply ramp, with the logic in ``d_cosim``,
+and starts the LO 9 ns after DONE. It meters the branch, trim and quad currents with 0 V
+sources in a netlist of its own (``benches/metered.inc``), so no probe sits inside a
+drawn block. It reads the residual over the 243 LO periods from 50 ns after DONE and
+refers it to the IF input through the 10 MHz transconductance of the same run. It also
+prints each search's final code, the distance of each branch node from its voltage in
+operation (``shift_a_mv``, ``shift_b_mv``: from the release of ``eq`` to the end of each
+strobe; ``trial_a_mv``, ``trial_b_mv``: over the whole trial, with the trim step and
+``eq``), and the differential branch current over the 50 ns before the first strobe,
+less the same over the last one, in uA and in LSB of the same run.
 
-.. list-table:: Chain, schematic; ``sp`` - ``sn`` at the strobe (mV) and decision
+Every search took 51 clocks from ``hold`` to the code. Over 20 mismatch samples at ss_cold
+the residual was at most 0.29 mV, against the specification's 2 mV, and no branch node
+left its voltage in operation by more than 16.5 mV while the sense integrated (bench
+``cal``, schematic; the offset before the search is read with the quad static):
+
+.. list-table:: Bench ``cal``, schematic, ss_cold, 20 mismatch samples
    :header-rows: 1
 
-   * - Trial
-     - expected ``q``
-     - tt
-     - ss_cold
-     - ff_hot
-   * - ``swap`` = 0, k = +1
-     - 0
-     - -15.4, 0
-     - -14.7, 0
-     - -11.3, 0
-   * - ``swap`` = 0, k = -1
-     - 1
-     - +15.2, 1
-     - +14.1, 1
-     - +11.3, 1
-   * - ``swap`` = 1, k = +1
-     - 1
-     - +15.2, 1
-     - +14.8, 1
-     - +10.9, 1
-   * - ``swap`` = 1, k = -1
-     - 0
-     - -15.4, 0
-     - -14.1, 0
-     - -11.8, 0
+   * - sample
+     - offset before (mV)
+     - :math:`c_1`
+     - :math:`c_2`
+     - code
+     - shift a, b (mV)
+     - first strobe less last (uA)
+     - residual (mV)
+   * - 1
+     - 10.91
+     - 44
+     - 41
+     - 85
+     - 6.3, 7.9
+     - -0.004
+     - 0.129
+   * - 2
+     - 16.78
+     - 30
+     - 37
+     - 67
+     - 7.3, 6.1
+     - -0.016
+     - 0.247
+   * - 3
+     - 1.39
+     - 58
+     - 63
+     - 121
+     - 5.3, 12.7
+     - -0.012
+     - 0.047
+   * - 4
+     - 4.68
+     - 54
+     - 55
+     - 109
+     - 12.1, 4.8
+     - -0.007
+     - 0.035
+   * - 5
+     - 11.52
+     - 38
+     - 44
+     - 82
+     - 4.5, 3.1
+     - -0.005
+     - 0.087
+   * - 6
+     - 13.09
+     - 40
+     - 41
+     - 81
+     - 3.0, 5.7
+     - -0.005
+     - 0.016
+   * - 7
+     - 27.71
+     - 109
+     - 114
+     - 223
+     - 7.8, 12.0
+     - -0.000
+     - 0.013
+   * - 8
+     - 21.84
+     - 20
+     - 24
+     - 44
+     - 4.6, 12.9
+     - -0.010
+     - 0.177
+   * - 9
+     - 10.39
+     - 46
+     - 41
+     - 87
+     - 7.9, 10.3
+     - -0.004
+     - 0.230
+   * - 10
+     - 7.51
+     - 45
+     - 53
+     - 98
+     - 6.3, 8.2
+     - -0.000
+     - 0.271
+   * - 11
+     - 16.41
+     - 38
+     - 33
+     - 71
+     - 5.8, 8.7
+     - -0.015
+     - 0.159
+   * - 12
+     - 7.70
+     - 52
+     - 45
+     - 97
+     - 3.7, 14.0
+     - -0.002
+     - 0.079
+   * - 13
+     - 20.14
+     - 29
+     - 26
+     - 55
+     - 6.2, 11.9
+     - -0.015
+     - 0.143
+   * - 14
+     - 3.31
+     - 59
+     - 56
+     - 115
+     - 8.8, 6.7
+     - -0.003
+     - 0.144
+   * - 15
+     - 15.71
+     - 34
+     - 34
+     - 68
+     - 3.5, 8.4
+     - -0.004
+     - 0.005
+   * - 16
+     - 24.38
+     - 17
+     - 22
+     - 39
+     - 7.2, 16.0
+     - -0.005
+     - 0.142
+   * - 17
+     - 14.92
+     - 35
+     - 35
+     - 70
+     - 5.2, 6.9
+     - -0.008
+     - 0.131
+   * - 18
+     - 14.44
+     - 35
+     - 39
+     - 74
+     - 3.2, 16.5
+     - -0.007
+     - 0.288
+   * - 19
+     - 15.01
+     - 32
+     - 36
+     - 68
+     - 8.0, 7.2
+     - +0.000
+     - 0.150
+   * - 20
+     - 1.01
+     - 67
+     - 64
+     - 131
+     - 4.8, 5.9
+     - -0.002
+     - 0.037
 
-Every decision follows the sign of k in both ``swap`` states at every corner.
+Bench ``offsets`` runs the search alone at ss_cold, with no LO, and plants an offset
+through a kit resistor from VDD into ``a`` or ``b``. It reads the residual while the sense
+still holds the branch nodes, from the branch, trim and planted currents, in LSB of the
+same run (0.579 uA at ss_cold).
+
+.. list-table:: Planted offsets, schematic, ss_cold, no mismatch, before the present V-to-I stage and the 120-clock wait
+   :header-rows: 1
+
+   * - planted (uS)
+     - offset before the search (LSB)
+     - :math:`c_1`
+     - :math:`c_2`
+     - code
+     - residual (LSB)
+   * - 79.2
+     - -116.1
+     - 5
+     - 6
+     - 11
+     - +0.05
+   * - 60.6
+     - -94.3
+     - 16
+     - 16
+     - 32
+     - +0.79
+   * - 41.9
+     - -71.6
+     - 28
+     - 28
+     - 56
+     - -0.54
+   * - 23.3
+     - -48.3
+     - 39
+     - 39
+     - 78
+     - +0.82
+   * - 4.66
+     - -24.0
+     - 51
+     - 52
+     - 103
+     - +0.08
+   * - -14.3
+     - +1.1
+     - 64
+     - 64
+     - 128
+     - +0.09
+   * - -33.4
+     - +25.6
+     - 76
+     - 76
+     - 152
+     - +0.47
+   * - -52.4
+     - +49.0
+     - 88
+     - 88
+     - 176
+     - -0.16
+   * - -71.5
+     - +71.7
+     - 99
+     - 99
+     - 198
+     - +0.51
+   * - -90.5
+     - +93.5
+     - 110
+     - 110
+     - 220
+     - +0.28
+   * - -109.6
+     - +114.7
+     - 121
+     - 121
+     - 242
+     - -0.60
+
+Every residual is within the 1 LSB that the chopped search resolves, from 116 LSB below
+mid-scale to 115 LSB above it, 11 and 12 LSB inside the ends of the trim. With no
+mismatch the sense has no offset, both searches end on the same code and their sum is
+even, so the residual spans up to 1 LSB and not the 0.5 LSB of the plan's budget; a
+sample with a sense offset of an odd number of LSB reaches the odd codes.
+
 
 Loading in operation
 --------------------
 
 With ``hold`` = 0 and the DAC at code 128, the DAC and the released sense together load
-each branch node with 126 fF at 4.86 GHz, twice the LO frequency (bench ``nodecap``,
-schematic; 136 fF at ss_cold, 117 fF at ff_hot). The load is the same on ``a`` and ``b``
-to within 0.01 fF.
+each branch node with 344 fF at 4.86 GHz, twice the LO frequency (bench ``nodecap``,
+schematic; 363 fF at ss_cold, 329 fF at ff_hot). The four common-gate devices of the
+sense account for about 220 fF of it. The load is the same on ``a`` and ``b`` to within
+0.01 fF, and it sits beside the quad's 1 pF on each node.
 
 Mismatch samples
 ----------------
