@@ -131,6 +131,196 @@ Findings
        margin is also printed as ``pm_joint_deg``.
      - ``stab``.
 
+Findings of the review of the landed circuit
+--------------------------------------------
+
+The findings D1 to D9 come from the review of the whole circuit on transistors, V1 to V9
+from the review of the changed V-to-I stage and quad (one reviewer, given only the
+specification and the changed plan), and C1 onwards from the review of the changed
+calibration sense. Figures are schematic unless marked extracted, and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - critical
+     - Branch balance: at tt, highest step, quad static, |i(a)/i(b)| was 8.5 dB at 10 MHz
+       and 23 dB at 2 MHz, 51 deg off antiphase at 10 MHz; the two loops that set the
+       branch input impedances were unrelated. ``ifbw`` showed only i(a) - i(b).
+     - One fully differential op-amp drives both branches: one output on the M5 gate, the
+       other through 2 pF on one half of the M3/M4 diode; the other half is driven from X
+       (the unit term). M5 is degenerated to the gain of one half and its body tied to its
+       source. One DC controller a node stays (design note: Branch currents out of
+       balance).
+     - ``ifbw`` prints ``ratio_db`` and ``phase_deg`` at 10, 80 and 160 MHz at every step,
+       held by the project rows branch_balance (1 dB) and branch_antiphase (10 deg) at tt,
+       ss_cold and ff_hot. Schematic ``ifbw`` after the crossing repair: worst 0.82 dB and 2.5 deg over tt, ss_cold and ff_hot, both quad states; at the five crossing corners (benches/design/crossings.toml) worst 0.97 dB and 3.8 deg (design note: Branch stack at ss, 1.62 V, 85 C).
+   * - D2
+     - critical
+     - LO feedthrough right after DONE: with the LO started 50 ns after DONE, -44.94 dBm at
+       tt; DONE rose while the branch gates were still settling from the change of mode.
+     - The sense connects 60 clocks before ``hold`` and holds the branch nodes at a target that predicts their voltage with the LO running; the quad is released four clocks before ``connect`` falls and DONE rises (make-before-break), so the branch nodes do not step at DONE.
+     - ``cal`` starts the LO 9.2 ns after DONE and reads the residual from 50 ns after DONE: 0.29 mV worst of 20 samples at ss_cold. ``top`` at tt and ss_cold with no mismatch: -69.3 and -83.2 dBm. ``top`` with its mismatch samples is run by CI only.
+   * - D3
+     - major
+     - Follower sink headroom: 12.7 mV above Vdsat at the -18 dBm-output peak at ss_cold,
+       because X sat at 0.29 V.
+     - Sink at L 0.15, lvt shunt device, X raised, vlob stacked on vref so that M5's VDS does
+       not depend on X (design note: Follower sink without room at the IF peak).
+     - ``headroom`` (benches/design/headroom.toml, schematic, outside CI): least branch margin 115 mV at tt, 55 mV at ss_cold, 53 mV at ss 1.62 V 85 C, 117 mV at ff_hot; amplifier outputs at least 324 mV from either rail; least follower current (R7) 66 uA at ss_cold.
+   * - D4
+     - major
+     - A decaying step in the transient windows: the IF started at its peak, so the 200 ns
+       input coupling carried a step through the window; compression read 0.56 dB at
+       ss_cold against 0.24 dB in steady state.
+     - The IF starts where its coupling carries no step (``benches/drive.inc``, shared by
+       ``gain``, ``comp`` and ``twotone``); windows start after the input coupling has
+       settled.
+     - ``gain``, ``comp`` and ``twotone`` print ``drift_db``, the change of the measured
+       tone between the window and the period before it, and ``ifg_drift_mv``, the change
+       of the IF node's mean. Figures in the CI run's logs.
+   * - D5
+     - major
+     - The ifbw figure was the output tank: -3 dB at 2.45 GHz beside the combiner's
+       resonance, at ss_cold.
+     - ``ifbw`` measures with the combiner shorted, so ``bw_mhz`` is the V-to-I stage's
+       own roll-off; the roll-off then found gave a 42 % spread, mended by a shared pole
+       in the ladder (design note: Bandwidth spread across the steps). Since V1 the bandwidth is taken on the switch currents with one pair held on.
+     - ``ifbw`` bw_mhz and spread_pct, rows if_bandwidth and bandwidth_spread. Schematic, tt: 202.7 to 227.9 MHz, spread 12.4 %.
+   * - D6
+     - major
+     - Mismatch statistics: 41 kit devices with m=N and no mult=N carried sqrt(N) too much
+       mismatch; offset_pre_mv up to 42 mV at ss_cold.
+     - Every multiplied kit device carries mult=N (design note: Mismatch of multiplied kit
+       devices, with the 20 samples before and after: sigma 12.7 to 6.4 mV, worst 42.0 to
+       20.2 mV at ss_cold).
+     - ``cal`` prints ``offset_pre_mv`` for every sample. 20 samples at ss_cold after the new sense: offset_pre_mv 1.0 to 27.7 mV.
+   * - D7
+     - major
+     - The three residual misses had pre-trim offsets beyond the trim reach, and the final
+       codes were not printed.
+     - The search now sees the branch currents of operation (C-rows below); the trim reach at ss_cold is 35.0 mV against the worst pre-trim offset of 27.7 mV.
+     - ``cal`` prints ``code_direct``, ``code_swapped`` and ``code_stored`` for every
+       sample. 20 samples at ss_cold: the largest stored code 223, 32 codes inside full scale.
+   * - D8
+     - major
+     - LO leakage that the calibration does not see: -46.1 dBm at a sample whose residual
+       was 0.39 mV.
+     - Short runs split the leakage by block: the quad's own threshold mismatch, through
+       the grounded capacitors on its common-source nodes, was the largest part. One
+       floating 1.5 pF capacitor between the two nodes replaces them (design note: LO
+       feedthrough from the quad's own mismatch).
+     - ``top`` with its mismatch samples at every corner (lo_feedthrough_mismatch). Run by CI.
+   * - D9
+     - minor
+     - Two instances named XRS in the bias block.
+     - The replica sink is XSR.
+     - LVS of the netlist by the sign-off's own reading; no run of its own.
+   * - V1
+     - major
+     - The floating capacitor between the quad's common-source nodes, at 4 pF, forms a
+       differential pole near 80 to 110 MHz with the switches' source resistance, which
+       the branch meters at a and b don't see.
+     - 1.5 pF. ``ifbw`` holds the quad static with one pair on and meters the quad's output currents; the branch-meter roll-off is printed apart as ``bw_branch_mhz``.
+     - ``ifbw`` bw_mhz, schematic: 148 to 295 MHz over the eight corners of benches/design/crossings.toml, spread at most 15.9 % (ss_cold).
+   * - V2
+     - major
+     - The LO budget at tt: the leakage is the conversion gain plus 20 log of the residual
+       offset plus 10 dB, so at tt a residual of about 1 mV is the most that keeps -45 dBm.
+     - The residual is held far below the budget: 0.013 mV at tt, 0.29 mV worst of 20 at ss_cold (``cal``, schematic).
+     - ``cal`` prints ``residual_mv`` at tt and ff_hot with 5 samples (project row);
+       ``top`` the leakage at every corner with its samples. Project row residual_offset_corners (5 samples at tt and ff_hot) in CI.
+   * - V3
+     - major
+     - One code for four gain steps (as S1).
+     - Not built yet.
+     - Listed as pending (``stored_codes``, ``gain_select``).
+   * - V4
+     - major
+     - EN toggled without a supply ramp: the start-up timer of the branch-b gates keeps its
+       charge, so a restart skips the tie.
+     - An inverter from EN and an nfet empty the timer capacitor while EN is low; the logic resets on EN and counts its wait again.
+     - benches/design/restart.sp (schematic): release 1.78 us after the first start and 1.77 us after a restart at tt, 2.07/2.06 us at ss_cold, 1.31/1.31 us at ff_hot. The search restart bench (benches/design/restart_search.sp) is built but not run.
+   * - V5
+     - major
+     - The vref replica loop and the vlob follower loop had no stability run (damping
+       estimated at 0.32).
+     - The vref replica loop had 29.2 deg at tt; 0.8 pF from its dominant node to VDD gives 68.0 deg.
+     - ``stab`` pm_vref 66.5 to 70.1 deg and pm_vlob 103.5 to 104.1 deg at tt, ss_cold and ff_hot (rows stability_vref, stability_vlob, 45 deg).
+   * - V6
+     - major
+     - The joint return ratio at X was shown in operation only, not in the tie and
+       calibration states, and the op-amp's common-mode loop had no run.
+     - ``stab`` cuts every loop on nets that the drawn stage keeps and adds the tie state and the common-mode loop. The calibration state, with the sense holding a and b, has no run yet.
+     - pm_joint 95.9 to 98.0, pm_joint_tie 94.8 to 96.6, pm_cm 57.3 to 75.3 deg (rows stability_joint, stability_joint_tie, stability_cm).
+   * - V7
+     - minor
+     - vcas at the cascode M4C's gate had no capacitance of its own, and the balance left
+       out M4's output conductance.
+     - 2.05 pF MIM from vcas to VSS at M4C; M5's degeneration 122 ohm, sized with M4's output conductance (4.7 % of branch b).
+     - ``ifbw`` balance as in D1.
+   * - V8
+     - minor
+     - The search's trial settling with the floating capacitor across the sense inputs.
+     - None needed.
+     - ``cal`` at ss_cold, no mismatch: at most 0.019 uA into the capacitor at any strobe, nodes within 1.5 mV of the target; first-strobe change 0.004 uA, row first_strobe (0.1 LSB).
+   * - V9
+     - minor
+     - The reference's bandwidth at 10 MHz.
+     - vref has its own copy of the IF-bias generator, so the IF never reaches it (design note: IF signal on the X reference).
+     - ``trim`` transconductance 2.20 mS at tt, as the follower and ladder predict. No AC run of vref alone.
+   * - C1
+     - critical (review)
+     - The hold pfets stay in series with the LO in operation, gate at VSS; at ss 1.62 V the
+       lower LO swing may not pass.
+     - None: the gain and LO figures are simulated through these switches.
+     - ``gain`` and ``top`` at ss_cold run through them: -3.3 and -3.8 dB, met.
+   * - C2
+     - critical (review)
+     - At ``swap`` the newly selected sense gate starts at VSS while the quad is off.
+     - Not changed.
+     - ``cal`` prints the branch-node shift over every trial: at most 16.5 mV of 20 at
+       ss_cold over 20 samples, so the nodes did not collapse; residual 0.29 mV worst.
+   * - C3
+     - major (review)
+     - The 8 um pfet gate switch sits inside each servo loop; no phase margin shown.
+     - Not changed.
+     - No loop run of the servo; the 20-sample residual is the only evidence. Open.
+   * - C4
+     - major (review)
+     - The hand-over is not make-before-break at either end.
+     - ``connect`` rises 60 clocks before ``hold``; the quad is released four clocks before
+       DONE.
+     - ``cal``: first-strobe change 0.004 uA at ss_cold; LO 9.2 ns after DONE.
+   * - C5
+     - major (review)
+     - The off sense devices load a and b in operation.
+     - They are in every transient bench of the whole circuit.
+     - ``gain`` and ``top`` include them.
+   * - C6
+     - minor (review)
+     - The target fit uses VDD for the corner; at ss 1.98 V the target may miss by about
+       30 mV (estimate).
+     - Not changed.
+     - No run at the crossings of ``cal``. Open.
+   * - C7
+     - minor (review)
+     - The chopped sum resolves 2 LSB (design note: Chopped search resolving two LSB).
+     - Not changed.
+     - ``offsets`` row offset_sweep at 1 LSB.
+   * - C8 to C12
+     - minor (review)
+     - Sense offset in the reach budget; timer margin before the first strobe; the start of
+       the cycle count; sense headroom; one trim for four steps.
+     - C9: the wait is 120 clocks after EN; C10: cycles count from ``hold``; C12 is S1.
+     - C8 and C11 have no run of their own. C12 pending (``stored_codes``).
+
 Which loop sets each node
 -------------------------
 
