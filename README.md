@@ -29,37 +29,34 @@ CLK (50 ohm) -> clkbuf -> SAR logic (d_cosim, Verilator) -> trim, hold, swap, eq
 
 ## Results
 
-Every figure below is from one `signoff run signoff/dobgain.toml` of this revision (the run
-that `make test` makes), on the schematic: every block is transistors from its SPICE file,
-with junction areas and estimated wire loads, and no layout is extracted yet. A figure is the
-worst over the corners tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
-ff_hot (ff, 1.98 V, 85 C, res and cap low), and over the mismatch samples where the row has
-them.
+The figures below are schematic: every block is transistors from its SPICE file, with
+junction areas and estimated wire loads. Each names the run that made it: `CI` is the
+`signoff run signoff/dobgain.toml` that `make test` makes (its log lists every figure at every
+corner and sample); the others are single-bench runs (`signoff sim`) of this revision's
+circuit. The V-to-I stage and the quad are drawn (layout/, signed off by
+`signoff/dobgain_core.toml`: DRC zero in KLayout and Magic, LVS match, the planted layout fault
+caught), and the extracted column gives the runs of the drawn core that exist; the main
+configuration still simulates the schematic core, because the extracted branch balance misses
+its row at ss_cold (listed in `signoff/pending`).
 
-| row | limit | worst figure (schematic) | status |
+| row | limit | schematic | extracted core |
 |---|---|---|---|
-| function_typical: whole circuit at tt, top.gain_db | >= -8 dB | -1.23 dB | met |
-| function_corners: the same at every corner | >= -8 dB | -5.79 dB at ss_cold | met |
-| conversion_gain, highest step | >= -8 dB | -5.74 dB at ss_cold | met |
-| gain_step, each adjacent step | 2.4 to 3.6 dB | 2.89 to 2.99 dB (all corners) | met |
-| if_bandwidth, every step | >= 80 MHz | 2450 MHz at ss_cold | met |
-| compression at -18 dBm output | <= 1.0 dB | 0.56 dB at ss_cold | met |
-| residual_offset, 20 samples at ss_cold | <= 2.0 mV | 7.61 mV (17 of 20 within 1.21 mV) | not met, pending |
-| search_cycles | <= 64 | 51 | met |
-| trim_range, each polarity | >= 20 mV | 35.6 mV at ss_cold | met |
-| trim_step | <= 0.999 mV | 0.478 mV at ff_hot | met |
-| lo_feedthrough | <= -45 dBm | -48.9 dBm at ff_hot (-58.9 dBm at tt) | met |
-| lo_feedthrough_mismatch, 5 samples a corner | <= -45 dBm | -45.8 dBm at ff_hot | met |
-| supply_power at tt | <= 22 mW | 15.4 mW | met |
-| stability_ssf / cascode / diode / outbuf | >= 45 deg | 51.4 / 115.6 / 91.3 / 86.2 deg | met |
-| startup | <= 2.0 us | 1.46 us at ss_cold | met |
-| bandwidth_spread (stretch) | <= 25 % | 9.7 % at ss_cold | met |
-| oip3 at tt (stretch) | >= -8 dBm | -12.7 dBm | not met |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built yet | pending |
+| conversion_gain, highest step | >= -8 dB | -3.33 dB at ss_cold (gain, ss_cold) | -3.57 dB at ss_cold (gain, ss_cold) |
+| gain_step | 2.4 to 3.6 dB | 2.95 to 2.98 dB at ss_cold (gain) | 2.95 to 2.98 dB (gain, ss_cold) |
+| if_bandwidth, every step | >= 80 MHz | 148 to 295 MHz over eight corners (ifbw) | 140 to 275 MHz (ifbw, ss_cold and ff_hot) |
+| branch_balance (project) | <= 1 dB | 0.82 dB at ss_cold (ifbw) | 1.078 dB at ss_cold: not met |
+| residual_offset, 20 samples at ss_cold | <= 2.0 mV | 0.29 mV (cal, ss_cold) | not run |
+| search_cycles | <= 64 | 51 (cal) | 51 (cal, tt, earlier drawing) |
+| trim_range / trim_step | >= 20 mV / <= 0.999 mV | 35.0 mV at ss_cold / 0.496 mV at ff_hot (trim) | not run |
+| lo_feedthrough, no mismatch | <= -45 dBm | -69.3 dBm at tt, -83.2 dBm at ss_cold (top) | not run |
+| lo_feedthrough_mismatch | <= -45 dBm | CI | not run |
+| compression | <= 1 dB | 0.17 dB at ss_cold (comp) | not run |
+| supply_power at tt | <= 22 mW | 17.23 mW (top, tt) | not run |
+| stability rows | >= 45 deg | least 57.3 deg (stab, CM loop at ff_hot) | least 59.4 deg at tt (stab) |
+| startup | <= 2.0 us | 1.45 us at ss_cold (startup) | 0.52 us at tt (startup, with EN passed in a build copy) |
 
-The search runs through the SAR logic in ngspice (d_cosim with Verilator) at 20 MHz: 51 clocks
-from hold to DONE. At tt the whole circuit draws 15.4 mW and leaves -58.9 dBm of LO at RFOUT.
-What is not built yet, and every row not met, stands in `signoff/pending` with its reason.
+What is not built yet, and every row not met, stands in `signoff/pending` with its reason;
+the document *Design review* lists each finding with the run that covers it.
 
 ## Tools
 
