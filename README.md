@@ -49,7 +49,7 @@ its row at ss_cold (listed in `signoff/pending`).
 | search_cycles | <= 64 | 51 (cal) | 51 (cal, tt, earlier drawing) |
 | trim_range / trim_step | >= 20 mV / <= 0.999 mV | 35.0 mV at ss_cold / 0.496 mV at ff_hot (trim) | not run |
 | lo_feedthrough, no mismatch | <= -45 dBm | -69.3 dBm at tt, -83.2 dBm at ss_cold (top) | not run |
-| lo_feedthrough_mismatch | <= -45 dBm | CI | not run |
+| lo_feedthrough_mismatch | <= -45 dBm | not rerun on this revision | not run |
 | compression | <= 1 dB | 0.17 dB at ss_cold (comp) | not run |
 | supply_power at tt | <= 22 mW | 17.23 mW (top, tt) | not run |
 | stability rows | >= 45 deg | least 57.3 deg (stab, CM loop at ff_hot) | least 59.4 deg at tt (stab) |
