@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from dobgain.spice import joined  # noqa: E402
 from dobgain.wrdata import read_ac  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -84,21 +85,10 @@ xsense a b clr clr clr sp sn VDD 0 sense
 """
 
 
-def joined(text):
-    """Lines with SPICE continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def split_subcircuits(text):
     """Map each subcircuit name to its lines."""
     blocks, current = {}, None
-    for line in joined(text):
+    for line in joined(text.splitlines()):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             current = words[1]
@@ -167,9 +157,13 @@ class Netlist:
 
     def picked(self, net, rule, gate_on):
         """(line, node index) of each terminal on the net that the rule picks."""
-        gates = self.gate_nets()
+        # SPICE names are case-insensitive
+        net = net.lower()
+        gate_on = gate_on.lower() if gate_on else None
+        gates = {gate.lower() for gate in self.gate_nets()}
         found = []
         for number, (_, nodes, model) in self.elements():
+            nodes = [node.lower() for node in nodes]
             for index, node in enumerate(nodes):
                 if node != net:
                     continue
@@ -201,11 +195,16 @@ class Netlist:
 def deck_for(loop, cells, parents):
     blocks = split_subcircuits(cells)
     parent_blocks = split_subcircuits(parents)
-    if "vtoi" not in blocks:
+    # the schematic stage is its leaves under ip/vtoi.sp, or a cell that instances them
+    # when the configuration lists vtoi; the extracted one is flat already
+    hierarchical = "vtoi" in blocks and any(
+        parsed[2] in LEAVES for parsed in map(element, blocks["vtoi"][1:]) if parsed)
+    if "vtoi" not in blocks or hierarchical:
         leaves = {name: blocks[name] for name in LEAVES if name in blocks}
         if len(leaves) != len(LEAVES):
             raise SystemExit("stab: the V-to-I stage's leaves are not all in the netlist")
-        blocks["vtoi"] = flatten(parent_blocks["vtoi"], leaves)
+        parent = blocks["vtoi"] if hierarchical else parent_blocks["vtoi"]
+        blocks["vtoi"] = flatten(parent, leaves)
     spec = LOOPS[loop]
     if spec["cell"] not in blocks:
         raise SystemExit(f"stab: no subcircuit {spec['cell']} to cut")

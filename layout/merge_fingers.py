@@ -5,19 +5,11 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from dobgain.spice import joined  # noqa: E402
+
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 AREAS = ("ad", "as", "pd", "ps")
-
-
-def joined(lines):
-    """The lines with SPICE continuation lines joined to the line they continue."""
-    out = []
-    for line in lines:
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
 
 
 def mos(line):

@@ -109,3 +109,23 @@ def test_missing_current_injection_fails(tmp_path):
     (tmp_path / "x_i3.txt").unlink()
     with pytest.raises(Exception, match="x_i3.txt"):
         stab.margin(tmp_path, "x", 3)
+
+
+def test_net_names_match_in_any_case():
+    # an extractor may spell a net in another case than the schematic
+    cell = stab.Netlist(flat())
+    assert cell.picked("N", "gate", None) == cell.picked("n", "gate", None)
+    assert cell.picked("N", "source", "XA_IN2") == cell.picked("n", "source", "xa_in2")
+
+
+def test_listed_schematic_stage_is_flattened(monkeypatch):
+    # a configuration that lists the stage as a cell gives its schematic as a cell of
+    # instances; the cuts need its leaves inlined as on the extracted cell
+    monkeypatch.setattr(stab, "LEAVES", ("amp",))
+    monkeypatch.setitem(stab.LOOPS, "t", {"cell": "vtoi", "cuts": [("n", "gate", None)],
+                                          "hold": []})
+    parent = PARENT.replace("top", "vtoi")
+    netlist, nets, ports = stab.deck_for("t", LEAF + parent, parent)
+    assert nets == ["n"]
+    assert "Xxb_M1 xb_d brk0 xb_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15" in netlist
+    assert " amp" not in netlist.split(".ends amp")[1]
