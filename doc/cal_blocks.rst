@@ -295,6 +295,119 @@ chopped search removes it to first order. The mirror's mismatch gives about 2.4 
 1 sigma (the kit's 10.9 mV um for lvt pfets over 900 um2 a side). In operation the four
 common-gate gates are at VSS and the amplifiers and their bias are off.
 
+Servo loops and headroom in the calibration state
+-------------------------------------------------
+
+Design bench ``calstab`` (benches/design/design.toml) holds the whole circuit in the
+calibration state: ``hold`` high, the quad off, the DAC at code 128 with ``half``, LO and
+IF quiet. A short transient makes the target as the sense does (sample, then lift), and
+the AC decks hold ``ts`` at it in DC only; with ``eq`` low, ``sp`` is held at ``sn`` in DC
+only, as at a strobe near the final code. Each loop is cut with Middlebrook's double
+injection: the servo at its amplifier's input on ``a`` or ``b`` (amplifier, 8 um gate
+switch, common-gate device, branch node), and the V-to-I stage's two branch loops at
+once at the op-amp's input on X.
+
+.. list-table:: Least phase margin over both ``swap`` and ``eq`` states, schematic
+   :header-rows: 1
+
+   * - Loop
+     - tt
+     - ss_cold
+     - ff_hot
+   * - servo a (deg at MHz)
+     - 79.5 at 29.9
+     - 82.6 at 18.9
+     - 72.7 at 35.5
+   * - servo b (deg at MHz)
+     - 79.7 at 29.9
+     - 82.7 at 18.9
+     - 73.0 at 35.5
+   * - joint at X (deg at MHz)
+     - 97.6 at 141
+     - 96.3 at 100
+     - 98.6 at 189
+   * - servo loop gain at 1 kHz (dB)
+     - 60.9
+     - 51.3
+     - 56.2
+
+The least margin is on the side whose common-gate device drains into ``sp`` (with its
+clamp), with ``eq`` low; the other states give 84 to 91 degrees. The bench's own target
+holds the branch nodes at 0.827 V at tt (0.705 V at ss_cold, 1.012 V at ff_hot), below the
+voltage that bench ``cal`` holds them at, because its sample is taken from a DC operating
+point and not from the start-up transient.
+
+Design bench ``calhead`` (benches/design/calreview.toml, which adds the crossing
+corners) runs the search of bench ``cal`` up to DONE and reads VDS - Vdsat of every
+conducting sense device and the distance of each servo output to the rails, over the 14
+trials (the common-gate pair only in its own search). Both miss the plan's bars of 50 mV
+and 200 mV (design note: Sense servo without room at the low supply):
+
+.. list-table:: Sense headroom over the trials, schematic, no mismatch
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss, 1.62 V, 85 C
+   * - output pfets ``XQA``, ``XQB`` (mV)
+     - -6 to +6
+     - -218 to -180
+   * - tails ``XTA``, ``XTB`` (mV)
+     - -52 to -49
+     - 7 to 15
+   * - input devices on ``ts`` (mV)
+     - 118 to 138
+     - -5 to 22
+   * - common-gate device on ``sp``, swapped (mV)
+     - 30
+     - -14
+   * - mirror, ``XMD`` and ``XMO`` (mV)
+     - 400 to 590
+     - above 100
+   * - servo outputs ``oa``, ``ob`` to VDD (mV)
+     - 184, 197
+     - 88, 119
+
+The sense's own offset takes part of the trim's reach: each 7-bit search ends on the
+branch offset plus the part that changes sign with ``swap`` (mirror and comparator), so
+the direct search's trial code is c1 + c2 + (c1 - c2) and the swapped one
+c1 + c2 - (c1 - c2). Over the 20 samples of bench ``cal`` at ss_cold above, c1 - c2
+spans -8 to +7 LSB (4.4 LSB rms, about 0.28 mV an LSB, so 2.2 mV at most), against the
+2.4 uA (mirror) and 1.3 uA (comparator) that the matching estimates give at 1 sigma. The
+largest trial code was 228 (sample 7, 27.7 mV before the search) of the 254 that a search
+reaches. The amplifiers' own offsets move the branch nodes only, which changes the branch
+currents by less than 1 uA/V.
+
+Bench ``cal`` at the crossing corners (benches/design/calreview.toml adds ss at 1.98 V,
+-20 C and 85 C to the crossings; schematic, no mismatch):
+
+.. list-table:: Target against the branch voltage with the LO running, crossings, schematic
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.98 V, -20 C
+     - ss, 1.98 V, 85 C
+     - ss, 1.62 V, 85 C
+   * - target less the running voltage (mV)
+     - -16.8
+     - +2.0
+     - +20.4
+   * - shift a, b while the sense integrates (mV)
+     - 19.0, 18.4
+     - 8.1, 5.3
+     - 16.4, 25.3
+   * - first strobe less last (LSB)
+     - 2.26
+     - 0.001
+     - 0.004
+   * - residual (mV)
+     - 2.47
+     - 0.21
+     - 0.026
+
+At ss 1.98 V -20 C the search misses the residual row and at ss 1.62 V 85 C the hold row
+(design note: Search off at ss, 1.98 V, -20 C). The other crossings have no run yet.
+
 Quad hold
 ---------
 

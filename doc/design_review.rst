@@ -257,8 +257,8 @@ calibration sense. Figures are schematic unless marked extracted, and name their
      - major
      - The joint return ratio at X was shown in operation only, not in the tie and
        calibration states, and the op-amp's common-mode loop had no run.
-     - ``stab`` cuts every loop on nets that the drawn stage keeps and adds the tie state and the common-mode loop. The calibration state, with the sense holding a and b, has no run yet.
-     - pm_joint 95.9 to 98.0, pm_joint_tie 94.8 to 96.6, pm_cm 57.3 to 75.3 deg (rows stability_joint, stability_joint_tie, stability_cm).
+     - ``stab`` cuts every loop on nets that the drawn stage keeps and adds the tie state and the common-mode loop. The calibration state is cut the same way at the op-amp's input on X, with the sense holding a and b.
+     - pm_joint 95.9 to 98.0, pm_joint_tie 94.8 to 96.6, pm_cm 57.3 to 75.3 deg (rows stability_joint, stability_joint_tie, stability_cm). Calibration state, design bench ``calstab`` (schematic, both ``swap`` and ``eq`` states): least 97.6 deg at 141 MHz (tt), 96.3 deg at 100 MHz (ss_cold), 98.6 deg at 189 MHz (ff_hot).
    * - V7
      - minor
      - vcas at the cascode M4C's gate had no capacitance of its own, and the balance left
@@ -290,8 +290,12 @@ calibration sense. Figures are schematic unless marked extracted, and name their
    * - C3
      - major (review)
      - The 8 um pfet gate switch sits inside each servo loop; no phase margin shown.
-     - Not changed.
-     - No loop run of the servo; the 20-sample residual is the only evidence. Open.
+     - None needed.
+     - Design bench ``calstab`` (schematic): Middlebrook double injection at each amplifier's
+       input on its branch node, both ``swap`` and ``eq`` states, DAC at code 128.
+       Least margin 79.5 deg at 29.9 MHz (tt), 82.6 deg at 18.9 MHz (ss_cold), 72.7 deg at
+       35.5 MHz (ff_hot), each on the side whose device drains into ``sp`` with ``eq`` low;
+       one crossing each. No step response of the servo alone has been run.
    * - C4
      - major (review)
      - The hand-over is not make-before-break at either end.
@@ -307,8 +311,11 @@ calibration sense. Figures are schematic unless marked extracted, and name their
      - minor (review)
      - The target fit uses VDD for the corner; at ss 1.98 V the target may miss by about
        30 mV (estimate).
-     - Not changed.
-     - No run at the crossings of ``cal``. Open.
+     - Not made yet (design note: Search off at ss, 1.98 V, -20 C).
+     - ``cal`` at the crossings (benches/design/calreview.toml, schematic, no mismatch): at
+       ss 1.98 V -20 C the target is 17 mV low and the residual 2.47 mV (fails 2 mV); at ss
+       1.62 V 85 C it is 20.4 mV high and node b leaves its voltage by 25.3 mV (fails 20 mV),
+       residual 0.026 mV; at ss 1.98 V 85 C, 2.0 mV high, residual 0.21 mV. Open.
    * - C7
      - minor (review)
      - The chopped sum resolves 2 LSB (design note: Chopped search resolving two LSB).
@@ -319,7 +326,13 @@ calibration sense. Figures are schematic unless marked extracted, and name their
      - Sense offset in the reach budget; timer margin before the first strobe; the start of
        the cycle count; sense headroom; one trim for four steps.
      - C9: the wait is 120 clocks after EN; C10: cycles count from ``hold``; C12 is S1.
-     - C8 and C11 have no run of their own. C12 pending (``stored_codes``).
+     - C8: ``cal``, ss_cold, 20 samples (the run in *Calibration blocks*): the part that
+       changes sign with ``swap`` (sense and comparator), c1 - c2, is at most 8 LSB (about
+       2.2 mV) and 4.4 LSB rms; the worst sample needs 100 of the 127 LSB that a search
+       reaches (27.7 mV and 5 LSB). C11: design bench ``calhead`` misses both bars (design
+       note: Sense servo without room at the low supply): least VDS - Vdsat -52 mV
+       (ss_cold) and -218 mV (ss 1.62 V 85 C), servo output 184 and 88 mV from VDD. Open.
+       C12 pending (``stored_codes``).
 
 Which loop sets each node
 -------------------------
