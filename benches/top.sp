@@ -30,8 +30,12 @@ rlon lons LON 50
 rload RFOUT 0 50
 
 .save v(rfout) v(DONE) v(VDD) i(vdd) i(vqa) i(vqb)
-* a tight truncation error keeps the LO-rate steps under 20 ps without breakpoints
+* a tight truncation error for the search; from just before the LO starts, a 20 ps breakpoint
+* train holds every step under 1/20 of the LO period, which the error control alone
+* did not at every sample
 .option trtol=0.05
+vstep tick 0 pulse(0 1 {tlo-2n} 20p 20p 0 40p)
+rstep tick 0 1meg
 .tran 10p 10.36u 0 1n
 .control
 set num_threads=1
