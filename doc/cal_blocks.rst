@@ -408,6 +408,42 @@ Bench ``cal`` at the crossing corners (benches/design/calreview.toml adds ss at 
 At ss 1.98 V -20 C the search misses the residual row and at ss 1.62 V 85 C the hold row
 (design note: Search off at ss, 1.98 V, -20 C). The other crossings have no run yet.
 
+The residual at ss 1.98 V -20 C is not the sense's: the bias block's vref loop has 21.97 deg
+of phase margin there (bench ``stab``, schematic) and rings at about 16 MHz, so X moves by
+9.34 mV and the branch difference by 23.2 uA peak to peak while the sense holds the nodes,
+before any trial (design bench ``calripple``, schematic; 0.022 mV and 0.098 uA at ss_cold).
+
+Over the six corners the LO rise of the branch nodes (running less static voltage, bench
+``cal``) follows process and temperature and hardly VDD:
+
+.. list-table:: LO rise of the branch nodes, bench ``cal``, schematic, no mismatch
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss, 1.98 V, -20 C
+     - ss, 1.62 V, 85 C
+     - ss, 1.98 V, 85 C
+   * - static voltage (V)
+     - 0.7246
+     - 0.5667
+     - 0.9434
+     - 0.6277
+     - 0.6293
+     - 0.7576
+   * - rise (V)
+     - 0.1801
+     - 0.1953
+     - 0.1534
+     - 0.1917
+     - 0.1654
+     - 0.1653
+
+A lift made of nb and VDD, as now, fits these to about +-9 mV at best; one made of nb and
+vlob (0.42 nb - 0.074 vlob, least squares) to 2.9 mV, but vlob is not a port of the sense.
+
 Quad hold
 ---------
 

@@ -315,7 +315,12 @@ calibration sense. Figures are schematic unless marked extracted, and name their
      - ``cal`` at the crossings (benches/design/calreview.toml, schematic, no mismatch): at
        ss 1.98 V -20 C the target is 17 mV low and the residual 2.47 mV (fails 2 mV); at ss
        1.62 V 85 C it is 20.4 mV high and node b leaves its voltage by 25.3 mV (fails 20 mV),
-       residual 0.026 mV; at ss 1.98 V 85 C, 2.0 mV high, residual 0.21 mV. Open.
+       residual 0.026 mV; at ss 1.98 V 85 C, 2.0 mV high, residual 0.21 mV. The residual at
+       ss 1.98 V -20 C comes from the bias block's vref loop, 21.97 deg there (``stab``,
+       pm_vref_deg, row 45 deg), which rings at 16 MHz: X 9.34 mV and the branch difference
+       23.2 uA peak to peak before the search (design bench ``calripple``). A lift on nb and
+       VDD fits the six corners to about +-9 mV at best, one on nb and vlob to 2.9 mV, which
+       needs vlob at the sense. Open.
    * - C7
      - minor (review)
      - The chopped sum resolves 2 LSB (design note: Chopped search resolving two LSB).
@@ -331,7 +336,10 @@ calibration sense. Figures are schematic unless marked extracted, and name their
        2.2 mV) and 4.4 LSB rms; the worst sample needs 100 of the 127 LSB that a search
        reaches (27.7 mV and 5 LSB). C11: design bench ``calhead`` misses both bars (design
        note: Sense servo without room at the low supply): least VDS - Vdsat -52 mV
-       (ss_cold) and -218 mV (ss 1.62 V 85 C), servo output 184 and 88 mV from VDD. Open.
+       (ss_cold) and -218 mV (ss 1.62 V 85 C), servo output 184 and 88 mV from VDD. Two
+       attempts with the common-gate pairs in switched p-wells (design note) bring the
+       outputs 211 mV or more from VDD, but leave the tails at 34 mV (ss_cold) and the
+       common-gate device on ``sp`` at 7 mV (ss 1.62 V 85 C). Open.
        C12 pending (``stored_codes``).
 
 Which loop sets each node

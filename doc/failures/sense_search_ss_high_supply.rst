@@ -23,6 +23,39 @@ left its voltage in operation by 25.3 mV while the sense integrated (row search_
 holds 20 mV at the three main corners). The target's fit, with VDD standing for the
 corner, misses by about 20 mV either way at the crossings of supply and process.
 
-Fix: not made yet. Which node carries the trial's step into the branch currents at
-ss_cold_high has no run yet; a target that follows the quad's own bias (vlob) and not VDD
-is the fix the fit points to. The case is kept here until a run passes at both corners.
+Cause at ss, 1.98 V, -20 C: not the sense. The vref replica loop of the bias block has
+21.97 deg of phase margin there (bench ``stab``, pm_vref_deg, benches/design/calreview.toml,
+schematic; unity-gain crossings near 15, 15.9 and 47 MHz; the row stability_vref holds 45 deg,
+and the three main corners give 66.5 to 70.1 deg). It rings without end at about 16 MHz.
+A probe of the start-up and the first seven trials of bench ``cal`` at that corner
+(schematic, no mismatch, same deck with vref, X, g5, gb, the branch-b gates, vcas and the
+sense nodes saved) shows from 2 us on, before the sense connects, 9.6 mV peak to peak on
+``vref``, 9.3 mV on X, 12 mV on g5 and 8.6 mV on the branch-b gates, all at 16 MHz (a 2 us
+window), and the differential branch current swinging by +-12 uA at the same rate. The
+target ``ts`` held within 0.02 mV and the servo gates within 5 mV over each trial. A 50 ns
+integration window catches that 62 ns ripple at a new phase every trial, which is the
+trial-to-trial jump of up to 5 uA above. Design bench ``calripple``
+(benches/design/calreview.toml, schematic) reads the peak-to-peak ripple from 5 to 7 us,
+with the sense connected and the quad not yet held, LO and IF off: X 9.34 mV and the
+branch difference 23.2 uA at ss, 1.98 V, -20 C, against 0.022 mV and 0.098 uA at ss_cold.
+
+The target fit: over six corners (tt, ss_cold, ff_hot and the three ss crossings) the rise
+that the LO gives the branch nodes, the running voltage less the static one from bench
+``cal``, is 0.1801, 0.1953, 0.1534, 0.1917, 0.1654 and 0.1653 V: it follows process and
+temperature and hardly VDD (ss at -20 C: 0.1953 V at 1.62 V, 0.1917 V at 1.98 V). A least-
+squares fit of the lift on nb and VDD, the two voltages the sense can switch, leaves at best
+about +-9 mV at the crossings with +-4.6 mV at the main corners; on nb and vlob it leaves
+2.9 mV at all six (0.42 nb - 0.074 vlob). vlob is not a port of the sense, so that target
+needs the sense's port list and the netlists that place it changed.
+
+Attempts, all in the sense, none kept (ip/ is unchanged):
+
+1. Target capacitors refitted with the amplifier bias diode at 6 um (attempt 1 of the
+   headroom note): 377 um2 to nb, 51 um2 to VDD, 455 um2 to VSS. A short transient of the
+   sample and lift (the target deck of design bench ``calstab``, schematic) predicts the
+   target less the running voltage at -2.3 mV (ss_cold) and +14.3 mV (ss 1.62 V 85 C); no
+   run of bench ``cal`` was made with it.
+
+Fix: not made. The residual at ss, 1.98 V, -20 C needs the vref loop of the bias block
+mended (a stab run at that corner shows the margin); the hold at ss 1.62 V 85 C needs a
+target that follows vlob. The case is kept here until a run passes at both corners.

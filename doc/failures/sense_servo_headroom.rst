@@ -16,10 +16,35 @@ the two-stage amplifier (16 um by 1 um) then sits at the edge of triode and the 
 The plan's bar is 50 mV of VDS - Vdsat and 200 mV to a rail. The search still ends within
 the residual row at ss_cold (bench ``cal``), because the loop gain left is still large.
 
-Fix: not made yet. A wider output pfet buys its own VDS only; the gate level is set by the
-branch node and the common-gate VGS, so the room to VDD comes only from a lower
-common-gate VGS (wider or shorter devices, which add to the 344 fF that the released sense
-puts on each branch node in operation) or from a servo that drives the device's body or
-source side instead. The tails need a lower saturation voltage (wider tail and bias diode
-at the same ratio); the bias diode's gate voltage ``nb`` also sets the target's lift, so
-the target ratios must be fitted again with it.
+What sets the gate level: the common-gate devices' body sits at VSS while their source
+is the branch node, 0.76 V at ss_cold, so their threshold carries about 0.11 V of body
+effect (an operating-point deck of the calibration state, ``ts`` held at 0.764 V,
+schematic: VGS 0.720 V with the body at VSS, 0.612 V with it on the node).
+
+Attempts, neither kept (ip/ is unchanged); each run is design bench ``calhead``,
+schematic, no mismatch, over the 14 trials:
+
+1. Each common-gate pair in an isolated p-well, switched to its branch node while held
+   (2 um nfet) and to VSS in operation (20 um nfet), since a well on the node would put
+   the off gates' accumulation capacitance on it; input pairs 16 um by 1 um in p-wells on
+   their tails; bias diode 6 um, tails and second-stage loads 24 um, first-stage loads
+   24 um, output pfets 48 um (all L 1 um, the stages' densities kept in ratio).
+   ss_cold: output pfets 167 to 185 mV, tails 35 to 41 mV, the common-gate device on
+   ``sp`` (swapped) -2.1 mV, ``oa``/``ob`` 278/300 mV from VDD. ss 1.62 V 85 C: output
+   pfets 10 (swapped) to 78 mV, tails 146 to 161 mV, common-gate device on ``sp`` -78.0 mV,
+   ``oa`` 145 mV from VDD in the swapped search. The clamp on ``sp`` shares the lowered
+   gate but kept its own body effect, so it now holds ``sp`` closer to the branch node.
+2. As 1, with the clamps in the same wells and 90 um wide, bias diode 8 um, tails and
+   loads 32 um, output pfets 64 um. ss_cold: tails 34 to 41 mV, common-gate device on
+   ``sp`` 45.5 mV, output pfets above 120 mV, ``oa``/``ob`` 297/304 mV from VDD. ss 1.62 V
+   85 C: output pfets 84 to 109 mV, common-gate device on ``sp`` 7.1 mV, ``oa``/``ob``
+   211/227 mV from VDD, tails above 120 mV.
+
+The body switch takes the servo outputs within the 200 mV bar at both corners. Two
+margins stay short: the tails at ss_cold (34 mV; a lower tail density moved them by less
+than 1 mV, since the tail node falls with the input pair's gate voltage), and the
+common-gate device on ``sp`` in the swapped search, whose drain follows ``sp`` down to
+the clamp level on large trials. Neither attempt has a stability, ``cal`` or mismatch run.
+Every isolated p-well needs deep n-well in the drawn block.
+
+Fix: not made yet.
