@@ -252,7 +252,7 @@ calibration sense. Figures are schematic unless marked extracted, and name their
      - The vref replica loop and the vlob follower loop had no stability run (damping
        estimated at 0.32).
      - The vref replica loop had 29.2 deg at tt; 0.8 pF from its dominant node to VDD gives 68.0 deg.
-     - ``stab`` pm_vref 66.5 to 70.1 deg and pm_vlob 103.5 to 104.1 deg at tt, ss_cold and ff_hot (rows stability_vref, stability_vlob, 45 deg).
+     - ``stab`` pm_vref 66.5 to 70.1 deg and pm_vlob 103.5 to 104.1 deg at tt, ss_cold and ff_hot (rows stability_vref, stability_vlob, 45 deg). At ss, 1.98 V, -20 C, res and cap high (``stab`` on the design configuration calreview) pm_vref is 22.0 deg: open (design note: vref loop ringing at ss, 1.98 V, -20 C).
    * - V6
      - major
      - The joint return ratio at X was shown in operation only, not in the tie and
