@@ -30,11 +30,11 @@ rlon lons LON 50
 rload RFOUT 0 50
 
 .save v(rfout) v(DONE) v(VDD) i(vdd) i(vqa) i(vqb)
-* a tight truncation error for the search; from just before the LO starts, a 20 ps breakpoint
-* train holds every step under 1/20 of the LO period, which the error control alone
-* did not at every sample
+* a tight truncation error for the search; from just before the LO starts, a 5 ps breakpoint
+* train holds every step under 1/20 of the LO period, which the error control alone did
+* not at every sample; with a 20 ps train one run at tt still took a 40 ps step
 .option trtol=0.05
-vstep tick 0 pulse(0 1 {tlo-2n} 20p 20p 0 40p)
+vstep tick 0 pulse(0 1 {tlo-2n} 5p 5p 0 10p)
 rstep tick 0 1meg
 .tran 10p 10.36u 0 1n
 .control
