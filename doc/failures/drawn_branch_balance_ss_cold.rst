@@ -16,3 +16,32 @@ gates and ``gb`` carry more load than its branch-a side.
 Fix: not made yet. The bottom plates follow the schematic's plate order, so the
 remedies are the gate side of the capacitors in the schematic, or the balance trimmed
 there with the drawn loads in view.
+
+Attempts
+--------
+
+Cause found by a run (schematic, ss 1.62 V 85 C, quad of four fingers): with both quad
+gates at vlob, a and b fall by about 0.2 V and M5 keeps only 30 mV of VDS over Vdsat; its
+gm falls from 5.95 to 5.38 mS and its gds rises from 0.17 to 0.72 mS, so i(a) falls and i(b)
+rises by 0.46 and 0.53 dB between the two quad states. The lower output impedance of a
+(4.5 kohm against 21 kohm for b, into the quad's 133 ohm) accounts for 0.15 dB of that.
+
+Each attempt below is extracted, ``ifbw`` at tt, ss_cold, ff_hot and the five crossings of
+``benches/design/crossings.toml``, worst |ratio| over all eight:
+
+1. RS5 alone, 3.35 and 3.5 um: ss_cold 0.74 and 0.62 dB, but ss_hot_low (both pairs half on)
+   1.33 and 1.53 dB; no length meets ss_hot_low and ss_cold_passive_low together.
+2. Quad of eight fingers a switch and RS5 3.6 um: 0.885 dB, but the core configuration's
+   ``coregm`` balance reaches 1.153 dB at ss_cold.
+3. Quad of twelve fingers and RS5 3.72 um: 0.808 dB, at 1.6 dB less conversion gain at
+   ss_cold (-5.18 dB).
+4. Quad of eight fingers and RS5 3.3 um: a and b sit 45 mV higher with both pairs half on;
+   0.82 dB at ss_cold, 1.13 dB at ss_cold_passive_low. The whole main configuration on this
+   drawn core (``signoff run``, extracted vtoi and quad, every corner and sample) met every
+   built row but two: conversion gain -4.29 dB, bandwidth 153 MHz, balance 0.82 dB, residual
+   0.34 mV, stability least 52.5 deg, startup 1.41 us; search_hold_a 27.9 mV and
+   search_hold_b 23.5 mV at ff_hot (row 20 mV), because the sampled target was fitted to the
+   quad of four fingers. Not kept: the target must be fitted again first.
+
+The drawing and the schematic stay at the quad of four fingers and RS5 2.95 um, and the main
+configuration simulates the schematic core (``signoff/pending``, extracted_core).
