@@ -37,8 +37,9 @@ Each attempt below is extracted, ``ifbw`` at tt, ss_cold, ff_hot and the five cr
    ss_cold (-5.18 dB).
 4. Quad of eight fingers and RS5 3.3 um: a and b sit 45 mV higher with both pairs half on;
    0.82 dB at ss_cold, 1.13 dB at ss_cold_passive_low. The whole main configuration on this
-   drawn core (``signoff run``, extracted vtoi and quad, every corner and sample) met every
-   built row but two: conversion gain -4.29 dB, bandwidth 153 MHz, balance 0.82 dB, residual
+   drawn core (``signoff run``, extracted vtoi and quad, every corner and sample) gave no
+   figure at tt for the top bench (a 40 ps step in its window, since mended in the bench) and
+   met every other built row but two: conversion gain -4.29 dB, bandwidth 153 MHz, balance 0.82 dB, residual
    0.34 mV, stability least 52.5 deg, startup 1.41 us; search_hold_a 27.9 mV and
    search_hold_b 23.5 mV at ff_hot (row 20 mV), because the sampled target was fitted to the
    quad of four fingers. Not kept: the target must be fitted again first.
