@@ -29,31 +29,38 @@ CLK (50 ohm) -> clkbuf -> SAR logic (d_cosim, Verilator) -> trim, hold, swap, eq
 
 ## Results
 
-The figures below are schematic: every block is transistors from its SPICE file, with
-junction areas and estimated wire loads. Each names the run that made it: `CI` is the
-`signoff run signoff/dobgain.toml` that `make test` makes (its log lists every figure at every
-corner and sample); the others are single-bench runs (`signoff sim`) of this revision's
-circuit. The V-to-I stage and the quad are drawn (layout/, signed off by
-`signoff/dobgain_core.toml`: DRC zero in KLayout and Magic, LVS match, the planted layout fault
-caught), and the extracted column gives the runs of the drawn core that exist; the main
-configuration still simulates the schematic core, because the extracted branch balance misses
-its row at ss_cold (listed in `signoff/pending`).
+Every figure below names its run. `CI run` is one `signoff run signoff/dobgain.toml` of the
+main configuration (the run that `make test` makes, on a clean clone), on revision 6c8220b,
+whose circuit is this one; its benches differ only in the top bench's step control, and in
+that run the top bench gave no figure at ff_hot sample 1 (a 28 ps step in its window, which
+the bench now prevents). The main configuration simulates every block from its schematic:
+transistors with junction areas and estimated wire loads. The V-to-I stage and the quad are
+drawn (layout/, signed off whole by `signoff/dobgain_core.toml`: DRC zero in KLayout and
+Magic, LVS match, the planted layout fault caught); the extracted column gives the single-bench
+runs (`signoff sim`) of that drawn core. The main configuration does not simulate it yet,
+because its branch balance misses the row at ss_cold (listed in `signoff/pending`,
+extracted_core).
 
-| row | limit | schematic | extracted core |
+| row | limit | schematic (CI run) | extracted core (single runs) |
 |---|---|---|---|
-| conversion_gain, highest step | >= -8 dB | -3.33 dB at ss_cold (gain, ss_cold) | -3.57 dB at ss_cold (gain, ss_cold) |
-| gain_step | 2.4 to 3.6 dB | 2.95 to 2.98 dB at ss_cold (gain) | 2.95 to 2.98 dB (gain, ss_cold) |
-| if_bandwidth, every step | >= 80 MHz | 148 to 295 MHz over eight corners (ifbw) | 140 to 275 MHz (ifbw, ss_cold and ff_hot) |
-| branch_balance (project) | <= 1 dB | 0.82 dB at ss_cold (ifbw) | 1.078 dB at ss_cold: not met |
-| residual_offset, 20 samples at ss_cold | <= 2.0 mV | 0.29 mV (cal, ss_cold) | not run |
-| search_cycles | <= 64 | 51 (cal) | 51 (cal, tt, earlier drawing) |
-| trim_range / trim_step | >= 20 mV / <= 0.999 mV | 35.0 mV at ss_cold / 0.496 mV at ff_hot (trim) | not run |
-| lo_feedthrough, no mismatch | <= -45 dBm | -69.3 dBm at tt, -83.2 dBm at ss_cold (top) | not run |
-| lo_feedthrough_mismatch | <= -45 dBm | not rerun on this revision | not run |
-| compression | <= 1 dB | 0.17 dB at ss_cold (comp) | not run |
-| supply_power at tt | <= 22 mW | 17.23 mW (top, tt) | not run |
-| stability rows | >= 45 deg | least 57.3 deg (stab, CM loop at ff_hot) | least 59.4 deg at tt (stab) |
-| startup | <= 2.0 us | 1.45 us at ss_cold (startup) | 0.52 us at tt (startup, with EN passed in a build copy) |
+| conversion_gain, highest step | >= -8 dB | -3.73 dB at ff_hot, -3.75 dB at ss_cold (function_corners) | -3.57 dB at ss_cold (gain, ss_cold; -3.33 dB on the schematic in a single run) |
+| gain_step | 2.4 to 3.6 dB | 2.87 to 2.98 dB | 2.95 to 2.98 dB (gain, ss_cold) |
+| if_bandwidth, every step | >= 80 MHz | 140.7 to 278.7 MHz | 133.5 to 155.0 MHz at ss_cold (ifbw) |
+| branch_balance (project) | <= 1 dB | 0.83 dB at ss_cold | 1.085 dB at ss_cold (ifbw): not met |
+| residual_offset, 20 samples at ss_cold | <= 2.0 mV | 0.23 mV worst | not run |
+| search_cycles | <= 64 | 51 | not run |
+| trim_range / trim_step | >= 20 mV / <= 0.999 mV | 34.8 mV at ss_cold / 0.486 mV at ff_hot | not run |
+| lo_feedthrough, no mismatch | <= -45 dBm | -64.3 dBm at ff_hot (worst of three corners) | not run |
+| lo_feedthrough_mismatch, 5 samples a corner | <= -45 dBm | -46.1 dBm at ss_cold sample 5 (worst of the 14 runs with a figure) | not run |
+| compression | <= 1 dB | 0.16 dB | not run |
+| supply_power at tt | <= 22 mW | 17.0 mW | not run |
+| stability rows | >= 45 deg | least 57.4 deg (common-mode loop at ff_hot) | least 59.4 deg at tt (stab) |
+| startup | <= 2.0 us | 1.42 us at ss_cold | not run |
+
+The margin that extraction took, where both exist: 0.24 dB of conversion gain and 0.26 dB
+of branch balance at ss_cold, 5 to 7 % of IF bandwidth, and 6 deg of the common-mode loop's
+margin at tt. Cases outside the three main corners (the supply and passive crossings) that
+still miss are listed in `signoff/pending` with their design notes.
 
 What is not built yet, and every row not met, stands in `signoff/pending` with its reason;
 the document *Design review* lists each finding with the run that covers it.
@@ -76,6 +83,8 @@ then gain, LO feedthrough and supply power):
 Run the tests (the measurement tests, then every sign-off configuration whole):
 
     make test
+
+On the project's CI machine the whole of `.ci/run` took 3166 s (revision 690e94b).
 
 ## Layout of the repository
 
