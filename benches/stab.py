@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from dobgain.loopgain import crossing_margins, middlebrook  # noqa: E402
 from dobgain.spice import joined  # noqa: E402
 from dobgain.wrdata import read_ac  # noqa: E402
 
@@ -289,17 +290,12 @@ def margin(folder, loop, step, voltage_only=False):
     """Least phase margin over the unity-gain crossings, Middlebrook's combination of Tv and Ti."""
     frequency, tv = read_ac(folder / f"{loop}_v{step}.txt")
     _, ti = read_ac(folder / f"{loop}_i{step}.txt")
-    loop_gain = tv if voltage_only else (tv * ti - 1) / (tv + ti + 2)
-    level = np.log(np.abs(loop_gain))
-    crossings = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
-    if crossings.size == 0:
+    loop_gain = tv if voltage_only else middlebrook(tv, ti)
+    found = crossing_margins(loop_gain)
+    if not found:
         raise SystemExit(f"stab: {loop} loop at step {step} has no unity-gain crossing")
-    margins = []
-    for k in crossings:
-        fraction = level[k] / (level[k] - level[k + 1])
-        # interpolate on the unit circle, then read the phase distance from -180 degrees
-        point = loop_gain[k] * (loop_gain[k + 1] / loop_gain[k]) ** fraction
-        margins.append(180.0 - abs(np.degrees(np.angle(point))))
+    crossings = [k for k, _ in found]
+    margins = [value for _, value in found]
     print(f"stab: {loop} step {step}: crossings near "
           + ", ".join(f"{frequency[k] / 1e6:.3g} MHz" for k in crossings), file=sys.stderr)
     return min(margins)

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from dobgain.loopgain import crossing_margins, middlebrook  # noqa: E402
+from dobgain.spice import joined  # noqa: E402
 from dobgain.wrdata import read_ac  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -97,14 +99,8 @@ print vt drift va vb vs vnb
 
 def subcircuits(text):
     """Map each subcircuit name to its lines, continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
     blocks, current = {}, None
-    for line in lines:
+    for line in joined(text.splitlines()):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             current = words[1]
@@ -134,19 +130,13 @@ def cut(block, device, net):
 
 def margin(tv, ti, frequency):
     """Least phase margin over the unity-gain crossings, and the frequency of each."""
-    loop_gain = (tv * ti - 1) / (tv + ti + 2)
-    level = np.log(np.abs(loop_gain))
-    crossings = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
-    if crossings.size == 0:
+    loop_gain = middlebrook(tv, ti)
+    found = crossing_margins(loop_gain)
+    if not found:
         raise SystemExit("calstab: no unity-gain crossing")
-    margins = []
-    for k in crossings:
-        fraction = level[k] / (level[k] - level[k + 1])
-        point = loop_gain[k] * (loop_gain[k + 1] / loop_gain[k]) ** fraction
-        margins.append(180.0 - abs(np.degrees(np.angle(point))))
-    worst = int(np.argmin(margins))
+    k, least = min(found, key=lambda item: item[1])
     low = np.abs(loop_gain[0])
-    return margins[worst], frequency[crossings[worst]], [frequency[k] for k in crossings], low
+    return least, frequency[k], [frequency[j] for j, _ in found], low
 
 
 def simulate(folder, name, deck):
