@@ -16,7 +16,10 @@ XMP2 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=
 
 * start-up: pulls vbp low until vbn rises; off when disabled
 XSU1 su VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSU2 su vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8 um: at 2 um it sank no more than XSU1's 1.9 uA at 1.98 V and -20 C, so su sat at 0.72 V,
+* XSU3 stayed on and its loop through the core rang at 16 MHz on vbp, vbn and vref; at 8 um
+* su stays below 15 mV at every process, 1.62 to 1.98 V, -40 to 85 C
+XSU2 su vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSU3 vbp su sue VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSU4 sue EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
