@@ -30,13 +30,11 @@ rlon lons LON 50
 rload RFOUT 0 50
 
 .save v(rfout) v(DONE) v(VDD) i(vdd) i(vqa) i(vqb)
-* a tight truncation error for the search; from just before the LO starts, a 5 ps breakpoint
-* train holds every step under 1/20 of the LO period, which the error control alone did
-* not at every sample; with a 20 ps train one run at tt still took a 40 ps step
+* a tight truncation error for the search; the windows start 10 ns after the LO, whose
+* swing then holds every step under 1/20 of its period: the step that straddles the LO's
+* start, up to 0.4 ns, stays outside the period before the window that the drift check reads
 .option trtol=0.05
-vstep tick 0 pulse(0 1 {tlo-2n} 5p 5p 0 10p)
-rstep tick 0 1meg
-.tran 10p 10.36u 0 1n
+.tran 10p 10.37u 0 1n
 .control
 set num_threads=1
 set wr_singlescale
@@ -58,13 +56,13 @@ if lo_delay_ns < 0 | lo_delay_ns > 50
   quit 1
 end
 
-* supply power and branch currents in the measured window, 100 ns from 10.16 us
+* supply power and branch currents in the measured window, 100 ns from 10.17 us
 let idd = 1
 let qa = 1
 let qb = 1
-meas tran idd avg i(vdd) from=10.16u to=10.26u
-meas tran qa avg i(vqa) from=10.16u to=10.26u
-meas tran qb avg i(vqb) from=10.16u to=10.26u
+meas tran idd avg i(vdd) from=10.17u to=10.27u
+meas tran qa avg i(vqa) from=10.17u to=10.27u
+meas tran qb avg i(vqb) from=10.17u to=10.27u
 if idd > 0 | qa > 0 | qb > 0
   echo "error: no operating point in the window"
   quit 1
@@ -87,7 +85,7 @@ let usb_dbm = vector(2)
 let lo_dbm = vector(2)
 let w = 0
 while w < 2
-  let from = 10.16e-6 + w * 100n
+  let from = 10.17e-6 + w * 100n
   let to = from + 100n
   let uc = 0
   let us = 0
