@@ -25,7 +25,7 @@ parallel fingers merged, which ``make merged`` writes to ``build/merged/CELL.spi
 .. figure:: layout.png
 
    ``vtoi`` (left) and ``quad`` (right), from the GDS of this revision's ``make layout``;
-   drawn layout, not extracted. The quad is 43.6 um by 27.8 um, most of it the
+   drawn layout, not extracted. The quad is 47.5 um by 27.8 um, most of it the
    capacitor ``XCAB``. ``vtoi`` is 244.1 um by 144.1 um. The mixer is at the upper
    right with its coupling capacitors at its left and its cascode-gate capacitor
    ``XCV`` at its lower right, the op-amp below the mixer, the ladder at the lower left
@@ -89,7 +89,7 @@ Floorplan
      - ``ifg`` ``ib_ssf`` ``ib_mix`` ``ib_op`` ``EN`` metal2; ``G1`` ``G0`` metal1;
        ``vref`` ``vcas`` ``a`` metal4; ``b`` metal3; ``VDD`` ``VSS`` metal5
    * - ``quad``
-     - 1213
+     - 1320
      - ``a`` ``b`` metal4; ``lgp`` ``lgn`` metal2; ``outp`` ``outn`` metal3; ``VSS``
        metal1
 
@@ -118,10 +118,10 @@ its blocks as follows:
 Matching
 --------
 
-**Quad.** Each switch is four fingers of 5 um by 0.15 um, drawn as two nf = 2 units.
-The units of one pair sit in one diffusion strip in the order ABBA (M6 M7 M7 M6 above,
-M9 M8 M8 M9 below), so the two switches of each pair share a centroid and the two
-pairs share one in x. Neighbouring units share their source column, which is the
+**Quad.** Each switch is eight fingers of 5 um by 0.15 um, drawn as four nf = 2 units.
+The units of one pair sit in one diffusion strip in the order ABBAABBA (M6 M7 M7 M6
+M6 M7 M7 M6 above, M9 M8 M8 M9 M9 M8 M8 M9 below), so the two switches of each pair
+share a centroid and the two pairs share one in x. Neighbouring units share their source column, which is the
 pair's tail node ``a`` or ``b``; each drain is the middle column of a unit. A dummy
 unit closes each strip, its gates tied to its own source. The gate lines run above and
 below each strip, and the two lines between the strips serve both; ``lgp`` and ``lgn``
@@ -151,7 +151,7 @@ devices share one centroid. M5 and M4C, 14 fingers each, sit in three p-wells ov
 deep n-well, n-well strips between them: M5 in two halves of seven round M4C, each well
 ringed on its own source (``s5`` or ``s4c``), the two M5 sources joined on metal4. Their
 degeneration bars sit below in the same order (RS5, RS4C, RS4CB, RS5B), each pair in
-parallel: RS5 and RS5B 2.95 um long, RS4C and RS4CB 2.8 um. The bias mirror (MP1 MP0
+parallel: RS5 and RS5B 3.3 um long, RS4C and RS4CB 2.8 um. The bias mirror (MP1 MP0
 MP1, l = 1 um) and the start-up source XMT share one n-well; the reference diode XMR and
 the start-up switches stand at the left of the mirror strip. The 200 kohm gate resistors
 are eight 25 um segments each in one array of 16 bars, and the coupling capacitors
@@ -280,7 +280,7 @@ i(a) - i(b) of each step, the steps between them and the branch balance
      - 5 devices, 7 ports match
    * - wiring capacitance (fF)
      - 1798
-     - 133
+     - 159
 
 .. list-table:: Rows on the drawn core, extracted ``vtoi`` and ``quad``, the same run
    :header-rows: 1
@@ -292,24 +292,37 @@ i(a) - i(b) of each step, the steps between them and the branch balance
    * - tt
      - 0.803 to 2.224
      - 2.924 to 2.963
-     - 0.109 to 0.111
+     - 0.196 to 0.198
    * - ss_cold
      - 0.728 to 2.023
-     - 2.940 to 2.972
-     - 0.499 to 0.502
+     - 2.940 to 2.971
+     - 0.842 to 0.845
    * - ff_hot
      - 0.887 to 2.407
-     - 2.846 to 2.918
-     - 0.755 to 0.759
+     - 2.845 to 2.918
+     - 0.480 to 0.483
 
-The same bench on the schematics (``signoff sim -j 2 signoff/dobgain_core.toml coregm
---corner C --schematic``) gives the same gm and steps to 0.001 dB, and a branch balance
-of 0.017 to 0.018 dB at tt, 0.620 to 0.623 dB at ss_cold and 0.621 to 0.624 dB at
-ff_hot.
+The bench holds the quad's tails 0.3 V above X whatever the quad's size, so its balance
+at ss_cold follows M5's VDS and sets the longest RS5 that the core can take: at 3.6 um
+it gave 1.153 dB at ss_cold (a run of the same configuration, extracted). Its figures
+on the schematics (``--schematic``) are from the revision before the eight-finger quad
+and have not been rerun.
 
 The planted fault ``quad_gate_swap`` exchanges the gate nets of M8 and M9 in the
 script, which draws the lower pair switching with the wrong LO phase. LVS of the quad
-catches it. The whole run of the configuration, with its planted fault, takes 17 s.
+catches it. The whole run of the configuration, with its planted fault, takes 51 s.
+
+The main configuration's circuit fault ``opamp_miller_cap`` now sits in the drawing as
+well as the schematic: its patch enters the Miller capacitor XCCP as 2.2 um a side in
+place of 12.2 um in both ``ip/opamp.sp`` and the script (the wires to its plates carried
+on to the smaller plates), so the extraction still matches the schematic and the fault's
+build (``make -B cosim layout merged``) gives the core that the benches simulate. A
+patch of the schematic alone no longer serves, since the benches simulate the extracted
+``vtoi``. The generator draws no MIM capacitor under 2 um a side, so the decimal slip of
+the earlier patch (1.22 um) cannot be drawn. ``stab`` at tt on the patched core
+(``signoff sim -j 1 --corner tt signoff/dobgain.toml stab`` in a patched copy) gives
+stability_cascode 21.8 deg (row 45 deg), stability_diode 23.7 deg and stability_joint
+30.4 deg.
 
 Merged extraction
 -----------------
@@ -345,70 +358,68 @@ after.
 Main benches on the extracted core
 ----------------------------------
 
-``signoff/dobgain.toml`` simulates ``vtoi`` and the quad from ``build/merged/``, every
-other block from its schematic. The decks include ``ip/vtoi.sp`` and the sign-off puts
-the extracted cell in its place; the command bench ``stab`` lists ``vtoi`` in place of
-its four leaves and cuts its loops on nets that the drawn stage keeps. The table gives
-one run of each bench, ``signoff sim -j 2 signoff/dobgain.toml BENCH --corner C``,
-beside the same run on the schematics: ``signoff sim -j 2 build/dobgain_schematic.toml
-BENCH --corner C``, where ``build/dobgain_schematic.toml`` is a copy of the
-configuration without the ``[[cell]]`` keys of ``vtoi`` and the quad, and with the four
-leaves of ``vtoi`` in place of ``vtoi`` in the cells of ``stab``. The wall times are of
-runs made one at a time on this machine, with other projects' simulations beside them.
+A configuration with the ``[[cell]]`` keys of ``vtoi`` and the quad simulates them from
+``build/merged/``, every other block from its schematic. The decks include
+``ip/vtoi.sp`` and the sign-off puts the extracted cell in its place; for the command
+bench ``stab`` the copy lists ``vtoi`` in place of its four leaves, and its loops are cut
+on nets that the drawn stage keeps. ``signoff/dobgain.toml`` itself still simulates the
+schematics.
 
 Against ``vtoi``'s final schematic, only these benches have been run on the drawn stage;
 ``startup`` does not run on either netlist, since ``ip/txpath.sp`` still instances
 ``core`` without its ``EN`` port (``unknown subckt: ... core``).
 
-.. list-table:: Main benches, one run each, extracted ``vtoi`` and quad against schematic
+.. list-table:: Main benches on this revision (eight-finger quad, RS5 3.3 um unless said), one run each
    :header-rows: 1
 
    * - Bench, corner
      - Figure
      - Extracted
      - Schematic
-     - Wall time, extracted / schematic
    * - ifbw, tt
-     - bw_mhz (if_bandwidth); spread_pct
-     - 190.1 to 214.8; 12.97
-     - 202.7 to 227.9; 12.42
-     - 8 / 5 s
-   * - ifbw, tt
-     - ratio_db (branch_balance); phase_deg (branch_antiphase)
-     - 0.249 to 0.927; 0.09 to 1.69
-     - 0.125 to 0.520; 0.02 to 2.02
-     -
+     - bw_mhz (if_bandwidth), least; ratio_db (branch_balance)
+     - 211; 0.03 to 0.66
+     - 225; 0.04 to 0.26
    * - ifbw, ss_cold
-     - bw_mhz; ratio_db
-     - 140.0 to 162.9; 0.559 to 1.078
-     - 148.0 to 171.3; 0.472 to 0.822
-     - 10 / 5 s
+     - bw_mhz, least; ratio_db
+     - 153; 0.34 to 0.82
+     - 162; 0.25 to 0.56
    * - ifbw, ff_hot
-     - bw_mhz; ratio_db
-     - 249.3 to 274.5; 0.001 to 0.581
-     - 268.4 to 294.1; 0.028 to 0.192
-     - 8 / 5 s
+     - bw_mhz, least; ratio_db
+     - 282; 0.01 to 0.32
+     - 304; 0.09 to 0.40
    * - stab, tt
      - pm_ssf, pm_cascode, pm_diode, pm_joint, pm_joint_tie (deg, least)
-     - 79.8, 96.0, 96.0, 96.0, 93.8
-     - 78.7, 96.5, 93.3, 97.6, 95.2
-     - 41 / 38 s
+     - 79.8, 95.9, 95.9, 95.9, 93.8
+     - not rerun
    * - stab, tt
      - pm_cm, pm_vref, pm_vlob, pm_outbuf (deg, least)
      - 59.4, 67.7, 103.9, 90.4
-     - 65.4, 68.0, 103.9, 90.4
-     -
+     - not rerun
+   * - stab, ss_cold
+     - least of all loops (deg)
+     - 66.2 (pm_vref)
+     - not rerun
    * - gain, ss_cold
      - gain_max_db (conversion_gain); step_db (gain_step)
-     - -3.569; 2.949 to 2.979
-     - -3.327; 2.950 to 2.980
-     - 11.3 / 7.6 min
+     - -4.298; 2.949 to 2.979 (RS5 3.6 um)
+     - -3.757; 2.950 to 2.980
 
-The drawn stage fails ``branch_balance`` at ss_cold: 1.078 dB against the limit of 1.0,
-where the schematic gives 0.822 dB. With one pair of the quad on, the extracted ratio
-i(a)/i(b) is 0.94 dB at 10 MHz and peaks at 1.08 dB near 80 MHz; the schematic's is
-flat at 0.82 dB. Of the drawn parasitics, those on ``gb`` and on the branch-b gates
-(``xmixin_g3x``, ``xmixin_g3g``, mostly the bottom plates of ``XCX`` and ``XCG`` to VSS)
-raise it; the wiring on ``g5`` lowers it. The IF bandwidth is 5 to 7 % lower than the
-schematic's at every corner.
+The extracted runs are ``signoff sim -j 2 CONFIG BENCH --corner C`` on a copy of
+``signoff/dobgain.toml`` with the ``[[cell]]`` keys of ``vtoi`` and the quad (for
+``stab``, with ``vtoi`` in place of its four leaves); the schematic runs use
+``signoff/dobgain.toml`` as it is. On the previous revision (four-finger quad, RS5
+2.95 um) the same runs gave, extracted and schematic: branch balance 0.25 to 0.93 and
+0.13 to 0.52 dB at tt, 0.56 to 1.08 and 0.47 to 0.82 dB at ss_cold, 0.00 to 0.58 and
+0.03 to 0.19 dB at ff_hot; conversion gain at ss_cold -3.569 and -3.327 dB; least phase
+margin at tt 59.4 deg (pm_cm), extracted.
+
+At the crossing corners (``benches/design/crossings.toml``, its include pointed at the
+extracted copy), the extracted balance is at most 0.53 dB at ss_hot_low (previous
+revision 0.80), 0.45 dB at ff_hot_low (0.72), 0.32 dB at ff_hot_passive_high (0.35) and
+0.36 dB at ss_hot_low_passive_high (0.48), but 1.13 dB at ss_cold_passive_low (1.37),
+80 MHz with one pair on, over the limit of 1.0. On the schematic it is at most 0.73 dB
+over all eight corners (previous revision 0.98). The cause and what is left are in
+Branch balance over the limit on the drawn stage, among the design failures. The
+eight-finger quad costs 0.73 dB of conversion gain at ss_cold, extracted.
 

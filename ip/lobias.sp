@@ -1,7 +1,8 @@
 * LO coupling and bias
 .subckt lobias LOP LON lgp lgn hold vlob VDD VSS
 
-* AC coupling, 1 pF against about 90 fF of quad gate and switch
+* AC coupling, 1 pF against about 0.17 pF of quad gate and switch (estimated from
+* the 80 um of gate a net at 0.15 um, with overlap)
 XCP LOP lcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCN LON lcn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -14,11 +14,12 @@ XRGG dref g3g VSS sky130_fd_pr__res_high_po_0p35 l=200
 
 * branch a: common gate, body on its source (isolated p-well), 530 uA, gm/Id 11
 XM5 a g5 s5 s5 sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 122 ohm, gm5 R = 0.75: brings gm5 down to c gm4 y4c / (y4c + gds4), the gm of one M4
+* 132 ohm, gm5 R = 0.83: brings gm5 down to c gm4 y4c / (y4c + gds4), the gm of one M4
 * half times the 0.91 (c) of its coupling capacitor times the 0.95 of M4's current that
-* reaches the cascode (y4c, 3.7 mS) past M4's own gds (0.19 mS); gm R tracks over corners
-XRS5 s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.95
-XRS5B s5 X VSS sky130_fd_pr__res_high_po_5p73 l=2.95
+* reaches the cascode (y4c, 3.7 mS) past M4's own gds (0.19 mS); gm R tracks over corners.
+* 3.3 um centres the drawn balance; longer leaves M5 too little VDS with its tail 0.3 V above X
+XRS5 s5 X VSS sky130_fd_pr__res_high_po_5p73 l=3.3
+XRS5B s5 X VSS sky130_fd_pr__res_high_po_5p73 l=3.3
 
 * branch b: the diode at X in two halves of 270 uA, gm/Id 15, each mirrored 1:1;
 * the X half is the unit term of the branch admittance, the G half the amplified term

@@ -19,16 +19,20 @@ XIH hold VSS VSS VDD VDD holdn sky130_fd_sc_hd__inv_1
 XNS hold eqn VSS VSS VDD VDD sample sky130_fd_sc_hd__nor2_1
 
 * target: the static branch voltage, sampled on ts before the search; when the
-* sense connects, two capacitors lift it by 0.43 of an nfet's gate voltage
-* (nb) less 0.091 VDD, which stands for the rise that the LO gives the branch
-* nodes (0.4 V a side from 50 ohm); the lift follows the branch current from
-* corner to corner, and mismatch moves the static and the running voltage
-* alike, so the sample is taken whole
+* sense connects, two capacitors lift it by about 0.32 of an nfet's gate
+* voltage (nb) less 0.044 VDD (scaled from the former 0.43 and 0.091 by the
+* capacitor areas, not measured), which stands for the rise that the LO gives the
+* branch nodes (0.4 V a side from 50 ohm); the lift follows the branch current
+* from corner to corner, and mismatch moves the static and the running voltage
+* alike, so the sample is taken whole. Fitted to the drawn quad of eight
+* fingers: the rise is 178, 185 and 163 mV at tt, ss_cold and ff_hot, and
+* the lift sits about 3 mV above it, where the servos held their nodes 0 to
+* 7 mV below ts in the two samples probed at tt
 XSA a sample ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSB b sample ts VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCS ts VSS sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
-XCN ts pn sky130_fd_pr__cap_mim_m3_1 w=20.68 l=20.68
-XCV ts holdn sky130_fd_pr__cap_mim_m3_1 w=9.51 l=9.51
+XCS ts VSS sky130_fd_pr__cap_mim_m3_1 w=22.88 l=22.88
+XCN ts pn sky130_fd_pr__cap_mim_m3_1 w=17.81 l=17.81
+XCV ts holdn sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 XPNP nb holdn pn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPNN nb hold pn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPNL pn holdn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

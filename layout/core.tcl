@@ -297,7 +297,7 @@ proc pairs {prefix type x y w units drain gate src bands top bottom} {
 }
 
 # Gilbert quad: two rows of nf=2 units in one diffusion strip each,
-# ABBA within a row so that each switch pair shares a centroid. Units
+# ABBAABBA within a row so that each switch pair shares a centroid. Units
 # share their outer (source) columns; the middle column is the drain.
 # l=0.15 forces alternate gate contacts, so each unit has one on top and
 # one below, and each row has gate lines on both sides; the two lines
@@ -311,6 +311,10 @@ proc quad {} {
         a 0 {dummy M6 M7 M7 M6 dummy}
         b 1 {dummy M9 M8 M8 M9 dummy}
     }
+    # the ABBA group of each row drawn twice between its dummies
+    set groups 2
+    set nunits [expr {2 + 4 * $groups}]
+    set xright [expr {$pitch * ($nunits - 1)}]
     # gate line on each side of a row, nearest first
     set lines {
         a {top {lgp lgn} bottom {lgn lgp}}
@@ -322,18 +326,19 @@ proc quad {} {
         b {outn 1.0 2.3 b -0.65 0.65 outp -2.3 -1.0}
     }
     set xline0 -2.3
-    set xline1 4.6
+    set xline1 [expr {$xright - 0.2}]
     set xvert {lgp -1.3 lgn -2.0}
-    set xout {outp 6.8 outn 7.8}
+    set xout [list outp [expr {$xright + 2.0}] outn [expr {$xright + 3.0}]]
     # tail capacitor: a on its top plate, b on its bottom plate, the a via
     # stack's metal3 1.34 um clear of the capacitor (capm.11); b's via2 sits
     # in the bottom plate's margin at the right, clear of the top plate (capm.8)
-    set xstack 9.0
+    set xstack [expr {$xright + 4.2}]
     set wcap 27.4
-    set xcap [expr {12.5 + $wcap / 2.0}]
+    set xcap [expr {$xright + 7.7 + $wcap / 2.0}]
     set xtail [dict create a [expr {$xstack + 1.3}] b [expr {$xcap + $wcap / 2.0 + 0.3}]]
 
-    foreach {src row units} $rows {
+    foreach {src row pattern} $rows {
+        set units [concat dummy [lrepeat $groups {*}[lrange $pattern 1 end-1]] dummy]
         set y [expr {-$rowgap * $row}]
         set yrow($src) $y
 
@@ -433,7 +438,8 @@ proc quad {} {
 
     # substrate ring; metal1 above and below
     set ycentre [expr {-$rowgap / 2.0}]
-    ring 1.7 $ycentre 8.6 [expr {$rowgap + 2 * 4.29 + 1.2}] p
+    ring [expr {($xright - 1.4) / 2.0}] $ycentre [expr {$xright + 3.8}] \
+        [expr {$rowgap + 2 * 4.29 + 1.2}] p
     set ringbot [expr {$ycentre - ($rowgap + 2 * 4.29 + 1.2) / 2.0}]
 
     # tail capacitor across a and b: a reaches the top plate on metal4 from a
@@ -455,7 +461,7 @@ proc quad {} {
     # ring to VSS below the switches
     set ys0 [expr {$ringbot - 0.85}]
     set ys1 [expr {$ringbot + 0.15}]
-    pin VSS metal1 -2.6 $ys0 6.0 $ys1
+    pin VSS metal1 -2.6 $ys0 [expr {$xright + 1.2}] $ys1
 }
 
 # gain ladder: five res_high_po bars of one width side by side with a
@@ -1020,10 +1026,11 @@ proc mixin {} {
     pin b metal3 [expr {$xbp - 0.3}] $yb $xright [expr {$yb + 0.6}]
 
     # degeneration: s5 over X and s4c over m4d, bars in the order of the wells
-    set xrs [list RS5 [expr {-$xh}] 2.95 RS4C -3.1 2.8 RS4CB 3.1 2.8 RS5B $xh 2.95]
+    set l5 3.3
+    set xrs [list RS5 [expr {-$xh}] $l5 RS4C -3.1 2.8 RS4CB 3.1 2.8 RS5B $xh $l5]
     set hb 2.865
     set rtop [expr {2.8 / 2.0 + 2.02}]
-    set rtop5 [expr {2.95 / 2.0 + 2.02}]
+    set rtop5 [expr {$l5 / 2.0 + 2.02}]
     foreach {name xc l} $xrs {
         device $name sky130_fd_pr__res_high_po_5p73 $xc $y4 0 l $l guard 0
     }
