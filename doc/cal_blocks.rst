@@ -412,6 +412,12 @@ The residual at ss 1.98 V -20 C is not the sense's: the bias block's vref loop h
 of phase margin there (bench ``stab``, schematic) and rings at about 16 MHz, so X moves by
 9.34 mV and the branch difference by 23.2 uA peak to peak while the sense holds the nodes,
 before any trial (design bench ``calripple``, schematic; 0.022 mV and 0.098 uA at ss_cold).
+The ringing was the constant-gm core's start-up left on at 1.98 V and -20 C (design note:
+vref loop ringing at ss, 1.98 V, -20 C). With XSU2 at 8 um, on the extracted core: pm_vref
+65.3 deg, X 0.013 mV and the branch difference 0.075 uA peak to peak while the sense holds
+the nodes, and ``cal`` at ss 1.98 V -20 C ends with a residual of 0.058 mV, shifts of
+14.5 and 14.6 mV on a and b, 0.0095 LSB from first strobe to last, and the target 13.2 mV
+below the running voltage.
 
 Over the six corners the LO rise of the branch nodes (running less static voltage, bench
 ``cal``) follows process and temperature and hardly VDD:

@@ -160,7 +160,7 @@ calibration sense. Figures are schematic unless marked extracted, and name their
        balance).
      - ``ifbw`` prints ``ratio_db`` and ``phase_deg`` at 10, 80 and 160 MHz at every step,
        held by the project rows branch_balance (1 dB) and branch_antiphase (10 deg) at tt,
-       ss_cold and ff_hot. Schematic ``ifbw`` after the crossing repair: worst 0.82 dB and 2.5 deg over tt, ss_cold and ff_hot, both quad states; at the five crossing corners (benches/design/crossings.toml) worst 0.97 dB and 3.8 deg (design note: Branch stack at ss, 1.62 V, 85 C).
+       ss_cold and ff_hot. Schematic ``ifbw`` after the crossing repair: worst 0.82 dB and 2.5 deg over tt, ss_cold and ff_hot, both quad states; at the five crossing corners (benches/design/crossings.toml) worst 0.97 dB and 3.8 deg (design note: Branch stack at ss, 1.62 V, 85 C). Extracted core, quad of eight fingers (CI run of 505d46f): worst 0.82 dB (ss_cold) and 2.1 deg; at the crossing ss_cold_passive_low 1.13 dB, open (design note: Branch balance over the limit on the drawn stage).
    * - D2
      - critical
      - LO feedthrough right after DONE: with the LO started 50 ns after DONE, -44.94 dBm at
@@ -216,7 +216,7 @@ calibration sense. Figures are schematic unless marked extracted, and name their
        the grounded capacitors on its common-source nodes, was the largest part. One
        floating 1.5 pF capacitor between the two nodes replaces them (design note: LO
        feedthrough from the quad's own mismatch).
-     - ``top`` with its mismatch samples at every corner (lo_feedthrough_mismatch). Run by CI.
+     - ``top`` with its mismatch samples at every corner (lo_feedthrough_mismatch). CI run of 505d46f, extracted core: worst -51.7 dBm (tt sample 1) of 15 samples, every sample below -50 dBm.
    * - D9
      - minor
      - Two instances named XRS in the bias block.
@@ -252,7 +252,7 @@ calibration sense. Figures are schematic unless marked extracted, and name their
      - The vref replica loop and the vlob follower loop had no stability run (damping
        estimated at 0.32).
      - The vref replica loop had 29.2 deg at tt; 0.8 pF from its dominant node to VDD gives 68.0 deg.
-     - ``stab`` pm_vref 66.5 to 70.1 deg and pm_vlob 103.5 to 104.1 deg at tt, ss_cold and ff_hot (rows stability_vref, stability_vlob, 45 deg). At ss, 1.98 V, -20 C, res and cap high (``stab`` on the design configuration calreview) pm_vref is 22.0 deg: open (design note: vref loop ringing at ss, 1.98 V, -20 C).
+     - ``stab`` pm_vref 66.5 to 70.1 deg and pm_vlob 103.5 to 104.1 deg at tt, ss_cold and ff_hot (rows stability_vref, stability_vlob, 45 deg). At ss, 1.98 V, -20 C, res and cap high (``stab`` on the design configuration calreview) pm_vref was 22.0 deg, from the constant-gm core's start-up left on there; with XSU2 at 8 um it is 65.3 deg, and 67.7, 66.2 and 69.8 deg at tt, ss_cold and ff_hot (extracted core; design note: vref loop ringing at ss, 1.98 V, -20 C).
    * - V6
      - major
      - The joint return ratio at X was shown in operation only, not in the tie and
@@ -320,7 +320,10 @@ calibration sense. Figures are schematic unless marked extracted, and name their
        pm_vref_deg, row 45 deg), which rings at 16 MHz: X 9.34 mV and the branch difference
        23.2 uA peak to peak before the search (design bench ``calripple``). A lift on nb and
        VDD fits the six corners to about +-9 mV at best, one on nb and vlob to 2.9 mV, which
-       needs vlob at the sense. Open.
+       needs vlob at the sense. Since the bias block's start-up fix and the target refitted
+       to the drawn quad (extracted core, same bench): ss 1.98 V -20 C residual 0.055 mV,
+       target 6.7 mV low, met; ss 1.62 V 85 C target 13.6 mV high, node a 23.1 mV from its
+       voltage (fails 20 mV). Open at ss 1.62 V 85 C.
    * - C7
      - minor (review)
      - The chopped sum resolves 2 LSB (design note: Chopped search resolving two LSB).
@@ -339,7 +342,10 @@ calibration sense. Figures are schematic unless marked extracted, and name their
        (ss_cold) and -218 mV (ss 1.62 V 85 C), servo output 184 and 88 mV from VDD. Two
        attempts with the common-gate pairs in switched p-wells (design note) bring the
        outputs 211 mV or more from VDD, but leave the tails at 34 mV (ss_cold) and the
-       common-gate device on ``sp`` at 7 mV (ss 1.62 V 85 C). Open.
+       common-gate device on ``sp`` at 7 mV (ss 1.62 V 85 C). A third attempt, native
+       common-gate devices and pfet-input servos, meets every bar (least 64.3 mV, outputs
+       816 mV or more from VDD) but lets a trial move node ``b`` by 24.6 mV at tt sample 2
+       (row search_hold_b, 20 mV), so it is not kept. Open.
        C12 pending (``stored_codes``).
 
 Which loop sets each node

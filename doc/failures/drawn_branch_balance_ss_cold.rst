@@ -42,7 +42,13 @@ Each attempt below is extracted, ``ifbw`` at tt, ss_cold, ff_hot and the five cr
    met every other built row but two: conversion gain -4.29 dB, bandwidth 153 MHz, balance 0.82 dB, residual
    0.34 mV, stability least 52.5 deg, startup 1.41 us; search_hold_a 27.9 mV and
    search_hold_b 23.5 mV at ff_hot (row 20 mV), because the sampled target was fitted to the
-   quad of four fingers. Not kept: the target must be fitted again first.
+   quad of four fingers. Kept, with the target fitted again (design note: Sampled target
+   off on the drawn quad of eight fingers).
 
-The drawing and the schematic stay at the quad of four fingers and RS5 2.95 um, and the main
-configuration simulates the schematic core (``signoff/pending``, extracted_core).
+Fix: the quad of eight fingers a switch and RS5 3.3 um (attempt 4), in the schematic and the
+drawing; the main configuration simulates this drawn core extracted (CI run of 505d46f:
+branch balance 0.82 dB at ss_cold, search_hold_a/b 18.3 and 17.7 mV). It leaves the crossing
+ss_cold_passive_low at 1.13 dB, over the row (listed in ``signoff/pending``,
+branch_balance_crossing). Attempt 3 meets every corner and crossing, at 0.9 dB less
+conversion gain than attempt 4 and with the sense's target still to be fitted to it; it has
+no whole run.

@@ -59,3 +59,21 @@ Attempts, all in the sense, none kept (ip/ is unchanged):
 Fix: not made. The residual at ss, 1.98 V, -20 C needs the vref loop of the bias block
 mended (a stab run at that corner shows the margin); the hold at ss 1.62 V 85 C needs a
 target that follows vlob. The case is kept here until a run passes at both corners.
+
+Update: the vref loop's ringing at ss, 1.98 V, -20 C came from the constant-gm core's
+start-up, left on there (design note: vref loop ringing at ss, 1.98 V, -20 C); with XSU2
+at 8 um, ``cal`` at that corner (benches/design/calreview.toml, extracted core, no mismatch,
+the target still fitted to the four-finger quad)
+ends on code 127 with a residual of 0.058 mV, shift_a 14.48 mV, shift_b 14.58 mV and
+first_strobe 0.0095 LSB; the target sits 13.2 mV below the running voltage. The hold at
+ss 1.62 V 85 C is still open.
+
+With the target refitted to the drawn quad of eight fingers (design note: Sampled target off
+on the drawn quad of eight fingers) and the bias block's start-up fix, bench ``cal`` at the
+two crossings (``signoff sim -j 1 --corner X --samples 0 benches/design/calreview.toml
+cal``, V-to-I stage and quad extracted, the rest schematic, no mismatch):
+
+- ss 1.98 V -20 C: residual 0.055 mV, shifts of ``a`` and ``b`` 8.0 and 8.1 mV, first
+  strobe less last 0.0099 LSB, target 6.7 mV below the running voltage. Met.
+- ss 1.62 V 85 C: residual 0.23 mV, but the target is 13.6 mV above the running voltage
+  and ``a`` moves 23.1 mV while the sense integrates (``b`` 8.5 mV). Open.

@@ -47,4 +47,34 @@ common-gate device on ``sp`` in the swapped search, whose drain follows ``sp`` d
 the clamp level on large trials. Neither attempt has a stability, ``cal`` or mismatch run.
 Every isolated p-well needs deep n-well in the drawn block.
 
-Fix: not made yet.
+3. Not kept. The four common-gate devices and the two clamps as the kit's native nfet
+   (3.3 V oxide, 10 um fingers at L 0.5, the model's only wide bin), whose gate sits within
+   0.1 V of the branch node at 550 uA (VGS 0.04 V at ss, -20 C against 0.75 V for the lvt
+   device with its body at VSS, an operating-point deck of one device), so the servo
+   outputs sit near mid-rail; the amplifiers' first stage an lvt pfet input pair (32 um by
+   1 um, each pair on its own well at its tail) with nfet mirror loads, the second stage an
+   nfet with a pfet load biased from ``nb`` through a pfet diode; 8 um lvt nfet gate
+   switches; clamps of 200 um; the target capacitors refitted to the same node voltage
+   (XCS 23.7, XCN 16.94, XCV 5.85 um a side), since the pfet input gates on ``ts`` move
+   the lift.
+
+   - ``calhead`` (``signoff sim -j 1 --corner X benches/design/calreview.toml calhead``,
+     schematic sense, no mismatch): ss_cold least VDS - Vdsat 78.8 mV (common-gate device
+     on ``sp``, swapped), tails 105 to 110 mV, ``oa``/``ob`` 862/872 mV from VDD; ss 1.62 V
+     85 C least 64.3 mV, tails 117 to 123 mV, ``oa``/``ob`` 817/816 mV from VDD. Every bar met.
+   - ``cal`` with mismatch (``signoff sim -j 1 --corner X --samples 5 signoff/dobgain.toml
+     cal``, extracted core): ss_cold and ff_hot meet every row (hold 15.8 mV at worst); tt
+     (``-j 2``) misses search_hold_b at 24.6 mV in sample 2 (row 20 mV), the other rows met.
+     At L 0.5 the native device's drain moves its source by 0.13 of a step of ``sp`` with
+     the servo cut (gds/gm at ss_cold in the calibration state), against 0.02 for the lvt
+     device of L 0.25, so a trial moves the node further before the servo takes it out.
+   - ``cal`` at the crossings (``--samples 0 benches/design/calreview.toml``): ss 1.62 V 85 C
+     hold 11.3 mV on both nodes, residual 0.18 mV; ss 1.98 V -20 C residual 0.059 mV.
+   - ``ifbw`` at ss_cold, extracted: branch balance 0.818 dB, bandwidth 150.3 MHz (153 MHz
+     with the lvt sense), so the native devices' larger junctions on ``a`` and ``b`` cost
+     little in operation.
+
+   Not kept, because of the hold miss at tt; the next step is a shorter native device or
+   a cascode on ``sp`` and ``sn`` that keeps the drain swing off the branch node.
+
+Fix: not made yet; three attempts recorded.

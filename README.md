@@ -30,40 +30,42 @@ CLK (50 ohm) -> clkbuf -> SAR logic (d_cosim, Verilator) -> trim, hold, swap, eq
 ## Results
 
 Every figure below names its run. `CI run` is one `signoff run signoff/dobgain.toml` of the
-main configuration (the run that `make test` makes, on a clean clone), on revision 6c8220b,
-whose circuit is this one; its benches differ only in the top bench's step control, and in
-that run the top bench gave no figure at ff_hot sample 1 (a 28 ps step in its window, which
-the bench now prevents). The main configuration simulates every block from its schematic:
-transistors with junction areas and estimated wire loads. The V-to-I stage and the quad are
-drawn (layout/, signed off whole by `signoff/dobgain_core.toml`: DRC zero in KLayout and
-Magic, LVS match, the planted layout fault caught); the extracted column gives the single-bench
-runs (`signoff sim`) of that drawn core. The main configuration does not simulate it yet,
-because its branch balance misses the row at ss_cold (listed in `signoff/pending`,
-extracted_core).
+main configuration, the run that `make test` makes on a clean clone (`.ci/run`, HOME empty),
+on revision 505d46f. It simulates the drawn V-to-I stage and quad from their extractions
+(capacitance, parallel fingers merged by `make merged`) and every other block from its
+schematic: transistors with junction areas and estimated wire loads. The drawn core is
+signed off whole by `signoff/dobgain_core.toml` in the same CI run (DRC zero in KLayout and
+Magic, LVS match, the planted layout fault caught: SIGNOFF PASS). The schematic column gives
+single runs of the same circuit with `signoff sim --schematic` (every block from its
+schematic, no mismatch samples), so the difference of the two columns is the margin that
+extraction took; rows without such a run say so.
 
-| row | limit | schematic (CI run) | extracted core (single runs) |
+| row | limit | extracted core (CI run) | schematic (single runs) |
 |---|---|---|---|
-| conversion_gain, highest step | >= -8 dB | -3.73 dB at ff_hot, -3.75 dB at ss_cold (function_corners) | -3.57 dB at ss_cold (gain, ss_cold; -3.33 dB on the schematic in a single run) |
-| gain_step | 2.4 to 3.6 dB | 2.87 to 2.98 dB | 2.95 to 2.98 dB (gain, ss_cold) |
-| if_bandwidth, every step | >= 80 MHz | 140.7 to 278.7 MHz | 133.5 to 155.0 MHz at ss_cold (ifbw) |
-| branch_balance (project) | <= 1 dB | 0.83 dB at ss_cold | 1.085 dB at ss_cold (ifbw): not met |
-| residual_offset, 20 samples at ss_cold | <= 2.0 mV | 0.23 mV worst | not run |
+| conversion_gain, highest step | >= -8 dB | -4.29 dB at ss_cold (gain) | -3.76 dB at ss_cold (gain) |
+| gain_step | 2.4 to 3.6 dB | 2.87 to 2.98 dB | 2.95 to 2.98 dB at ss_cold |
+| if_bandwidth, every step | >= 80 MHz | 153 to 310 MHz (153 at ss_cold) | 161.8 to 188.7 MHz at ss_cold |
+| bandwidth_spread | <= 25 % | 17.2 % at ss_cold | 16.6 % at ss_cold |
+| branch_balance (project) | <= 1 dB | 0.82 dB at ss_cold | 0.56 dB at ss_cold |
+| branch_antiphase (project) | <= 10 deg | 2.1 deg at ff_hot | 1.7 deg at ss_cold |
+| residual_offset, 20 samples at ss_cold | <= 2.0 mV | 0.33 mV worst | not run |
+| search_hold_a / search_hold_b (project), 5 samples a corner | <= 20 mV | 18.3 mV (ff_hot sample 3) / 17.7 mV (tt sample 2) | not run |
 | search_cycles | <= 64 | 51 | not run |
-| trim_range / trim_step | >= 20 mV / <= 0.999 mV | 34.8 mV at ss_cold / 0.486 mV at ff_hot | not run |
-| lo_feedthrough, no mismatch | <= -45 dBm | -64.3 dBm at ff_hot (worst of three corners) | not run |
-| lo_feedthrough_mismatch, 5 samples a corner | <= -45 dBm | -46.1 dBm at ss_cold sample 5 (worst of the 14 runs with a figure) | not run |
-| compression | <= 1 dB | 0.16 dB | not run |
-| supply_power at tt | <= 22 mW | 17.0 mW | not run |
-| stability rows | >= 45 deg | least 57.4 deg (common-mode loop at ff_hot) | least 59.4 deg at tt (stab) |
-| startup | <= 2.0 us | 1.42 us at ss_cold | not run |
+| trim_range / trim_step | >= 20 mV / <= 0.999 mV | 34.9 mV at ss_cold / 0.487 mV at ff_hot | not run |
+| lo_feedthrough, no mismatch | <= -45 dBm | -66.9 dBm at ff_hot (worst of three corners) | -61.6 dBm at ff_hot (worst of three corners; top) |
+| lo_feedthrough_mismatch, 5 samples a corner | <= -45 dBm | -51.7 dBm at tt sample 1 (worst of 15) | not run |
+| whole-circuit gain (top) | >= -8 dB | -4.92 dB at ss_cold | -4.40 dB at ss_cold (top) |
+| compression | <= 1 dB | 0.17 dB at ss_cold | not run |
+| output third-order intercept (stretch) | >= -8 dBm | +0.49 dBm at tt | not run |
+| supply_power at tt | <= 22 mW | 17.0 mW | 17.0 mW (top) |
+| stability rows | >= 45 deg | least 52.5 deg (common-mode loop at ff_hot) | least 57.4 deg (the same loop) |
+| startup | <= 2.0 us | 1.47 us at ss_cold | not run |
 
-The margin that extraction took, where both exist: 0.24 dB of conversion gain and 0.26 dB
-of branch balance at ss_cold, 5 to 7 % of IF bandwidth, and 6 deg of the common-mode loop's
-margin at tt. Cases outside the three main corners (the supply and passive crossings) that
-still miss are listed in `signoff/pending` with their design notes.
-
-What is not built yet, and every row not met, stands in `signoff/pending` with its reason;
-the document *Design review* lists each finding with the run that covers it.
+The margin that extraction took at ss_cold: 0.53 dB of conversion gain, 0.26 dB of branch
+balance, 5 % of IF bandwidth; 4.9 deg of the common-mode loop's margin at ff_hot. Cases
+outside the three main corners (the supply and passive crossings) that still miss are
+listed in `signoff/pending` with their design notes, as is everything not built yet; the
+document *Design review* lists each finding with the run that covers it.
 
 ## Tools
 
@@ -84,7 +86,7 @@ Run the tests (the measurement tests, then every sign-off configuration whole):
 
     make test
 
-On the project's CI machine the whole of `.ci/run` took 3166 s (revision 690e94b).
+On the project's CI machine the whole of `.ci/run` took 3608 s (revision 505d46f, 8 cores).
 
 ## Layout of the repository
 
