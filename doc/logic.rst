@@ -1,44 +1,61 @@
 Calibration logic
 =================
 
-The module ``sar`` (``rtl/sar.sv``) runs the start-up search of the trim code that nulls
-the carrier leakage. It drives the trim DAC, the half-LSB cell, the quad hold, the
-connection and swap of the sense, the equaliser of the sense node and the comparator
-strobe, and it reads one comparator decision a bit. On transistors it runs inside ngspice through ``d_cosim``
+The module ``sar`` (``rtl/sar.sv``) runs the start-up searches of the trim codes that null
+the carrier leakage, one code for each gain step, and stores them. It drives the trim DAC,
+the half-LSB cell, the quad hold, the connection and swap of the sense, the equaliser of
+the sense node, the comparator strobe and the gain step of the ladder, and it reads one
+comparator decision a bit. After the searches it selects the stored code of the step that
+the G1:G0 pins ask for. On transistors it runs inside ngspice through ``d_cosim``
 (``ip/logic.sp``), behind kit standard cells.
 
 Sequence
 --------
 
-1. EN low resets the logic asynchronously: ``trim`` = 128 (mid-scale, no differential
-   current) and every other output low. The release of the reset passes through two
-   flip-flops on ``clk``, so a slow EN edge is safe.
-2. The logic waits 120 clocks with ``done`` low. The analog side uses the low ``done`` to
-   short its slow bias filters. ``eq`` is high for the first 58 of these clocks: with
-   the sense disconnected it samples the static branch voltage, from which the sense
-   makes its target (see *Calibration blocks*).
+1. EN low or READY low resets the logic asynchronously: ``trim`` = 128 (mid-scale, no
+   differential current), ``gsel`` = 3 and every other output low. READY comes from the
+   bias block and is high once the supplies are up, so with EN tied high the logic
+   waits for the supply. The release of the reset passes through two flip-flops on
+   ``clk``, so a slow EN or READY edge is safe.
+2. The logic waits 120 clocks with ``done`` low and ``gsel`` = 3. The analog side uses
+   the low ``done`` to short its slow bias filters. ``eq`` is high for the first 58 of
+   these clocks: with the sense disconnected it samples the static branch voltage, from
+   which the sense makes its target (see *Calibration blocks*).
 3. ``eq`` falls one clock before ``connect`` rises, so the sample is taken before the
    sense acts on the branch nodes. ``connect`` rises 60 clocks before ``hold``: the sense
    moves the branch nodes to the target while the quad still conducts, so no node is
    left without a source when the quad is switched off, and the V-to-I stage settles at
    the new node voltage before the first strobe.
-4. ``hold`` and ``half`` rise together and stay high through the whole search. The sense
-   node settles for 4 clocks with ``trim`` at 128.
-5. A 7-bit search gives the direct code :math:`c_1` with ``swap`` low. During a search
+4. The logic then searches one code for each gain step :math:`k` = 3, 2, 1, 0 in turn,
+   with ``gsel`` = :math:`k` driving the ladder's decoder. For :math:`k` < 3 a gap of
+   24 clocks comes first, with ``hold`` and ``connect`` high, ``trim`` = 128 and
+   ``half`` and ``swap`` low, so the branch currents settle to the new ladder DC.
+   ``hold`` rises with ``half`` of step 3 and stays high to the end of step 0.
+5. Each search: ``half`` rises and the sense node settles for 4 clocks with ``trim`` at
+   128.
+6. A 7-bit search gives the direct code :math:`c_1` with ``swap`` low. During a search
    the DAC sees ``trim`` = :math:`2c`, where :math:`c` is the 7-bit trial code, first
    64 (``trim`` = 128). A bit is kept when ``cmp`` is 1.
-6. ``swap`` rises, ``trim`` returns to 128 and the node settles for 4 clocks.
-7. A second 7-bit search gives :math:`c_2` with ``swap`` high. The decision is inverted:
+7. ``swap`` rises, ``trim`` returns to 128 and the node settles for 4 clocks.
+8. A second 7-bit search gives :math:`c_2` with ``swap`` high. The decision is inverted:
    a bit is kept when ``cmp`` is 0.
-8. One clock later ``trim`` = :math:`c_1 + c_2` and ``hold``, ``half`` and ``swap`` fall.
-   The quad gates are biased again while the sense still holds the branch nodes.
-9. Four clocks later ``connect`` falls and ``done`` rises. The branch nodes are then at
-   the voltage that the quad gives them with the LO running, so you can start the LO and
-   the IF on ``done``. The result stays until EN falls.
+9. One clock later the logic stores :math:`c_1 + c_2` as the code of step :math:`k`, and
+   ``half`` and ``swap`` fall. ``half`` is high for exactly 51 clocks in each search.
+10. After step 0 ``hold`` falls, ``gsel`` takes the step that the G1:G0 pins select and
+    ``trim`` its stored code. The quad gates are biased again while the sense still
+    holds the branch nodes.
+11. Four clocks later ``connect`` falls and ``done`` rises. The branch nodes are then at
+    the voltage that the quad gives them with the LO running, so you can start the LO
+    and the IF on ``done``.
+12. After ``done`` the G1:G0 pins pass a two-flop synchroniser. When the synchronised
+    value has been the same on two consecutive clocks and differs from ``gsel``,
+    ``gsel`` and ``trim`` change together on one clock edge to that step and its stored
+    code. Two pin bits that change a clock apart therefore never select a third step.
+    No search runs after ``done``; the codes stay until EN or READY falls.
 
-Taking EN low and high again without a supply ramp starts the sequence again from
-step 1, and the wait is counted again from the release of the reset. Keep the LO and the
-IF off while ``done`` is low: the sense samples the static branch voltage during the
+Taking EN or READY low and high again without a supply ramp starts the sequence again
+from step 1, and the wait is counted again from the release of the reset. Keep the LO and
+the IF off while ``done`` is low: the sense samples the static branch voltage during the
 wait, and a running LO would lift it.
 
 Each bit takes three clocks:
@@ -102,18 +119,27 @@ Ports
    * - ``en``
      - in
      - asynchronous reset when low, active high
+   * - ``ready``
+     - in
+     - supply ready from the bias block; asynchronous reset when low
    * - ``cmp``
      - in
      - comparator decision; 1 means the code must go up in the direct search
+   * - ``g[1:0]``
+     - in
+     - G1:G0 pins, the gain step after ``done``; asynchronous, synchronised inside
    * - ``trim[7:0]``
      - out
      - DAC code, offset binary, 128 = no differential current
+   * - ``gsel[1:0]``
+     - out
+     - gain step to the ladder's decoder: the step searched, then the selected step
    * - ``half``
      - out
-     - half-LSB cell on, during the search
+     - half-LSB cell on, during each search
    * - ``hold``
      - out
-     - quad gates low, during the search
+     - quad gates low, from the first search to the last
    * - ``connect``
      - out
      - sense holds the branch nodes, from 60 clocks before ``hold`` to ``done``
@@ -129,7 +155,7 @@ Ports
      - comparator clock, third clock of each bit
    * - ``done``
      - out
-     - result valid; low from reset to the end of the search
+     - codes valid; low from reset to the end of the last search
 
 Timing
 ------
@@ -140,7 +166,7 @@ Timing
    * - Interval
      - Clocks
      - At 20 MHz
-   * - EN rising to the release of the reset
+   * - EN or READY rising to the release of the reset
      - 1 to 2
      - 100 ns at most
    * - wait, ``done`` low
@@ -161,15 +187,31 @@ Timing
    * - search of :math:`c_2`
      - 21
      - 1.05 us
-   * - sum
+   * - store
      - 1
      - 50 ns
-   * - ``hold`` rising to the code, ``hold`` falling
+   * - one search, ``half`` high
      - 51
      - 2.55 us (the specification's limit is 64)
+   * - gap before the search of steps 2, 1 and 0
+     - 24
+     - 1.2 us
+   * - ``hold`` rising to ``hold`` falling, four searches and three gaps
+     - 276
+     - 13.8 us
    * - ``hold`` falling to ``done`` rising
      - 4
      - 200 ns
+   * - release of the reset to ``done`` rising
+     - 400
+     - 20.0 us
+   * - G1:G0 changing to ``gsel`` and ``trim`` changing, after ``done``
+     - 4 to 5
+     - 250 ns at most
+
+The whole calibration takes 400 clocks after the release of the reset, plus the one to
+two clocks of the release itself: 20.1 us at 20 MHz. (The single search of the highest
+step alone took 175 clocks and the two release clocks, 10.05 us.)
 
 The wait lets the branch currents settle before the first strobe. The regulating loop of
 branch b reaches its gates through coupling capacitors, so a step of the branch-node
@@ -193,12 +235,16 @@ ngspice's ``vlnggen`` reorders ports:
 
    * - Vector bits
      - Signals
-   * - ``din[0]``, ``din[1]``, ``din[2]``
-     - ``clk``, ``en``, ``cmp``
+   * - ``din[0]`` to ``din[3]``
+     - ``clk``, ``en``, ``cmp``, ``ready``
+   * - ``din[5:4]``
+     - ``g[1:0]``
    * - ``dout[7:0]``
      - ``trim``
    * - ``dout[8]`` to ``dout[14]``
      - ``half``, ``hold``, ``swap``, ``eq``, ``strobe``, ``done``, ``connect``
+   * - ``dout[16:15]``
+     - ``gsel[1:0]``
 
 ``make cosim`` builds ``build/cosim/sar_cosim.so`` with Verilator from the sources. The
 subcircuit ``logic`` in ``ip/logic.sp`` has the ports
