@@ -224,6 +224,61 @@ their bias before the sense lets go of the branch nodes.
 
 Every output comes straight from a flip-flop, so no output glitches.
 
+Logic bench and reset test
+--------------------------
+
+Bench ``logic`` (``rtl/bench/run_logic.py``) runs ``sar`` in Icarus under cocotb. At each
+strobe the plant model of the calibration (``model/calibration.py``) answers: one branch
+offset for each gain step, the DAC of the section *Calibration blocks*, the sense direct or
+swapped, and a comparator with an offset and noise from a fixed seed. Each case plants
+offsets uniformly over the reach (the DAC's range less the comparator offset), a comparator
+offset within 6 LSB and 0.1 LSB rms of noise; six hand-written cases in
+``tests/cases/logic_edges.toml`` sit at the ends of the reach. Cases reset through EN and
+READY in turn, and all run in one simulation. For each case the bench checks:
+
+- each 7-bit search's code against its crossing, within the comparator noise;
+- each stored code's residual, within 1 LSB of the code that nulls the offset;
+- ``half`` high for 51 clocks in each search (the specification's limit is 64), 14
+  strobes, and ``gsel`` = 3, 2, 1, 0 in turn;
+- ``hold``, ``connect``, ``trim`` = 128 and ``swap`` low in each gap;
+- ``done`` after the fourth code only, 402 clocks after the release edge;
+- after ``done``: ``gsel`` and ``trim`` at the pins' step, then all 12 step changes with
+  the two pin bits a clock apart; at every clock ``gsel`` is the old or the new step and
+  ``trim`` its stored code, and no search output moves.
+
+The same bench builds ``sar`` in Verilator with ``--x-initial unique`` and runs it with
+``+verilator+rand+reset+2`` and seeds 1 to 8: EN tied high, every register random at
+time zero, READY rising after 12 to 61 clocks. ``done`` must rise only after four whole
+searches, 402 clocks after READY. Every miss is listed by case or seed and counted in
+``logic.failures``.
+
+Bench ``reset`` (``rtl/bench/run_reset.py``) runs ``rtl/bench/reset_tb.sv`` in Icarus and
+counts the outputs that are X or Z in ten checks: EN low and READY low, each at power-up
+before any clock, after one and three clocks, and in the middle of the first search.
+
+.. list-table:: Logic figures, RTL around the model (``signoff sim ... --corner tt``)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - ``logic.failures``, 306 cases and 8 start-up seeds
+     - 4
+     - 0
+   * - ``reset.unknown_outputs``, 10 checks
+     - 0
+     - 0
+
+The four misses are residuals of 1.01 to 1.12 LSB (seeds 17, 116, 174 and 262). In each,
+the comparator's noise decided a trial that lay within about its rms value of the trip
+point; with a noiseless comparator the same cases leave 0.01 to 0.88 LSB, and every
+search code is within the noise of its crossing. The chopped search resolves 2 LSB and the
+half cell centres that to within 1 LSB, so a noisy decision at the edge of the grid can
+pass 1 LSB (design note: Residual over one LSB from comparator noise). The row stays open.
+
+Planted fault ``logic_swap_not_inverted`` keeps a bit of the swapped search on the direct
+search's decision; on a patched copy the bench listed 1176 misses in 56 cases.
+
 Co-simulation
 -------------
 

@@ -70,7 +70,8 @@ document *Design review* lists each finding with the run that covers it.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice 45 (with XSPICE d_cosim), Verilator, Python 3 with numpy and pytest, and the
+with ngspice 45 (with XSPICE d_cosim), Verilator, Icarus Verilog 13, Python 3 with numpy,
+pytest and cocotb, and the
 sky130A PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification on the
 transistor benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failing item stands in `signoff/pending`, which CI prints.
@@ -94,6 +95,8 @@ On the project's CI machine the whole of `.ci/run` took 3608 s (revision 505d46f
 |---|---|
 | ip/ | one subcircuit a file; vtoi, core, txpath and dobgain are the parents |
 | rtl/ | calibration logic in SystemVerilog and its co-simulation wrapper |
+| rtl/bench/ | the logic bench (cocotb around the model), the start-up and the reset tests |
+| model/ | Python model; calibration.py is the plant that answers the logic bench |
 | benches/ | ngspice decks of the specification's figures, the loop-gain script and the post-processing script |
 | benches/design/ | block design benches, run one at a time with `make design BENCH=name CORNER=tt` |
 | dobgain/ | Python measurement code |
