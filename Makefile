@@ -6,7 +6,7 @@ COSIM_FLAGS = --x-initial-edge --top-module sar_cosim
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout merged top design pytest signoff test clean
+.PHONY: all cosim layout merged top design flow pytest signoff test clean
 
 all: cosim
 
@@ -63,6 +63,10 @@ BENCH ?= trimdac
 CORNER ?= tt
 design: cosim
 	signoff sim benches/design/design.toml $(BENCH) --corner $(CORNER)
+
+# the calibration logic through the kit's OpenROAD flow, into build/flow
+flow:
+	python3 flow/run.py --out build/flow --cores 2
 
 pytest:
 	python3 -m pytest -q tests

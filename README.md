@@ -86,6 +86,11 @@ Run the tests (the measurement tests, then every sign-off configuration whole):
 
     make test
 
+Take the calibration logic through the kit's OpenROAD flow to a routed block, and print
+its violations, slacks, area and power (document *Logic flow*):
+
+    make flow
+
 On the project's CI machine the whole of `.ci/run` took 3608 s (revision 505d46f, 8 cores).
 
 ## Layout of the repository
@@ -94,6 +99,7 @@ On the project's CI machine the whole of `.ci/run` took 3608 s (revision 505d46f
 |---|---|
 | ip/ | one subcircuit a file; vtoi, core, txpath and dobgain are the parents |
 | rtl/ | calibration logic in SystemVerilog and its co-simulation wrapper |
+| flow/ | the logic's OpenROAD flow: script, settings, constraints and report readers |
 | benches/ | ngspice decks of the specification's figures, the loop-gain script and the post-processing script |
 | benches/design/ | block design benches, run one at a time with `make design BENCH=name CORNER=tt` |
 | dobgain/ | Python measurement code |
