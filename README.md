@@ -87,6 +87,11 @@ Run the tests (the measurement tests, then every sign-off configuration whole):
 
     make test
 
+Take the calibration logic through the kit's OpenROAD flow to a routed block, and print
+its violations, slacks, area and power (document *Logic flow*):
+
+    make flow
+
 On the project's CI machine the whole of `.ci/run` took 3608 s (revision 505d46f, 8 cores).
 
 ## Layout of the repository
@@ -97,6 +102,7 @@ On the project's CI machine the whole of `.ci/run` took 3608 s (revision 505d46f
 | rtl/ | calibration logic in SystemVerilog and its co-simulation wrapper |
 | rtl/bench/ | the logic bench (cocotb around the model), the start-up and the reset tests |
 | model/ | Python model; calibration.py is the plant that answers the logic bench |
+| flow/ | the logic's OpenROAD flow: script, settings, constraints and report readers |
 | benches/ | ngspice decks of the specification's figures, the loop-gain script and the post-processing script |
 | benches/design/ | block design benches, run one at a time with `make design BENCH=name CORNER=tt` |
 | dobgain/ | Python measurement code |
