@@ -6,7 +6,7 @@ COSIM_FLAGS = --x-initial-edge --top-module sar_cosim
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout merged top design pytest signoff test clean
+.PHONY: all cosim layout merged top design model-record pytest signoff test clean
 
 all: cosim
 
@@ -63,6 +63,15 @@ BENCH ?= trimdac
 CORNER ?= tt
 design: cosim
 	signoff sim benches/design/design.toml $(BENCH) --corner $(CORNER)
+
+# the model's leakage yield over 100,000 draws at ss_cold (1.62 V), too long for CI;
+# its block benches run first, then the population is drawn again from their parameters
+RECORD = build/model-record
+model-record: cosim merged
+	rm -rf $(RECORD)
+	signoff sim signoff/dobgain.toml model --corner ss_cold --samples 0 --out $(RECORD)
+	python3 -m model $(RECORD)/spec/model/ss_cold/model_params.txt \
+		--population 100000 --seed 1 --csv $(RECORD)/population.csv | tee $(RECORD)/record.txt
 
 pytest:
 	python3 -m pytest -q tests

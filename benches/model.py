@@ -216,8 +216,8 @@ def trim_deck(bench, name, header=None):
 
 def quad_factor(bench, dc, iamp):
     """Transient of the path with the IF current put in at the branch nodes: the quad's
-    sideband over its IF input current, the LO of the direct coupling, and the LO per
-    ampere of branch offset."""
+    sideband over its IF input current; then, with no IF, a branch offset of either sign:
+    the LO of the direct coupling and the LO per ampere of branch offset."""
     body = "\n".join([
         code_params(), ".param iamp=0 ioff=0", PINS, "vif ifs 0 0", LO_RUNNING, PATH,
         "* IF current and branch offset put in at the branch nodes",
@@ -228,30 +228,38 @@ def quad_factor(bench, dc, iamp):
     control = [
         f"alterparam iamp = {iamp:.6e}", "reset", "tran 4p 141n 38n 4p",
         "let iin = i(vma) - i(vmb)", "let iout = i(vmp) - i(vmn)",
-        "wrdata quad_in.txt iin", "wrdata quad_out.txt iout", "wrdata quad_rfout.txt v(rfout)",
-        "destroy all",
-        "alterparam iamp = 0", f"alterparam ioff = {dc:.6e}", "reset", "tran 4p 58n 38n 4p",
-        "let iin = i(vma) - i(vmb)",
-        "wrdata offset_in.txt iin", "wrdata offset_rfout.txt v(rfout)", "destroy all"]
+        "wrdata quad_in.txt iin", "wrdata quad_out.txt iout", "destroy all",
+        "alterparam iamp = 0"]
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        control += [f"alterparam ioff = {sign * dc / 2:.6e}", "reset", "tran 4p 58n 38n 4p",
+                    "let iin = i(vma) - i(vmb)",
+                    f"wrdata offset_{name}_in.txt iin", f"wrdata offset_{name}_rfout.txt v(rfout)",
+                    "destroy all"]
     bench.run("model_quad", body, control)
 
-    # sideband over IF current, and the LO phasor with no offset
+    # sideband over IF current
     t0, length = 40e-9, 100e-9
     time_in, current_in = read_transient(bench.folder / "quad_in.txt")
     time_out, current_out = read_transient(bench.folder / "quad_out.txt")
     (if_tone,) = tone_power(time_in, current_in, t0, length, [F_IF], content=4 * F_LO)
     (sideband,) = tone_power(time_out, current_out, t0, length, [F_USB])
     kq = sideband.amplitude / if_tone.amplitude
-    time_rf, rfout = read_transient(bench.folder / "quad_rfout.txt")
-    direct = phasor(time_rf, rfout, t0, 40 * LO_PERIOD, F_LO)
 
-    # LO per ampere of the offset's DC
-    time_in, current_in = read_transient(bench.folder / "offset_in.txt")
+    # LO with each offset: their mean is the direct coupling, their difference the mapping
     window = 40 * LO_PERIOD
-    offset = mean_over(time_in, current_in, t0, window)
-    time_rf, rfout = read_transient(bench.folder / "offset_rfout.txt")
-    with_offset = phasor(time_rf, rfout, t0, window, F_LO)
-    klo = (with_offset - direct) / offset
+    found = {}
+    for name in ("plus", "minus"):
+        time_in, current_in = read_transient(bench.folder / f"offset_{name}_in.txt")
+        time_rf, rfout = read_transient(bench.folder / f"offset_{name}_rfout.txt")
+        found[name] = (mean_over(time_in, current_in, t0, window),
+                       phasor(time_rf, rfout, t0, window, F_LO))
+    (plus_offset, plus_lo), (minus_offset, minus_lo) = found["plus"], found["minus"]
+    if plus_offset - minus_offset < 0.5 * dc:
+        raise SystemExit(f"model: the offsets put in moved the branch current by only "
+                         f"{plus_offset - minus_offset:.3g} A")
+    klo = (plus_lo - minus_lo) / (plus_offset - minus_offset)
+    # the path's own offset at mid-scale, taken out
+    direct = plus_lo - klo * plus_offset
     return kq, direct, klo
 
 
@@ -340,14 +348,19 @@ def main():
         drawn.append(sample_weights)
     values["offset_mean"] = float(np.mean(offsets))
     values["offset_sigma"] = float(np.std(offsets, ddof=1))
+    # the reference moves every bit alike: a common gain, and each bit's own spread about it
+    full = sum(weights[f"w{k}"] for k in range(8))
+    gains = [sum(sample[f"w{k}"] for k in range(8)) / full - 1 for sample in drawn]
+    values["trim_gain_sigma"] = float(np.std(gains, ddof=1))
     for key, nominal in weights.items():
         values[key] = nominal
-        values[f"{key}_sigma"] = float(np.std([sample[key] for sample in drawn], ddof=1))
+        own = [sample[key] - nominal * (1 + gain) for sample, gain in zip(drawn, gains)]
+        values[f"{key}_sigma"] = float(np.std(own, ddof=1))
 
     # the IF current of the gain bench's drive, half a side
     iamp = values["gm3"] * float(source_amplitude(PIN_DBM)) / 2
     progress("quad switching factor and LO mapping")
-    kq, direct, klo = quad_factor(bench, 10e-6, iamp)
+    kq, direct, klo = quad_factor(bench, 20e-6, iamp)
     values.update(kq=kq, vd_re=direct.real, vd_im=direct.imag, klo_re=klo.real, klo_im=klo.imag)
     progress(f"direct coupling, {DIRECT_COPIES} mismatch copies")
     values["vd_sigma_re"], values["vd_sigma_im"] = direct_spread(bench, found["ia"], found["ib"],

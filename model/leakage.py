@@ -39,9 +39,10 @@ def draw(p, count, seed):
     """Offsets, trim bits, half cells and direct couplings of a population."""
     rng = np.random.default_rng(seed)
     offset = rng.normal(p["offset_mean"], p["offset_sigma"], count)
-    weights = np.stack([rng.normal(p[f"w{k}"], p[f"w{k}_sigma"], count)
+    gain = 1 + rng.normal(0, p["trim_gain_sigma"], count)
+    weights = np.stack([gain * p[f"w{k}"] + rng.normal(0, p[f"w{k}_sigma"], count)
                         for k in range(BITS)], axis=1)
-    half = rng.normal(p["half"], p["half_sigma"], count)
+    half = gain * p["half"] + rng.normal(0, p["half_sigma"], count)
     direct = (complex(p["vd_re"], p["vd_im"]) + rng.normal(0, p["vd_sigma_re"], count)
               + 1j * rng.normal(0, p["vd_sigma_im"], count))
     return offset, weights, half, direct

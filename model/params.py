@@ -24,9 +24,11 @@ FIELDS = {
     "offset_mean": "branch offset before the search, mid-scale code (A)",
     "offset_sigma": "its mismatch spread (A)",
     **{f"w{k}": f"trim bit {k}: change of the branch offset (A)" for k in range(8)},
-    **{f"w{k}_sigma": f"mismatch spread of trim bit {k} (A)" for k in range(8)},
+    "trim_gain_sigma": "mismatch spread of the trim's common gain (relative)",
+    **{f"w{k}_sigma": f"mismatch spread of trim bit {k} about the common gain (A)"
+       for k in range(8)},
     "half": "half cell moved to b, as during the search: change of the branch offset (A)",
-    "half_sigma": "its mismatch spread (A)",
+    "half_sigma": "its own spread about the common gain (A)",
 }
 
 

@@ -17,7 +17,7 @@ HAND = {
     "sid": 1e-20, "sout": 0.0,
     "offset_mean": 0.0, "offset_sigma": 0.0,
     **{f"w{k}": 0.8e-6 * 2 ** k for k in range(8)},
-    **{f"w{k}_sigma": 0.0 for k in range(8)},
+    **{f"w{k}_sigma": 0.0 for k in range(8)}, "trim_gain_sigma": 0.0,
     "half": -0.8e-6, "half_sigma": 0.0,
 }
 
