@@ -177,20 +177,26 @@ def small_signal(bench):
 
 
 def buffer_side(bench):
-    """Transimpedance of the combiner and buffer from the quad's output current, and their
-    own output noise, at 2.44 GHz."""
+    """Transimpedance from each side of the combiner to RFOUT, and the combiner and
+    buffer's own output noise, at 2.44 GHz."""
     body = "\n".join([
+        ".param ap=1 an=0",
         "vdd VDD 0 {vdd}",
         "xcombiner outp outn VDD combiner",
         "xoutbuf outn RFOUT VDD 0 outbuf",
         "rload RFOUT 0 50",
-        "* differential current drawn as the quad draws it",
-        "izp outp 0 dc 0 ac 0.5",
-        "izn outn 0 dc 0 ac 0.5 180"])
-    control = ["ac lin 1 2.44e9 2.44e9", "let zt = mag(v(rfout))", 'echo "mdl zt = $&zt"',
-               "destroy all",
-               "noise v(rfout) izp lin 1 2.44e9 2.44e9", "setplot noise1",
-               "let sout = onoise_spectrum^2", 'echo "mdl sout = $&sout"', "destroy all"]
+        "* current into each side, as the quad's meters count it",
+        "izp 0 outp dc 0 ac {ap}",
+        "izn 0 outn dc 0 ac {an}"])
+    control = []
+    for side, (ap, an) in (("zp", (1, 0)), ("zn", (0, 1))):
+        control += [f"alterparam ap = {ap}", f"alterparam an = {an}", "reset",
+                    "ac lin 1 2.44e9 2.44e9",
+                    "let zr = real(v(rfout))", "let zi = imag(v(rfout))",
+                    f'echo "mdl {side}_re = $&zr"', f'echo "mdl {side}_im = $&zi"',
+                    "destroy all"]
+    control += ["noise v(rfout) izp lin 1 2.44e9 2.44e9", "setplot noise1",
+                "let sout = onoise_spectrum^2", 'echo "mdl sout = $&sout"', "destroy all"]
     return bench.run("model_buffer", body, control)
 
 
@@ -227,8 +233,9 @@ def quad_factor(bench, dc, iamp):
     ])
     control = [
         f"alterparam iamp = {iamp:.6e}", "reset", "tran 4p 141n 38n 4p",
-        "let iin = i(vma) - i(vmb)", "let iout = i(vmp) - i(vmn)",
-        "wrdata quad_in.txt iin", "wrdata quad_out.txt iout", "destroy all",
+        "let iin = i(vma) - i(vmb)", "let iop = i(vmp)", "let ion = i(vmn)",
+        "wrdata quad_in.txt iin", "wrdata quad_outp.txt iop", "wrdata quad_outn.txt ion",
+        "destroy all",
         "alterparam iamp = 0"]
     for sign, name in ((1, "plus"), (-1, "minus")):
         control += [f"alterparam ioff = {sign * dc / 2:.6e}", "reset", "tran 4p 58n 38n 4p",
@@ -237,13 +244,16 @@ def quad_factor(bench, dc, iamp):
                     "destroy all"]
     bench.run("model_quad", body, control)
 
-    # sideband over IF current
+    # sideband into each side over the IF current; their phases against each other count,
+    # since the combiner is not symmetric
     t0, length = 40e-9, 100e-9
     time_in, current_in = read_transient(bench.folder / "quad_in.txt")
-    time_out, current_out = read_transient(bench.folder / "quad_out.txt")
     (if_tone,) = tone_power(time_in, current_in, t0, length, [F_IF], content=4 * F_LO)
-    (sideband,) = tone_power(time_out, current_out, t0, length, [F_USB])
-    kq = sideband.amplitude / if_tone.amplitude
+    sides, carriers = [], []
+    for name in ("outp", "outn"):
+        time_out, current_out = read_transient(bench.folder / f"quad_{name}.txt")
+        sides.append(phasor(time_out, current_out, t0, length, F_USB) / if_tone.amplitude)
+        carriers.append([phasor(time_out, current_out, t0, length, k * F_LO) for k in (1, 2)])
 
     # LO with each offset: their mean is the direct coupling, their difference the mapping
     window = 40 * LO_PERIOD
@@ -260,7 +270,37 @@ def quad_factor(bench, dc, iamp):
     klo = (plus_lo - minus_lo) / (plus_offset - minus_offset)
     # the path's own offset at mid-scale, taken out
     direct = plus_lo - klo * plus_offset
-    return kq, direct, klo
+    return sides, carriers, if_tone.amplitude, direct, klo
+
+
+def buffer_factor(bench, values, carriers, level):
+    """Sideband gain of the combiner and buffer driven with the quad's currents at f_LO and
+    2 f_LO beside its sideband, over their AC gain: the large 2 f_LO current moves the
+    buffer's gain."""
+    def source(name, node, current, frequency):
+        # a phasor X is |X| cos(wt + arg X), a sine shifted by 90 degrees
+        phase = math.degrees(cmath.phase(current)) + 90
+        return f"{name} 0 {node} sin(0 {abs(current):.6e} {frequency:.6e} 0 0 {phase:.4f})"
+
+    into = [complex(values["kp_re"], values["kp_im"]) * level,
+            complex(values["kn_re"], values["kn_im"]) * level]
+    lines = ["vdd VDD 0 {vdd}",
+             "xcombiner outp outn VDD combiner",
+             "xoutbuf outn RFOUT VDD 0 outbuf",
+             "rload RFOUT 0 50",
+             "* the quad's currents into each side: sideband, f_LO and 2 f_LO"]
+    for side, node in enumerate(("outp", "outn")):
+        lines.append(source(f"isb{node}", node, into[side], F_USB))
+        for harmonic, current in zip((1, 2), carriers[side]):
+            lines.append(source(f"ih{harmonic}{node}", node, current, harmonic * F_LO))
+    lines.append(".save v(rfout)")
+    bench.run("model_buffer_tran", "\n".join(lines),
+              ["tran 4p 141n 38n 4p", "wrdata buffer_rfout.txt v(rfout)"])
+    time_rf, rfout = read_transient(bench.folder / "buffer_rfout.txt")
+    sideband = abs(phasor(time_rf, rfout, 40e-9, 100e-9, F_USB))
+    small = abs(complex(values["zp_re"], values["zp_im"]) * into[0]
+                + complex(values["zn_re"], values["zn_im"]) * into[1])
+    return sideband / small
 
 
 def direct_spread(bench, dc_a, dc_b, vlob):
@@ -360,8 +400,11 @@ def main():
     # the IF current of the gain bench's drive, half a side
     iamp = values["gm3"] * float(source_amplitude(PIN_DBM)) / 2
     progress("quad switching factor and LO mapping")
-    kq, direct, klo = quad_factor(bench, 20e-6, iamp)
-    values.update(kq=kq, vd_re=direct.real, vd_im=direct.imag, klo_re=klo.real, klo_im=klo.imag)
+    (into_p, into_n), carriers, level, direct, klo = quad_factor(bench, 20e-6, iamp)
+    values.update(kp_re=into_p.real, kp_im=into_p.imag, kn_re=into_n.real, kn_im=into_n.imag,
+                  vd_re=direct.real, vd_im=direct.imag, klo_re=klo.real, klo_im=klo.imag)
+    progress("combiner and buffer with the quad's carrier currents")
+    values["buffer_factor"] = buffer_factor(bench, values, carriers, level)
     progress(f"direct coupling, {DIRECT_COPIES} mismatch copies")
     values["vd_sigma_re"], values["vd_sigma_im"] = direct_spread(bench, found["ia"], found["ib"],
                                                                 found["vlob"])
@@ -380,8 +423,9 @@ def main():
     print(f"transistor_cg_db = {measured:.4f}")
     print(f"cg_error_db = {abs(modelled - measured):.4f}")
     print(f"offset_sigma_mv = {1e3 * p['offset_sigma'] / p['gm3']:.4f}")
-    print(f"kq = {p['kq']:.4f}")
-    print(f"zt_ohm = {p['zt']:.2f}")
+    print(f"kq = {chain.switching_factor(p):.4f}")
+    print(f"zt_ohm = {abs(chain.quad_to_output(p)) / chain.switching_factor(p):.2f}")
+    print(f"buffer_factor_db = {20 * math.log10(p['buffer_factor']):.3f}")
     print(f"lo_phase_deg = {math.degrees(cmath.phase(klo) - cmath.phase(direct)):.1f}")
     progress(f"done in {time.monotonic() - start:.0f} s")
 

@@ -30,11 +30,19 @@ The chain from the IF source (open-circuit peak :math:`v_s` behind 50 ohm) to RF
 
 .. math::
 
-   v_{out} = v_s \, g_{m,k} \, K_q \, Z_T, \qquad G_k = 4 \left( \frac{v_{out}}{v_s} \right)^2
-           = 20 \log_{10} \left( 2 \, g_{m,k} K_q Z_T \right) \; \mathrm{dB}
+   v_{out} = v_s \, g_{m,k} \, \left| Z_p k_p + Z_n k_n \right|, \qquad
+   G_k = 4 \left( \frac{v_{out}}{v_s} \right)^2
+       = 20 \log_{10} \left( 2 \, g_{m,k} \left| Z_p k_p + Z_n k_n \right| \right) \; \mathrm{dB}
 
-where :math:`G_k` is the sideband power into 50 ohm over the available IF power, as the
-specification defines conversion gain. The steps are :math:`G_3 - G_2`, :math:`G_2 - G_1`
+where :math:`g_{m,k}` is the differential branch current per volt of source at step
+:math:`k`, :math:`k_p` and :math:`k_n` are the quad's sideband currents into the combiner's
+``outp`` and ``outn`` sides per ampere of IF branch current (phasors), :math:`Z_p` and
+:math:`Z_n` are the transimpedances from each side to RFOUT, and :math:`G_k` is the sideband
+power into 50 ohm over the available IF power, as the specification defines conversion gain.
+The combiner is not symmetric (its two coils differ, and the buffer reads one side), so the
+two sides are kept apart: a common-mode sideband current reaches RFOUT too. The bench also
+prints the quad's switching factor :math:`K_q = |k_p - k_n|` and
+:math:`Z_T = |Z_p k_p + Z_n k_n| / K_q`. The steps are :math:`G_3 - G_2`, :math:`G_2 - G_1`
 and :math:`G_1 - G_0`, and each step error is the step less 3.0 dB.
 
 A residual branch offset :math:`r` (differential DC current into the quad) and the direct
@@ -54,7 +62,7 @@ the quad and adds to the combiner and buffer's own output noise:
 
 .. math::
 
-   S_{out} = K_q^2 Z_T^2 \, S_{i,d}(10\,\mathrm{MHz}) + S_{v,buf}(2.44\,\mathrm{GHz}),
+   S_{out} = \left| Z_p k_p + Z_n k_n \right|^2 S_{i,d}(10\,\mathrm{MHz}) + S_{v,buf}(2.44\,\mathrm{GHz}),
    \qquad N = 10 \log_{10} \frac{S_{out} / 50\,\Omega}{1\,\mathrm{mW}} \; \mathrm{dBm/Hz}
 
 The quad's own switching noise is not in the estimate.
@@ -82,13 +90,13 @@ Parameters
        ``|i(a) - i(b)|`` per volt of IF source
    * - ``sid``
      - ``.noise`` of the same run at the highest step, output the differential branch current
-   * - ``zt``, ``sout``
-     - AC and ``.noise`` of the combiner and buffer alone into 50 ohm at 2.44 GHz, driven by a
-       differential current where the quad's drains meet the combiner
-   * - ``kq``
+   * - ``zp``, ``zn``, ``sout``
+     - AC of the combiner and buffer alone into 50 ohm at 2.44 GHz, driven by a current into
+       one side at a time where the quad's drains meet the combiner, and ``.noise`` of the same
+   * - ``kp``, ``kn``
      - transient of the path with the LO running and a 10 MHz differential current put in at
-       the branch nodes (the level of a -30 dBm source): sideband of the quad's output
-       current over its IF input current, window 40 to 140 ns
+       the branch nodes (the level of a -30 dBm source): sideband of the current at each of
+       the quad's output meters over the IF current at its input meters, window 40 to 140 ns
    * - ``klo``, ``vd``
      - two transients of the same path with no IF and a 20 uA branch offset of either sign:
        the LO's change over the offset's change, and the LO at zero offset

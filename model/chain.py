@@ -11,9 +11,24 @@ def dbm(watts):
     return 10 * np.log10(np.asarray(watts) / 1e-3)
 
 
+def quad_to_output(p):
+    """Sideband at RFOUT per ampere of IF branch current: the quad's sideband currents
+    into each side of the combiner, each through its transimpedance to RFOUT, and the
+    buffer's gain under the quad's carrier currents."""
+    into_p = complex(p["kp_re"], p["kp_im"])
+    into_n = complex(p["kn_re"], p["kn_im"])
+    small = complex(p["zp_re"], p["zp_im"]) * into_p + complex(p["zn_re"], p["zn_im"]) * into_n
+    return p["buffer_factor"] * small
+
+
+def switching_factor(p):
+    """Differential sideband current of the quad per ampere of IF branch current."""
+    return abs(complex(p["kp_re"], p["kp_im"]) - complex(p["kn_re"], p["kn_im"]))
+
+
 def output_per_source(p, step):
     """Sideband voltage at RFOUT per volt of IF source: gm, quad, combiner and buffer."""
-    return p[f"gm{step}"] * p["kq"] * p["zt"]
+    return p[f"gm{step}"] * abs(quad_to_output(p))
 
 
 def conversion_gain_db(p, step=3):
@@ -54,5 +69,5 @@ def noise_floor_dbm_hz(p):
     """Output noise at 2.44 GHz: the branch current noise at 10 MHz moved up by the quad
     into the combiner and buffer, plus the static output noise of the buffer side.
     An estimate from .noise: ngspice has no periodic noise analysis."""
-    upconverted = p["kq"] ** 2 * p["zt"] ** 2 * p["sid"]
+    upconverted = abs(quad_to_output(p)) ** 2 * p["sid"]
     return float(dbm((upconverted + p["sout"]) / LOAD))

@@ -11,8 +11,16 @@ FIELDS = {
     "gm2": "the same, step 2 (A/V)",
     "gm1": "the same, step 1 (A/V)",
     "gm0": "the same, lowest step (A/V)",
-    "kq": "quad switching factor: sideband of the quad's output current over its IF input current",
-    "zt": "combiner and buffer transimpedance into 50 ohm at 2.44 GHz (ohm)",
+    "kp_re": "sideband current into outp per ampere of IF branch current, real part",
+    "kp_im": "the same, imaginary part",
+    "kn_re": "sideband current into outn per ampere of IF branch current, real part",
+    "kn_im": "the same, imaginary part",
+    "zp_re": "RFOUT per ampere into outp at 2.44 GHz, combiner and buffer, real part (ohm)",
+    "zp_im": "the same, imaginary part (ohm)",
+    "zn_re": "RFOUT per ampere into outn at 2.44 GHz, combiner and buffer, real part (ohm)",
+    "zn_im": "the same, imaginary part (ohm)",
+    "buffer_factor": "sideband gain of the combiner and buffer with the quad's f_LO and 2 f_LO "
+                     "currents beside it, over their AC gain",
     "klo_re": "LO at RFOUT per ampere of branch offset, real part (V/A)",
     "klo_im": "the same, imaginary part (V/A)",
     "vd_re": "direct LO coupling at RFOUT, real part (V peak)",
@@ -63,7 +71,7 @@ def read(path):
     missing = [name for name in FIELDS if name not in values]
     if missing:
         raise ParameterError(f"{path}: missing {', '.join(missing)}")
-    for name in ("gm3", "gm2", "gm1", "gm0", "kq", "zt", "sid"):
+    for name in ("gm3", "gm2", "gm1", "gm0", "sid", "buffer_factor"):
         if values[name] <= 0:
             raise ParameterError(f"{path}: {name} must be positive, is {values[name]}")
     for name in [name for name in FIELDS if name.endswith("_sigma")] + ["sout"]:

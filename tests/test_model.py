@@ -7,11 +7,12 @@ import pytest
 
 from model import chain, leakage, params
 
-# a chain worked by hand: 2 mS, switching factor 2/pi, 250 ohm
+# a chain worked by hand: 2 mS, switching factor 2/pi shared by the two sides, 250 ohm
 HAND = {
     "vdd": 1.62, "temp": -20,
     "gm3": 2e-3, "gm2": 2e-3 / 10 ** (3 / 20), "gm1": 1e-3, "gm0": 1e-3 / 10 ** (3.6 / 20),
-    "kq": 2 / math.pi, "zt": 250.0,
+    "kp_re": 1 / math.pi, "kp_im": 0.0, "kn_re": -1 / math.pi, "kn_im": 0.0,
+    "zp_re": 0.0, "zp_im": 250.0, "zn_re": 0.0, "zn_im": -250.0, "buffer_factor": 1.0,
     "klo_re": 0.0, "klo_im": 400.0, "vd_re": 1e-4, "vd_im": 0.0,
     "vd_sigma_re": 0.0, "vd_sigma_im": 0.0,
     "sid": 1e-20, "sout": 0.0,
@@ -33,6 +34,7 @@ def write(tmp_path, values, extra=""):
 def test_chain_worked_by_hand(tmp_path):
     p = params.read(write(tmp_path, HAND))
     # v_out / v_s = 2e-3 * 0.6366 * 250 = 0.3183; G = 4 * 0.3183^2 = 0.4053 = -3.922 dB
+    assert chain.switching_factor(p) == pytest.approx(2 / math.pi)
     assert chain.conversion_gain_db(p, 3) == pytest.approx(-3.922, abs=0.001)
     steps = chain.steps_db(p)
     assert steps[0] == pytest.approx(3.0, abs=1e-9)
@@ -63,14 +65,14 @@ def test_search_nulls_an_offset_within_one_lsb(tmp_path):
 
 def test_garbled_parameter_file_fails(tmp_path):
     path = write(tmp_path, HAND)
-    path.write_text(path.read_text().replace("zt = 250.0", "zt = 25O.0"))
-    with pytest.raises(params.ParameterError, match="zt is not a number"):
+    path.write_text(path.read_text().replace("zp_im = 250.0", "zp_im = 25O.0"))
+    with pytest.raises(params.ParameterError, match="zp_im is not a number"):
         params.read(path)
     path.write_text("gm3 2e-3\n")
     with pytest.raises(params.ParameterError, match="not 'name = value'"):
         params.read(path)
     with pytest.raises(params.ParameterError, match="given twice"):
-        params.read(write(tmp_path, HAND, "kq = 0.5\n"))
+        params.read(write(tmp_path, HAND, "kp_re = 0.5\n"))
     with pytest.raises(params.ParameterError, match="unknown parameter"):
         params.read(write(tmp_path, HAND, "gain = 3\n"))
 

@@ -82,6 +82,11 @@ then gain, LO feedthrough and supply power):
 
     bash .ci/install && make top
 
+Run the model's leakage yield over 100,000 draws at ss_cold, a record too long for CI (about
+10 minutes on one core; the document *Python model* holds its result):
+
+    make model-record
+
 Run the tests (the measurement tests, then every sign-off configuration whole):
 
     make test
@@ -97,6 +102,7 @@ On the project's CI machine the whole of `.ci/run` took 3608 s (revision 505d46f
 | benches/ | ngspice decks of the specification's figures, the loop-gain script and the post-processing script |
 | benches/design/ | block design benches, run one at a time with `make design BENCH=name CORNER=tt` |
 | dobgain/ | Python measurement code |
+| model/ | Python model: gain, step error, LO leakage, noise floor and leakage yield (document *Python model*) |
 | tests/ | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
 | doc/ | design review, block notes, measurement definitions, design failures |
