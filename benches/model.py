@@ -25,6 +25,9 @@ F_LO = 2.43e9
 F_USB = F_LO + F_IF
 LO_PERIOD = 1 / F_LO
 PIN_DBM = -30.0
+# the quad's other currents into the combiner that move the buffer's sideband gain: its
+# lower sideband, which the buffer mixes with 2 f_LO onto the upper, and the carriers
+OTHER_TONES = (F_LO - F_IF, F_LO, 2 * F_LO)
 
 # mismatch samples of the offsets and trim bits, and copies of the quad side for the
 # direct coupling; the population of the yield
@@ -253,7 +256,8 @@ def quad_factor(bench, dc, iamp):
     for name in ("outp", "outn"):
         time_out, current_out = read_transient(bench.folder / f"quad_{name}.txt")
         sides.append(phasor(time_out, current_out, t0, length, F_USB) / if_tone.amplitude)
-        carriers.append([phasor(time_out, current_out, t0, length, k * F_LO) for k in (1, 2)])
+        carriers.append({frequency: phasor(time_out, current_out, t0, length, frequency)
+                         for frequency in OTHER_TONES})
 
     # LO with each offset: their mean is the direct coupling, their difference the mapping
     window = 40 * LO_PERIOD
@@ -274,9 +278,9 @@ def quad_factor(bench, dc, iamp):
 
 
 def buffer_factor(bench, values, carriers, level):
-    """Sideband gain of the combiner and buffer driven with the quad's currents at f_LO and
-    2 f_LO beside its sideband, over their AC gain: the large 2 f_LO current moves the
-    buffer's gain."""
+    """Sideband gain of the combiner and buffer driven with the quad's currents at the lower
+    sideband, f_LO and 2 f_LO beside its upper sideband, over their AC gain: the buffer
+    mixes the lower sideband with the large 2 f_LO current onto the upper."""
     def source(name, node, current, frequency):
         # a phasor X is |X| cos(wt + arg X), a sine shifted by 90 degrees
         phase = math.degrees(cmath.phase(current)) + 90
@@ -288,11 +292,11 @@ def buffer_factor(bench, values, carriers, level):
              "xcombiner outp outn VDD combiner",
              "xoutbuf outn RFOUT VDD 0 outbuf",
              "rload RFOUT 0 50",
-             "* the quad's currents into each side: sideband, f_LO and 2 f_LO"]
+             "* the quad's currents into each side: both sidebands, f_LO and 2 f_LO"]
     for side, node in enumerate(("outp", "outn")):
         lines.append(source(f"isb{node}", node, into[side], F_USB))
-        for harmonic, current in zip((1, 2), carriers[side]):
-            lines.append(source(f"ih{harmonic}{node}", node, current, harmonic * F_LO))
+        for tone, (frequency, current) in enumerate(carriers[side].items()):
+            lines.append(source(f"it{tone}{node}", node, current, frequency))
     lines.append(".save v(rfout)")
     bench.run("model_buffer_tran", "\n".join(lines),
               ["tran 4p 141n 38n 4p", "wrdata buffer_rfout.txt v(rfout)"])
