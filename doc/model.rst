@@ -30,19 +30,24 @@ The chain from the IF source (open-circuit peak :math:`v_s` behind 50 ohm) to RF
 
 .. math::
 
-   v_{out} = v_s \, g_{m,k} \, \left| Z_p k_p + Z_n k_n \right|, \qquad
+   v_{out} = v_s \, g_{m,k} \, B \left| Z_p k_p + Z_n k_n \right|, \qquad
    G_k = 4 \left( \frac{v_{out}}{v_s} \right)^2
-       = 20 \log_{10} \left( 2 \, g_{m,k} \left| Z_p k_p + Z_n k_n \right| \right) \; \mathrm{dB}
+       = 20 \log_{10} \left( 2 \, g_{m,k} B \left| Z_p k_p + Z_n k_n \right| \right) \; \mathrm{dB}
 
 where :math:`g_{m,k}` is the differential branch current per volt of source at step
 :math:`k`, :math:`k_p` and :math:`k_n` are the quad's sideband currents into the combiner's
 ``outp`` and ``outn`` sides per ampere of IF branch current (phasors), :math:`Z_p` and
-:math:`Z_n` are the transimpedances from each side to RFOUT, and :math:`G_k` is the sideband
+:math:`Z_n` are the small-signal transimpedances from each side to RFOUT, :math:`B` is the
+buffer's sideband gain with the quad's other currents beside the sideband over its
+small-signal gain, and :math:`G_k` is the sideband
 power into 50 ohm over the available IF power, as the specification defines conversion gain.
 The combiner is not symmetric (its two coils differ, and the buffer reads one side), so the
-two sides are kept apart: a common-mode sideband current reaches RFOUT too. The bench also
+two sides are kept apart: a common-mode sideband current reaches RFOUT too. The quad also
+sends about 1 mA a side at 2 f_LO into the combiner, and the buffer mixes the lower
+sideband with it onto the upper; :math:`B` holds that term, which moves the gain by -0.6 to
++0.6 dB across the corners (design note: Model gain off by up to 1 dB at the corners). The bench also
 prints the quad's switching factor :math:`K_q = |k_p - k_n|` and
-:math:`Z_T = |Z_p k_p + Z_n k_n| / K_q`. The steps are :math:`G_3 - G_2`, :math:`G_2 - G_1`
+:math:`Z_T = B |Z_p k_p + Z_n k_n| / K_q`. The steps are :math:`G_3 - G_2`, :math:`G_2 - G_1`
 and :math:`G_1 - G_0`, and each step error is the step less 3.0 dB.
 
 A residual branch offset :math:`r` (differential DC current into the quad) and the direct
@@ -62,7 +67,7 @@ the quad and adds to the combiner and buffer's own output noise:
 
 .. math::
 
-   S_{out} = \left| Z_p k_p + Z_n k_n \right|^2 S_{i,d}(10\,\mathrm{MHz}) + S_{v,buf}(2.44\,\mathrm{GHz}),
+   S_{out} = B^2 \left| Z_p k_p + Z_n k_n \right|^2 S_{i,d}(10\,\mathrm{MHz}) + S_{v,buf}(2.44\,\mathrm{GHz}),
    \qquad N = 10 \log_{10} \frac{S_{out} / 50\,\Omega}{1\,\mathrm{mW}} \; \mathrm{dBm/Hz}
 
 The quad's own switching noise is not in the estimate.
@@ -97,6 +102,10 @@ Parameters
      - transient of the path with the LO running and a 10 MHz differential current put in at
        the branch nodes (the level of a -30 dBm source): sideband of the current at each of
        the quad's output meters over the IF current at its input meters, window 40 to 140 ns
+   * - ``buffer_factor``
+     - transient of the combiner and buffer alone, driven at each side with the quad's
+       currents at both sidebands, f_LO and 2 f_LO from the ``kp``, ``kn`` run: upper sideband
+       at RFOUT over the AC figure
    * - ``klo``, ``vd``
      - two transients of the same path with no IF and a 20 uA branch offset of either sign:
        the LO's change over the offset's change, and the LO at zero offset
@@ -149,3 +158,94 @@ Figures
    * - ``model.residual_worst_mv``, ``model.leak_worst_dbm``
      - worst residual and LO leakage of the population
      - mV, dBm
+
+Results
+-------
+
+Single runs of the model bench with ``signoff sim signoff/dobgain.toml model --corner C
+--samples 0`` on revision f68c7e5: the V-to-I stage and the quad from their extraction
+(``make merged``), every other block from its schematic. The model's figures are model; the
+``transistor`` column is the whole path on transistors (extracted core), the same deck as the
+gain bench at the highest step. Each run took 8.1 to 8.5 minutes on one core, the bench
+itself 484 to 512 s of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - conversion gain, highest step (model)
+     - +0.225 dB
+     - -4.135 dB
+     - -2.179 dB
+   * - conversion gain, highest step (transistors)
+     - +0.160 dB
+     - -4.294 dB
+     - -2.097 dB
+   * - ``cg_error_db`` (row ``model_agreement``, at most 0.5 dB)
+     - 0.065 dB
+     - 0.159 dB
+     - 0.082 dB
+   * - steps, highest first (model)
+     - 2.939, 2.974, 2.964 dB
+     - 2.949, 2.978, 2.966 dB
+     - 2.870, 2.925, 2.931 dB
+   * - worst step error (model)
+     - -0.061 dB
+     - -0.051 dB
+     - -0.130 dB
+   * - switching factor :math:`K_q`, :math:`Z_T`, :math:`B`
+     - 0.802, 288.8 ohm, -0.18 dB
+     - 0.672, 227.3 ohm, +0.59 dB
+     - 1.024, 161.2 ohm, -0.80 dB
+   * - LO at RFOUT per mV of residual at the IF input
+     - 1.03 mV/mV
+     - 0.63 mV/mV
+     - 0.76 mV/mV
+   * - direct LO coupling, no branch offset
+     - -61.2 dBm
+     - -62.4 dBm
+     - -62.3 dBm
+   * - noise floor at 2.44 GHz (estimate from ``.noise``)
+     - -137.9 dBm/Hz
+     - -142.7 dBm/Hz
+     - -139.7 dBm/Hz
+   * - pre-trim offset sigma at the IF input (24 samples)
+     - 11.8 mV
+     - 11.7 mV
+     - 12.0 mV
+   * - leakage yield at -45 dBm, 10,000 draws, seed 1
+     - 99.93 %
+     - 99.29 %
+     - 100.00 %
+   * - worst residual, worst LO leakage of the draws
+     - 10.2 mV, -29.4 dBm
+     - 21.4 mV, -27.5 dBm
+     - 0.54 mV, -53.6 dBm
+
+The specification's yield is the one at 1.62 V, ss_cold. Every draw that misses -45 dBm
+there has a pre-trim offset above the trim's reach (34.8 mV up, 35.1 mV down at ss_cold):
+71 of 10,000 draws, offsets of 36.0 to 54.9 mV, all stored at code 0. The sample mean of the
+pre-trim offset is +8.8 mV at ss_cold, so the upper tail runs out first. The whole-circuit
+calibration runs of the cal bench (20 samples) are too few to show a 0.7 % tail.
+
+Record
+------
+
+``make model-record`` runs the bench at ss_cold and draws the population again from its
+parameter file with 100,000 draws, seed 1 (revision f68c7e5, 8 min 47 s on one core, model
+from the extracted core's block runs): leakage yield at -45 dBm 99.269 %, worst residual
+25.2 mV at the IF input, worst LO leakage -25.8 dBm. The misses are the draws whose pre-trim
+offset lies beyond the trim's reach, as above.
+
+Fault
+-----
+
+The planted fault ``tests/faults/outbuf_coupling_cap.patch`` enters the buffer's output
+coupling capacitor 5 um a side instead of 50. One run of the model bench on a patched copy
+(revision f68c7e5, tt) gave ``model.cg_db`` = -19.24 dB against +0.23 dB unpatched, past the
+project row ``model_conversion_gain`` (at least -8 dB); the transistors gave -19.31 dB, so
+the model still agreed within 0.07 dB. The row and the fault entry are in
+``signoff/dobgain.toml``; the whole ``signoff run`` of the fault has not been made here.

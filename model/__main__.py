@@ -38,6 +38,8 @@ def figures(p, count, seed, csv=None, rows=400):
               f"leak_1mv_dbm = {float(chain.lo_dbm(chain.lo_phasor(p, 1e-3 * p['gm3'], 0))):.2f}",
               f"direct_dbm = {float(chain.lo_dbm(complex(p['vd_re'], p['vd_im']))):.2f}",
               f"noise_dbm_hz = {chain.noise_floor_dbm_hz(p):.2f}"]
+    print("model: the noise floor is an estimate from .noise of the V-to-I stage through the "
+          "chain; ngspice has no periodic noise analysis", file=sys.stderr, flush=True)
     print(f"model: leakage population of {count} draws, seed {seed}", file=sys.stderr, flush=True)
     drawn = leakage.population(p, count, seed)
     lines += [f"yield_pct = {leakage.yield_pct(drawn['leak_dbm']):.3f}",

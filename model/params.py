@@ -19,8 +19,8 @@ FIELDS = {
     "zp_im": "the same, imaginary part (ohm)",
     "zn_re": "RFOUT per ampere into outn at 2.44 GHz, combiner and buffer, real part (ohm)",
     "zn_im": "the same, imaginary part (ohm)",
-    "buffer_factor": "sideband gain of the combiner and buffer with the quad's f_LO and 2 f_LO "
-                     "currents beside it, over their AC gain",
+    "buffer_factor": "sideband gain of the combiner and buffer with the quad's lower sideband, "
+                     "f_LO and 2 f_LO currents beside it, over their AC gain",
     "klo_re": "LO at RFOUT per ampere of branch offset, real part (V/A)",
     "klo_im": "the same, imaginary part (V/A)",
     "vd_re": "direct LO coupling at RFOUT, real part (V peak)",
