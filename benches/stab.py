@@ -73,7 +73,7 @@ vif ifs 0 0
 rif ifs IFIN 50
 
 * transmit path with the quad static
-xbias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob VDD 0 bias
+xbias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob ready VDD 0 bias
 xifin IFIN ifg vifb clr 0 ifin
 xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op ENV VDD 0 vtoi
 xquad a b lgp lgn outp outn 0 quad

@@ -30,10 +30,10 @@ vlo LOS 0 0
 rlop LOS LOP 50
 rlon LOS LON 50
 
-xtx IFIN LOP LON RFOUT EN G1 G0 fast hold connect swap eq t7 t6 t5 t4 t3 t2 t1 t0 half sp sn VDD 0 txpath
+xtx IFIN LOP LON RFOUT EN G1 G0 fast hold connect swap eq t7 t6 t5 t4 t3 t2 t1 t0 half sp sn ready VDD 0 txpath
 rload RFOUT 0 50
 
-.save @m.xtx.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+.save v(ready) v(VDD) @m.xtx.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 + @m.xtx.xcore.xvtoi.xmixin.xm5.msky130_fd_pr__nfet_01v8[id]
 + @m.xtx.xcore.xvtoi.xmixin.xm4c.msky130_fd_pr__nfet_01v8[id]
 .tran 1n 8u 0 5n uic
@@ -61,5 +61,19 @@ foreach device core branch_a branch_b
 end
 let settle_us = 1e6 * worst
 echo "settle_us = $&settle_us"
+
+* supply-ready with EN tied to the supply: its last rise, and high to the end
+let ready_half = v(ready) - 0.5 * v(VDD)
+let tready = -1
+meas tran tready when ready_half=0 rise=last
+let ready_end = 0
+let from = tready + 20n
+meas tran ready_end min v(ready) from=$&from to=8u
+if tready < 0 | ready_end < 0.9 * v(VDD)[length(time) - 1]
+  echo "error: the supply-ready did not rise and stay high"
+  quit 1
+end
+let ready_us = 1e6 * (tready - 200n)
+echo "ready_us = $&ready_us"
 .endc
 .end

@@ -1,5 +1,5 @@
 * bias reference
-.subckt bias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob VDD VSS
+.subckt bias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob ready VDD VSS
 
 * enable
 XIE EN VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_1
@@ -22,6 +22,25 @@ XSU1 su VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 p
 XSU2 su vbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSU3 vbp su sue VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSU4 sue EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* supply detector: det falls once the 0.55 VDD tap turns XDN on against XDP's
+* 2 uA of bias current, at 1.2 to 1.3 V at ss, -20 C and 0.7 to 0.8 V at ff, 85 C
+XRDT VDD dtap VSS sky130_fd_pr__res_xhigh_po_0p35 l=102
+XRDB dtap VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=98
+XDP det vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN det dtap VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* supply-ready: bad while the bias is off (su high) or the supply low (det high)
+XRG1 su det VSS VSS VDD VDD good sky130_fd_sc_hd__nor2_1
+XRG2 good VSS VSS VDD VDD bad sky130_fd_sc_hd__inv_1
+
+* ready delay: bias current charges XCRD from 0 V once both are good, so that
+* ready rises about 1 us after them and never from a powered-up node
+XRCP rdc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRCN rdc bad VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRD rdc VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRB1 rdc VSS VSS VDD VDD rdn sky130_fd_sc_hd__inv_1
+XRB2 rdn VSS VSS VDD VDD ready sky130_fd_sc_hd__inv_2
 
 * block currents, sunk from each block's PMOS diode
 XO1 ib_ssf vbn VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6

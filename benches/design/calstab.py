@@ -54,7 +54,7 @@ vt7 t7 0 {vdd}
 vt0 t0 0 0
 vhalf half 0 {vdd}
 
-xbias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob VDD 0 bias
+xbias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob ready VDD 0 bias
 xifin IFIN ifg vifb fast 0 ifin
 xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op EN VDD 0 vtoi
 xquad a b lgp lgn outp outn 0 quad
