@@ -63,7 +63,7 @@ rif ifs IFIN 50
 # transmit path opened at the quad's sources and outputs for current meters, as the
 # gain bench has it
 PATH = """
-xbias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob VDD 0 bias
+xbias EN ib_ssf ib_mix ib_op ib_dac vifb vref vcas vlob ready VDD 0 bias
 xifin IFIN ifg vifb fast 0 ifin
 xvtoi ifg a b G1 G0 vref vcas ib_ssf ib_mix ib_op EN VDD 0 vtoi
 vma a aq 0

@@ -31,12 +31,17 @@ xpb VDD pb 0 sky130_fd_pr__res_high_po_0p35 l={0.35/(325*gb)}
 vpa pa a 0
 vpb pb b 0
 
-.save v(VDD) v(DONE) v(hold) v(swap) v(strobe)
+* DONE delayed by a matched line: the run stops 20 ns after DONE, wherever it falls
+tstop DONE 0 donestop 0 z0=1meg td=20n
+rstop donestop 0 1meg
+
+.save v(donestop) v(VDD) v(DONE) v(hold) v(swap) v(strobe)
 + v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 + i(vba) i(vbb) i(vda) i(vdb) i(vpa) i(vpb)
-.tran 10p 10.06u 0 1n
+.tran 10p 22.3u 0 1n
 .control
 set num_threads=1
+stop when v(donestop) > 0.9
 run
 let mid = v(VDD)[length(time) - 1] / 2
 

@@ -17,6 +17,7 @@ from dobgain.measure import (
     bandwidth_3db,
     compression_db,
     conversion_gain_db,
+    first_rise,
     gain_at_output,
     oip3_dbm,
     period_means,
@@ -76,14 +77,36 @@ def envelope(path, options):
     return 1e6 * means.min(), 1e6 * means.max()
 
 
+def done_time(folder):
+    """Rise of DONE, from done.txt."""
+    time, value = read_transient(folder / "done.txt")
+    return first_rise(time, value)
+
+
 def top(options, folder):
+    if options.after_done is not None:
+        tdone = done_time(folder)
+        progress(f"DONE rises at {tdone:.6g} s")
+        options.t0 = tdone + options.after_done
     (upper, carrier), drift = tones(folder / "rfout.txt", options,
                                    [options.flo + options.fif, options.flo])
-    return [
+    figures = [
         ("gain_db", conversion_gain_db(upper.power_dbm, options.pin_dbm)),
         ("lo_ft_dbm", carrier.power_dbm),
         ("drift_db", drift),
     ]
+    if options.step_after_done is not None:
+        if options.after_done is None:
+            raise PostError("--step-after-done needs --after-done")
+        options.t0 = tdone + options.step_after_done
+        (upper, carrier), drift = tones(folder / "rfout.txt", options,
+                                       [options.flo + options.fif, options.flo])
+        figures += [
+            ("gain_step_db", conversion_gain_db(upper.power_dbm, options.pin_dbm)),
+            ("lo_ft_step_dbm", carrier.power_dbm),
+            ("drift_step_db", drift),
+        ]
+    return figures
 
 
 def gain(options, folder):
@@ -205,16 +228,25 @@ def parser():
         description="Print bench figures as 'name = value' from the wrdata files in $SIGNOFF_DIR.")
     commands = main.add_subparsers(dest="command", required=True)
 
-    def window(command, help_text):
+    def window(command, help_text, after_done=False):
         sub = commands.add_parser(command, help=help_text)
-        sub.add_argument("--t0", type=float, required=True, help="window start (s)")
+        if after_done:
+            start = sub.add_mutually_exclusive_group(required=True)
+            start.add_argument("--t0", type=float, help="window start (s)")
+            start.add_argument("--after-done", type=float,
+                               help="window start after the rise of DONE in done.txt (s)")
+            sub.add_argument("--step-after-done", type=float,
+                             help="start of a second window after DONE, at the step that the "
+                             "bench selects after the first (s)")
+        else:
+            sub.add_argument("--t0", type=float, required=True, help="window start (s)")
         sub.add_argument("--periods", type=int, required=True,
                          help="window length in IF periods")
         sub.add_argument("--fif", type=float, default=10e6, help="IF (Hz)")
         sub.add_argument("--flo", type=float, default=2.43e9, help="LO (Hz)")
         return sub
 
-    sub = window("top", "gain_db and lo_ft_dbm from rfout.txt")
+    sub = window("top", "gain_db and lo_ft_dbm from rfout.txt", after_done=True)
     sub.add_argument("--pin-dbm", type=float, required=True, help="available IF power (dBm)")
     sub.set_defaults(handler=top)
 

@@ -146,6 +146,29 @@ def period_means(time, value, start, length, period):
     return samples.reshape(count, SAMPLES_PER_PERIOD).mean(axis=1)
 
 
+def first_rise(time, value, fraction=0.5):
+    """Time of the first rising crossing of a fraction of the waveform's last value,
+    interpolated between samples; a waveform that never rises through it is an error."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds NaN or infinity")
+    level = fraction * value[-1]
+    if value[-1] <= 0:
+        raise MeasurementError("the waveform ends at or below zero, so it never rose")
+    above = value >= level
+    if above[0]:
+        raise MeasurementError("the waveform starts above the crossing level")
+    index = int(np.argmax(above))
+    if not above[index]:
+        raise MeasurementError("no rising crossing")
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = value[index - 1], value[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def conversion_gain_db(output_dbm, available_input_dbm):
     """Output sideband power over available IF power."""
     return output_dbm - available_input_dbm

@@ -15,8 +15,10 @@ set_output_delay $io_delay -clock clk [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.01 [all_outputs]
 
-# EN is asynchronous: only the two-flop release synchroniser takes it
-set_false_path -from [get_ports en]
+# EN, the supply-ready and the gain pins are asynchronous: EN and ready reach only the
+# two-flop release synchroniser, the gain pins only their own two-flop synchroniser
+set_false_path -from [get_ports {en ready}]
+set_false_path -from [get_ports {g[*]}]
 
 # Derate cells and nets by 5%
 set_timing_derate -early 0.95

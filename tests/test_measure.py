@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from dobgain.measure import (
+    first_rise,
     MeasurementError,
     available_power_dbm,
     bandwidth_3db,
@@ -209,3 +210,22 @@ def test_period_means_refuse_coarse_steps():
     time = np.linspace(0, 120e-9, 1201)
     with pytest.raises(MeasurementError, match="simulator step"):
         period_means(time, np.ones_like(time), 10e-9, WINDOW, 1 / LO)
+
+
+def test_first_rise_interpolates():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    value = np.array([0.0, 0.0, 0.4, 1.8, 1.8])
+    # half of 1.8 V is 0.9 V, between 2 and 3 ns
+    assert first_rise(time, value) == pytest.approx(2e-9 + (0.9 - 0.4) / 1.4 * 1e-9)
+
+
+def test_first_rise_takes_the_first_of_two():
+    time = np.linspace(0, 10e-9, 11)
+    value = np.array([0, 1.8, 1.8, 0, 0, 0, 1.8, 1.8, 1.8, 1.8, 1.8])
+    assert first_rise(time, value) == pytest.approx(0.5e-9)
+
+
+@pytest.mark.parametrize("value", [[0, 0, 0, 0], [1.8, 1.8, 1.8, 1.8], [0, 0.1, float("nan"), 1.8]])
+def test_first_rise_refuses_a_waveform_without_one(value):
+    with pytest.raises(MeasurementError):
+        first_rise(np.array([0, 1e-9, 2e-9, 3e-9]), np.array(value, dtype=float))

@@ -363,3 +363,28 @@ def test_no_run_folder(tmp_path):
     run = subprocess.run([sys.executable, str(POST), "ifbw"], cwd=ROOT, env=environment,
                          capture_output=True, text=True, timeout=60)
     assert_failed(run, "SIGNOFF_DIR is not set")
+
+
+def test_top_windows_after_done(tmp_path):
+    # DONE rises at 20 ns; the highest step from 130 ns, the next from 420 ns
+    time = uneven_time(525e-9)
+    step = time > 300e-9
+    rfout = np.where(step, sideband(time, 0.03 / 2, carrier=3e-3), sideband(time, 0.03))
+    write_transient(tmp_path / "rfout.txt", time, rfout)
+    write_transient(tmp_path / "done.txt", time, np.where(time > 20e-9, 1.8, 0.0))
+    printed = figures(run_post(tmp_path, "top", "--after-done", "110e-9", "--step-after-done",
+                               "400e-9", "--periods", "1", "--pin-dbm", str(PIN_DBM)))
+    assert printed["gain_db"] == pytest.approx([10 * np.log10(4 * (0.03 / SOURCE) ** 2)], abs=0.02)
+    assert printed["gain_step_db"][0] - printed["gain_db"][0] == pytest.approx(-6.02, abs=0.02)
+    assert printed["lo_ft_step_dbm"] == pytest.approx([10 * np.log10(3e-3**2 / 100 / 1e-3)],
+                                                      abs=0.02)
+    assert printed["drift_step_db"][0] == pytest.approx(0, abs=0.01)
+
+
+def test_top_without_done(tmp_path):
+    time = uneven_time(525e-9)
+    write_transient(tmp_path / "rfout.txt", time, sideband(time, 0.03))
+    run = run_post(tmp_path, "top", "--after-done", "110e-9", "--periods", "1",
+                   "--pin-dbm", str(PIN_DBM))
+    assert run.returncode != 0
+    assert " = " not in run.stdout
