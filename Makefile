@@ -6,7 +6,7 @@ COSIM_FLAGS = --x-initial-edge --top-module sar_cosim
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim layout merged top design flow model-record pytest signoff test clean
+.PHONY: all cosim layout merged top design flow model-record datasheet pytest signoff test clean
 
 all: cosim
 
@@ -76,6 +76,11 @@ model-record: cosim merged
 	signoff sim signoff/dobgain.toml model --corner ss_cold --samples 0 --out $(RECORD)
 	python3 -m model $(RECORD)/spec/model/ss_cold/model_params.txt \
 		--population 100000 --seed 1 --csv $(RECORD)/population.csv | tee $(RECORD)/record.txt
+
+# the datasheet's plots from the last whole run of the main configuration
+datasheet:
+	python3 doc/plot_datasheet.py build/signoff/dobgain/spec
+	$(PYTHON_EXE) doc/plot_layout.py build/layout doc/layout.png
 
 pytest:
 	python3 -m pytest -q tests

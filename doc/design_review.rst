@@ -80,10 +80,11 @@ Findings
    * - R8
      - major
      - A re-search on a gain-step change with IF and LO live gives a code about 21 LSB off.
-     - No search with IF or LO live: one search at start-up, and the benches keep LO and IF
-       off until DONE. One stored code a step is not built yet.
-     - ``top`` checks that DONE rises before the LO starts. The step-change case is not
-       built yet.
+     - No search with IF or LO live: four searches at start-up, one a step, and G1:G0
+       only select a stored code after DONE. The benches start the LO and IF on DONE.
+     - ``top`` changes the step from the highest to the lowest 10 ns after DONE with the
+       IF and LO live and prints ``lo_ft_step_dbm`` in a window 400 ns after DONE, with
+       the samples of lo_feedthrough_mismatch (project row lo_feedthrough_step, -45 dBm).
    * - R9
      - major
      - LO feedthrough terms at the same frequency were added by RSS at tt gain.
@@ -113,15 +114,23 @@ Findings
      - The logic has no gain-step output, so stored codes for the other steps would be
        searched at the highest step. A 5 mV follower-to-X mismatch then gives -42.5 dBm at
        the lowest step.
-     - Not built yet: only the highest step is searched now. The search for each step must
-       drive the ladder decoder through a two-bit output of the logic.
-     - Listed as pending (``gain_select``).
+     - The logic searches each step in turn (3, 2, 1, 0) with its two-bit output ``gsel``
+       on the ladder's decoder, stores four codes, and after DONE selects the code of the
+       step that G1:G0 ask for (document *Calibration logic*; changed sequence reviewed as
+       P1 to P8 below).
+     - ``logic`` (every search's code, the stored code each step selects); ``cal`` (four
+       searches on transistors, ``cycles`` from ``half``); ``top`` (``lo_ft_step_dbm``
+       after a change to the lowest step with the LO live).
    * - S2
      - major
      - With EN tied high at power-up the logic is never reset and can wake with DONE high
        and a random code.
-     - Not built yet: a supply-ready signal from bias must hold the logic in reset.
-     - Listed as pending (``supply_ready``).
+     - The bias block gives READY: low while its start-up node shows no bias current or a
+       detector sees the supply below 1.29 to 1.45 V, and then a further 0.35 to 0.5 us
+       while the bias current charges a capacitor from 0 V. The logic is held in reset
+       while EN or READY is low.
+     - ``startup`` prints ``ready_us`` with EN tied to VDD at every corner; the logic
+       bench's start-up case with Verilator's seeded random registers; ``reset``.
    * - S3
      - major
      - The gated phase margins at X are for loops that never run alone; both together
@@ -347,6 +356,88 @@ calibration sense. Figures are schematic unless marked extracted, and name their
        816 mV or more from VDD) but lets a trial move node ``b`` by 24.6 mV at tt sample 2
        (row search_hold_b, 20 mV), so it is not kept. Open.
        C12 pending (``stored_codes``).
+
+Findings of the review of the per-step calibration
+--------------------------------------------------
+
+The changed sequence (one search and one stored code a gain step, a supply-ready reset,
+the gain pins selecting a stored code after DONE) was given to one reviewer with only the
+specification and the changed plan. The reviewer worked cases by hand; the figures in the
+last column are from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - critical
+     - A slowly rising supply is calibrated below 1.62 V: with READY at about 0.75 V
+       (ff, 85 C) and a 0 to 1.8 V ramp in 1 ms, the whole calibration runs between 0.75
+       and 0.79 V.
+     - The supply detector's tap was set to 0.49 VDD, so that READY needs the bias
+       running and VDD above 1.29 V (ff_hot), 1.37 V (tt) or 1.45 V (ss_cold) on a 20 us
+       ramp (design bench ``ready``, schematic). No reference better than a threshold
+       voltage is on the die, so the threshold cannot sit within 1.45 to 1.55 V at every
+       corner, and no hold-off counter was added: the supply must reach 1.62 V within the
+       120-clock wait after READY (about 28 mV/us from the threshold at ss_cold). The
+       datasheet states this; for a slower supply hold EN low until it is up.
+     - Design bench ``ready`` at tt, ss_cold and ff_hot; ``startup`` prints ``ready_us``.
+       A ramp of 200 us is not simulated.
+   * - P2
+     - major
+     - A supply dip below the detector threshold resets the logic while the IF and LO are
+       live; the new search would see them.
+     - Not changed: DONE falls with the reset, and the datasheet asks the user to keep the
+       IF and LO off while DONE is low, as at power-up. The detector has no hysteresis.
+     - Not simulated.
+   * - P3
+     - major
+     - READY was not fail-safe: both inputs of the gate that made it read "good" without
+       current, so a node that started powered gave READY high with no reset edge.
+     - READY comes from a capacitor that starts at 0 V and is charged only by the bias
+       current while both inputs are good, through two kit inverters.
+     - ``startup`` (EN tied to VDD, ramp from 0 V) at every corner; the logic bench's
+       start-up case with Verilator's seeded random registers.
+   * - P4
+     - major
+     - The 64-cycle limit against 280 clocks from ``hold`` to DONE.
+     - The specification's limit is one search, as the plan counts it (51 clocks, from
+       ``half`` rising to ``half`` falling); the whole calibration is printed apart.
+     - ``cal`` prints ``cycles`` (largest of the four searches) and ``total_cycles``
+       (READY or EN to DONE).
+   * - P5
+     - minor
+     - At the lowest step one trim LSB is about 1.05 mV at the IF input, over the
+       specification's "steps under 1 mV".
+     - Not changed: the trim rows are set at the highest step, as the residual row, and
+       the leakage that the lowest step's code leaves follows the branch current (half
+       an LSB, 0.375 uA, about -68 dBm).
+     - ``top`` prints ``lo_ft_step_dbm`` at the lowest step.
+   * - P6
+     - minor
+     - The timing figures of the changed plan were wrong (today 177 clocks to DONE, not
+       10.05 us; the new total 402 clocks with the release flops).
+     - Corrected in *Calibration logic*.
+     - ``cal`` ``total_cycles``.
+   * - P7
+     - minor
+     - Two gain pins captured on different clock edges could select a third step for one
+       clock with the IF and LO live.
+     - ``gsel`` and the code change only when the synchronised pins have been equal on two
+       consecutive clocks.
+     - ``logic``: the twelve step changes with the two pins a clock apart.
+   * - P8
+     - minor
+     - ``top`` checks the leakage after one step change only.
+     - Not changed: the change to the lowest step, whose ladder DC differs most from the
+       highest, is simulated on transistors; every other change is checked in the logic
+       bench, where each selects its stored code.
+     - ``top``, ``logic``.
 
 Which loop sets each node
 -------------------------

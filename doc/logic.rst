@@ -304,7 +304,11 @@ ngspice's ``vlnggen`` reorders ports:
 ``make cosim`` builds ``build/cosim/sar_cosim.so`` with Verilator from the sources. The
 subcircuit ``logic`` in ``ip/logic.sp`` has the ports
 
-``clki en cmpq t7 t6 t5 t4 t3 t2 t1 t0 half hold swap eq strobe done connect VDD VSS``
+``clki en ready cmpq g1 g0 t7 t6 t5 t4 t3 t2 t1 t0 half hold swap eq strobe done connect gs1 gs0 VDD VSS``
+
+In ``dobgain`` the pins G1 and G0 reach the logic only; the ladder's decoder is driven by
+``gs1`` and ``gs0``, and ``ready`` comes from the bias block (see *Supply-ready* in the
+datasheet).
 
 Each input passes through a ``sky130_fd_sc_hd__buf_1`` and an ``adc_bridge`` into
 ``d_cosim``. Each output passes through a ``dac_bridge`` with 100 ps edges and a

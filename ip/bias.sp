@@ -39,6 +39,9 @@ XRG2 good VSS VSS VDD VDD bad sky130_fd_sc_hd__inv_1
 XRCP rdc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRCN rdc bad VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCRD rdc VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* snap action: once rdn falls, XRFB takes rdc to VDD, so ready crosses the logic's threshold
+* in one clean edge; XRCN still overrides it when bad rises
+XRFB rdc rdn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRB1 rdc VSS VSS VDD VDD rdn sky130_fd_sc_hd__inv_1
 XRB2 rdn VSS VSS VDD VDD ready sky130_fd_sc_hd__inv_2
 

@@ -70,9 +70,9 @@ document *Design review* lists each finding with the run that covers it.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice 45 (with XSPICE d_cosim), Verilator, Icarus Verilog 13, Python 3 with numpy,
-pytest and cocotb, and the
-sky130A PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification on the
+with ngspice 45 (with XSPICE d_cosim), Verilator, Icarus Verilog 13, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen and KLayout, Python 3 with numpy, pytest,
+cocotb and matplotlib (the datasheet's plots), and the sky130A PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification on the
 transistor benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failing item stands in `signoff/pending`, which CI prints.
 
@@ -96,6 +96,11 @@ Take the calibration logic through the kit's OpenROAD flow to a routed block, an
 its violations, slacks, area and power (document *Logic flow*):
 
     make flow
+
+Draw the datasheet's plots (document *dobgain datasheet*) from the last whole run of the main
+configuration:
+
+    make datasheet
 
 On the project's CI machine the whole of `.ci/run` took 3608 s (revision 505d46f, 8 cores).
 
