@@ -27,14 +27,10 @@ rlon lons LON 50
 bif ifs 0 v = vif*sin(2*pi*10e6*(time + 22.69n)) / (1 + exp((vdd/2 - v(DONE)) / 10m))
 rif ifs IFIN 50
 
-* DONE delayed by a matched line: the run stops 160 ns after DONE, wherever it falls
-tstop DONE 0 donestop 0 z0=1meg td=160n
-rstop donestop 0 1meg
-
 .include benches/metered.inc
 rload RFOUT 0 50
 
-.save v(donestop) v(xsense.ts) v(VDD) v(DONE) v(hold) v(half) v(ready) v(connect) v(swap) v(strobe) v(a) v(b)
+.save v(xsense.ts) v(VDD) v(DONE) v(hold) v(half) v(ready) v(connect) v(swap) v(strobe) v(a) v(b)
 + v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 + i(vba) i(vbb) i(vda) i(vdb) i(vqa) i(vqb)
 * a tight truncation error keeps the LO-rate steps well under 20 ps without breakpoints
@@ -42,8 +38,13 @@ rload RFOUT 0 50
 .tran 10p 22.5u 0 1n
 .control
 set num_threads=1
-stop when v(donestop) > 0.9
+* run to DONE, then on to 160 ns after it, wherever DONE falls
+stop when v(done) > 0.9
 run
+let tend = time[length(time) - 1] + 160n
+delete all
+stop when time > $&tend
+resume
 let mid = v(VDD)[length(time) - 1] / 2
 
 * logic timing from its own outputs; a failed measure keeps an old value

@@ -31,18 +31,19 @@ xpb VDD pb 0 sky130_fd_pr__res_high_po_0p35 l={0.35/(325*gb)}
 vpa pa a 0
 vpb pb b 0
 
-* DONE delayed by a matched line: the run stops 20 ns after DONE, wherever it falls
-tstop DONE 0 donestop 0 z0=1meg td=20n
-rstop donestop 0 1meg
-
-.save v(donestop) v(VDD) v(DONE) v(hold) v(swap) v(strobe)
+.save v(VDD) v(DONE) v(hold) v(swap) v(strobe)
 + v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 + i(vba) i(vbb) i(vda) i(vdb) i(vpa) i(vpb)
 .tran 10p 22.3u 0 1n
 .control
 set num_threads=1
-stop when v(donestop) > 0.9
+* run to DONE, then on to 20 ns after it, wherever DONE falls
+stop when v(done) > 0.9
 run
+let tend = time[length(time) - 1] + 20n
+delete all
+stop when time > $&tend
+resume
 let mid = v(VDD)[length(time) - 1] / 2
 
 * logic timing from its own outputs; a failed measure keeps an old value

@@ -33,14 +33,10 @@ bg gpin 0 v = vdd / (1 + exp((v(donelate) - vdd/2) / 10m))
 rg1 gpin G1 50
 rg0 gpin G0 50
 
-* DONE delayed by a matched line: the run stops 510 ns after DONE, wherever it falls
-tstop DONE 0 donestop 0 z0=1meg td=510n
-rstop donestop 0 1meg
-
 .include benches/metered.inc
 rload RFOUT 0 50
 
-.save v(donestop) v(rfout) v(DONE) v(VDD) v(gs1) v(gs0) v(G1) i(vdd) i(vqa) i(vqb)
+.save v(rfout) v(DONE) v(VDD) v(gs1) v(gs0) v(G1) i(vdd) i(vqa) i(vqb)
 * a tight truncation error for the search; the windows start 110 ns after the LO, whose
 * swing then holds every step under 1/20 of its period
 .option trtol=0.05
@@ -50,8 +46,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-stop when v(donestop) > 0.9
+* run to DONE, then on to 510 ns after it, wherever DONE falls
+stop when v(done) > 0.9
 run
+let tend = time[length(time) - 1] + 510n
+delete all
+stop when time > $&tend
+resume
 
 * DONE, and the LO and IF that start on it
 let tdone = -1
@@ -91,7 +92,7 @@ echo "residual_ua = $&residual_ua"
 
 * the lowest step selected after the first window, 90 ns or more before the second
 let tsel = -1
-meas tran tsel when v(gs1)=0.9 fall=1
+meas tran tsel when v(gs1)=0.9 fall=last
 if tsel < t_window + 100n | tsel > tdone + 310n
   echo "error: the gain select did not follow the pins between the windows"
   quit 1
