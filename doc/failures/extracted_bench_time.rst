@@ -16,3 +16,14 @@ the gain bench at tt gave a conversion gain of -1.9176 dB on the finger-by-finge
 extraction and on the merged one, in 20.9 and 6.9 minutes. On this revision it takes
 8.6 minutes on the merged extraction against 7.1 on the schematic (see the core
 layout's section on the main benches).
+
+With one search a gain step the calibration runs 20 us before DONE, twice as long as with
+one search, and the ``top`` bench with its step change took 1709 s at tt and 1742 s at ff_hot
+(trtol 0.05, sparse solver; ``signoff sim``, four other runs on the machine), which put the
+main configuration's 18 ``top`` runs alone over 500 CPU-minutes. Run by hand on the same
+decks, KLU with trtol 0.3 (the ``cal`` bench's) took 795 and 829 s and moved the gain by
+0.04 and 0.06 dB, the LO feedthrough by 0.5 and 0.1 dB and the LO at the lowest step by
+0.02 and 0.12 dB. ``cal`` at ff_hot with KLU took 561 s against 659 s with the same residual
+to 0.2 uV. The three calibration benches now run with KLU, and ``top`` with trtol 0.3. They
+also stop a fixed time after DONE (design note: Delay line in the benches stopped the
+transient), so no run simulates the LO longer than its windows need.
