@@ -35,8 +35,6 @@ rload RFOUT 0 50
 + i(vba) i(vbb) i(vda) i(vdb) i(vqa) i(vqb)
 * a tight truncation error keeps the LO-rate steps well under 20 ps without breakpoints
 .option trtol=0.3
-* KLU: the same residual to 0.2 uV at ff_hot, 15 % faster
-.option klu
 .tran 10p 22.5u 0 1n
 .control
 set num_threads=1

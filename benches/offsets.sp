@@ -34,7 +34,6 @@ vpb pb b 0
 .save v(VDD) v(DONE) v(hold) v(swap) v(strobe)
 + v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 + i(vba) i(vbb) i(vda) i(vdb) i(vpa) i(vpb)
-.option klu
 .tran 10p 22.3u 0 1n
 .control
 set num_threads=1

@@ -37,10 +37,10 @@ rg0 gpin G0 50
 rload RFOUT 0 50
 
 .save v(rfout) v(DONE) v(VDD) v(gs1) v(gs0) v(G1) i(vdd) i(vqa) i(vqb)
-* KLU and the truncation error of the cal bench: at tt and ff_hot they moved the gain by 0.04
-* and 0.06 dB and the LO by 0.5 dB or less from trtol 0.05 with the sparse solver, in half the time
+* the truncation error of the cal bench: with KLU it moved the gain by 0.04 and 0.06 dB and
+* the LO by 0.5 dB or less from trtol 0.05 at tt and ff_hot; KLU itself is not used, since
+* it stopped two mismatch runs with a time step too small during the search
 .option trtol=0.3
-.option klu
 .tran 10p 22.8u 0 1n
 .control
 set num_threads=1

@@ -24,6 +24,9 @@ main configuration's 18 ``top`` runs alone over 500 CPU-minutes. Run by hand on 
 decks, KLU with trtol 0.3 (the ``cal`` bench's) took 795 and 829 s and moved the gain by
 0.04 and 0.06 dB, the LO feedthrough by 0.5 and 0.1 dB and the LO at the lowest step by
 0.02 and 0.12 dB. ``cal`` at ff_hot with KLU took 561 s against 659 s with the same residual
-to 0.2 uV. The three calibration benches now run with KLU, and ``top`` with trtol 0.3. They
+to 0.2 uV. With KLU, the CI run of aabca20 lost two mismatch runs to "Timestep too small"
+during the search (``cal`` ss_cold sample 6 at 14.0 us, ``top`` tt sample 1 at 17.1 us);
+the same ``cal`` deck without KLU ran through (residual 0.21 mV, 814 s). KLU was removed
+again; ``top`` keeps trtol 0.3. The calibration benches
 also stop a fixed time after DONE (design note: Delay line in the benches stopped the
 transient), so no run simulates the LO longer than its windows need.
