@@ -130,3 +130,131 @@ take EN low and high.
 A new calibration also needs EN low and high after a large change of temperature or
 supply, because the codes are found once, at power-up.
 
+Specification
+-------------
+
+The figures below come from the CI run of revision aabca20 (``signoff run
+signoff/dobgain.toml`` on a clean clone, 8 cores), which simulates the drawn V-to-I stage
+and quad from their extraction (capacitance, parallel fingers merged) and every other block
+as transistors from its schematic. Model figures come from the Python model (document
+*Python model*), with the runs named there. That run was not green: two of its mismatch runs
+(``cal`` at ss_cold sample 6 and ``top`` at tt sample 1) stopped with a time step too small
+under the KLU solver, which was then removed from the benches (design note: Extracted V-to-I
+stage over the gain bench's allowance); ``cal`` ss_cold sample 6 was rerun without KLU by
+hand and gave 0.21 mV. A whole CI run of the revision without KLU has not been made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Source
+   * - Conversion gain, highest step, every corner
+     - >= -8 dB
+     - -4.29 dB at ss_cold, +0.16 dB at tt, -2.10 dB at ff_hot (``gain``)
+     - extracted
+   * - Each adjacent step
+     - 3.0 +- 0.6 dB
+     - 2.87 to 2.98 dB (``gain``)
+     - extracted
+   * - IF -3 dB bandwidth, every step
+     - >= 80 MHz
+     - 153 MHz worst (ss_cold, highest step); spread 17.2 % (``ifbw``)
+     - extracted
+   * - Gain compression at -18 dBm output
+     - <= 1 dB
+     - 0.17 dB at ss_cold (``comp``)
+     - extracted
+   * - Residual branch offset, 20 samples at ss_cold
+     - <= 2 mV
+     - 0.39 mV worst of the 19 samples that ran (``cal``); sample 6 0.21 mV by hand
+     - extracted
+   * - Search length, one search
+     - <= 64 clocks
+     - 51 clocks; whole calibration 401 to 402 clocks (``cal``)
+     - extracted
+   * - Trim reach and step at the IF input, highest step
+     - >= 20 mV, < 1 mV
+     - 34.9 mV at ss_cold; 0.49 mV at ff_hot (``trim``)
+     - extracted
+   * - LO feedthrough, every corner
+     - <= -45 dBm
+     - -67.2 dBm at ff_hot; -72.3 dBm at tt, -77.8 dBm at ss_cold (``top``)
+     - extracted
+   * - LO feedthrough, 5 mismatch samples a corner
+     - <= -45 dBm
+     - -54.6 dBm worst (tt sample 5) of the samples that ran (``top``)
+     - extracted
+   * - LO feedthrough after a change to the lowest step (project row)
+     - <= -45 dBm
+     - -53.3 dBm worst (tt sample 5); -63.8 dBm at ff_hot nominal (``top``)
+     - extracted
+   * - Supply power at tt
+     - <= 22 mW
+     - 17.0 mW (``top``)
+     - extracted
+   * - Start-up and supply-ready, EN tied to VDD
+     - settle <= 2 us
+     - settle 1.48 us at ss_cold; READY 0.27 to 0.54 us after the ramp (``startup``)
+     - extracted
+   * - OIP3 at tt (stretch)
+     - >= -8 dBm
+     - +0.49 dBm (``twotone``)
+     - extracted
+   * - Model against transistors, conversion gain
+     - <= 0.5 dB
+     - 0.065 dB (tt), 0.159 dB (ss_cold), 0.082 dB (ff_hot)
+     - model
+   * - Step error of the model
+     - printed
+     - -0.13 to -0.03 dB
+     - model
+
+Calibrated-leakage yield
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1.62 V (ss_cold) the model draws 10,000 parts from the simulated offset sigmas (seed 1)
+and gives a yield of 99.29 % at -45 dBm; the record of 100,000 draws gives 99.27 %. The
+parts that miss have a pre-trim offset of 36 to 55 mV, outside the trim's reach of
+34.9 mV: the simulated offset has a sigma of about 12 mV and a mean of +8.8 mV at ss_cold,
+larger than the plan's 5 mV sigma. The 20 transistor samples of the residual row all lie
+inside the reach.
+
+.. image:: datasheet_leakage.png
+
+Noise
+~~~~~
+
+The output noise floor is an estimate from ``.noise`` of the V-to-I stage, carried to RFOUT
+by the model's chain: -137.9 dBm/Hz at tt, -142.7 at ss_cold and -139.7 at ff_hot (model).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+quad's switching noise and the noise folded from the LO harmonics are not in it.
+
+Conversion gain against IF frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: datasheet_gain.png
+
+The gain bench's 10 MHz figure of each step, shaped by the branch-current response of
+``ifbw`` with the quad static (extracted core, tt).
+
+Layout
+~~~~~~
+
+The V-to-I stage and the quad are drawn in Magic Tcl from the kit's device generators
+(document *Core layout*): a common-centroid quad, common-centroid op-amp input pair and
+matched branch mirror, with guard rings. ``signoff/dobgain_core.toml`` signs the drawing
+off with zero DRC errors in KLayout and Magic and an LVS match.
+
+.. image:: layout.png
+
+Known limits
+~~~~~~~~~~~~
+
+- The branch balance at the passive crossing ss 1.62 V -20 C with res and cap low is
+  1.13 dB (row 1 dB); the sense servos lack headroom at ss_cold; at ss 1.62 V 85 C a search
+  moves branch node a by 23.1 mV (row 20 mV). These cases lie outside the three CI corners
+  and stand in ``signoff/pending``.
+- The quad drives about 1.1 mA a side at 2 f_LO into the combiner in phase; at ff_hot about
+  -6 dBm at 4.86 GHz reaches RFOUT (model bench, not judged by a row).
