@@ -34,7 +34,7 @@ The CI run of revision aabca20, with the four searches, the supply-ready and the
 model, was not green: two of its mismatch runs stopped with a time step too small under the
 KLU solver (``cal`` ss_cold sample 6, ``top`` tt sample 1), and KLU was then removed from the
 benches. Its other figures, extracted core: gain -4.29 dB at ss_cold (gain), residual 0.39 mV
-worst of 19 samples at ss_cold (sample 6 rerun by hand without KLU: 0.21 mV), 51 clocks a
+worst of 19 samples at ss_cold (sample 6 rerun by hand without KLU: 0.21 mV; ``top`` tt sample 1 likewise: -72.7 dBm), 51 clocks a
 search, LO feedthrough -67.2 dBm worst of the three corners and -54.6 dBm worst of the
 mismatch samples that ran, -53.3 dBm after a change to the lowest step (project row
 lo_feedthrough_step), 17.0 mW at tt. The document *dobgain datasheet* lists them all.
@@ -113,8 +113,8 @@ configuration:
     make datasheet
 
 On the project's CI machine the whole of `.ci/run` took 3608 s (revision 505d46f, 8 cores,
-green). With the four searches a step it takes about 100 minutes; the run of aabca20 is
-described under Results.
+green). With the four searches a step it takes more than 80 minutes; the run of aabca20
+is described under Results.
 
 ## Layout of the repository
 
