@@ -214,7 +214,10 @@ rerun without KLU by hand and gave 0.21 mV and -72.7 dBm (-69.2 dBm after the st
 Calibrated-leakage yield
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 1.62 V (ss_cold) the model draws 10,000 parts from the simulated offset sigmas (seed 1)
+The figures of this section and the model rows of the table come from the model bench run
+with ``signoff sim`` at each corner on revision f68c7e5 (document *Python model*); the
+plot shows the first 400 draws of its ss_cold run. At 1.62 V (ss_cold) the model draws
+10,000 parts from the simulated offset sigmas (seed 1)
 and gives a yield of 99.29 % at -45 dBm; the record of 100,000 draws gives 99.27 %. The
 parts that miss have a pre-trim offset of 36 to 55 mV, outside the trim's reach of
 34.9 mV: the simulated offset has a sigma of about 12 mV and a mean of +8.8 mV at ss_cold,
