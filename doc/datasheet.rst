@@ -141,7 +141,9 @@ as transistors from its schematic. Model figures come from the Python model (doc
 (``cal`` at ss_cold sample 6 and ``top`` at tt sample 1) stopped with a time step too small
 under the KLU solver, which was then removed from the benches (design note: Extracted V-to-I
 stage over the gain bench's allowance); ``cal`` ss_cold sample 6 and ``top`` tt sample 1 were
-rerun without KLU by hand and gave 0.21 mV and -72.7 dBm (-69.2 dBm after the step change). A whole CI run of the revision without KLU has not been made.
+rerun without KLU by hand and gave 0.21 mV and -72.7 dBm (-69.2 dBm after the step change). The ``comp`` run at tt of that CI run passed its
+20-minute allowance on an overloaded machine and gave no figure. A whole CI run of the
+revision without KLU has not been made.
 
 .. list-table::
    :header-rows: 1

@@ -33,7 +33,7 @@ The table below is from revision 505d46f, before one search and one stored code 
 The CI run of revision aabca20, with the four searches, the supply-ready and the Python
 model, was not green: two of its mismatch runs stopped with a time step too small under the
 KLU solver (``cal`` ss_cold sample 6, ``top`` tt sample 1), and KLU was then removed from the
-benches. Its other figures, extracted core: gain -4.29 dB at ss_cold (gain), residual 0.39 mV
+benches; its ``comp`` run at tt passed its time allowance on an overloaded machine. Its other figures, extracted core: gain -4.29 dB at ss_cold (gain), residual 0.39 mV
 worst of 19 samples at ss_cold (sample 6 rerun by hand without KLU: 0.21 mV; ``top`` tt sample 1 likewise: -72.7 dBm), 51 clocks a
 search, LO feedthrough -67.2 dBm worst of the three corners and -54.6 dBm worst of the
 mismatch samples that ran, -53.3 dBm after a change to the lowest step (project row
