@@ -41,6 +41,17 @@ def source_amplitude(power_dbm, resistance=50.0):
     return np.sqrt(8 * resistance * 1e-3 * 10 ** (np.asarray(power_dbm) / 10))
 
 
+def waveform(time, value):
+    """Time and value as equal 1-D float arrays of two points or more, all finite."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds NaN or infinity")
+    return time, value
+
+
 def tone_power(time, value, start, length, frequencies, load=50.0, content=None):
     """Peak amplitude and power into the load of each tone in a coherent window.
 
@@ -109,12 +120,7 @@ def period_means(time, value, start, length, period):
     Averaging over the carrier period leaves the slow envelope, for example a branch
     current's IF swing with its LO-rate ripple removed.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
-        raise MeasurementError("time and value must be equal 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds NaN or infinity")
+    time, value = waveform(time, value)
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time does not increase")
     if length <= 0 or period <= 0:
@@ -149,12 +155,7 @@ def period_means(time, value, start, length, period):
 def first_rise(time, value, fraction=0.5):
     """Time of the first rising crossing of a fraction of the waveform's last value,
     interpolated between samples; a waveform that never rises through it is an error."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
-        raise MeasurementError("time and value must be equal 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds NaN or infinity")
+    time, value = waveform(time, value)
     level = fraction * value[-1]
     if value[-1] <= 0:
         raise MeasurementError("the waveform ends at or below zero, so it never rose")
