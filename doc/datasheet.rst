@@ -78,15 +78,16 @@ Keep the LO and the IF off until DONE rises. The logic is held in reset while EN
 or while the bias block's supply-ready signal READY is low. READY rises when the bias
 current runs and VDD is above a detector threshold (1.29 V at ff_hot, 1.37 V at tt and
 1.45 V at ss_cold on a 20 us ramp; design bench ``ready``, schematic), after a further
-0.35 to 0.5 us while the bias current charges a capacitor from 0 V. You can therefore tie
-EN to VDD: the calibration starts by itself once the supply is up.
+0.35 to 0.5 us while the bias current charges a capacitor from 0 V. With EN tied to VDD
+the calibration therefore starts by itself, under the rule on the supply's rise below.
 
 The supply must reach 1.62 V before the first comparison, 120 clocks (6 us) after READY.
-The detector threshold is set by a transistor threshold, not a band-gap, so on a supply
-that rises more slowly than about 28 mV/us past 1.45 V, hold EN low until the supply is
-up. The detector has no hysteresis: a supply dip below its threshold resets the logic,
-DONE falls, and a new calibration starts when the supply returns. Turn the LO and IF off
-whenever DONE is low.
+The detector threshold is set by a transistor threshold, not a band-gap, so READY can rise
+as low as 1.29 V. You can tie EN to VDD only if the supply rises from 1.29 V to 1.62 V
+within 6 us (about 55 mV/us); otherwise hold EN low until VDD has reached 1.62 V. The
+detector has no hysteresis: a supply dip below its threshold resets the logic, DONE falls,
+and a new calibration starts when the supply returns. Turn the LO and IF off whenever DONE
+is low.
 
 After the release of the reset the logic waits 120 clocks, then searches one trim code for
 each gain step, highest first, and stores it. Each search takes 51 clocks; the steps after
@@ -127,8 +128,10 @@ same on two consecutive clocks: the ladder and the stored trim code of the new s
 together, 4 to 5 clocks after the pins. No search runs after DONE; to calibrate again,
 take EN low and high.
 
-A new calibration also needs EN low and high after a large change of temperature or
-supply, because the codes are found once, at power-up.
+The codes are found at one supply and temperature and are not tracked. A later change of
+the supply within its range, or of the temperature by some tens of degrees, can raise the
+carrier leakage above -45 dBm, so take EN low and high after any change of supply or
+temperature since DONE.
 
 Specification
 -------------

@@ -384,7 +384,7 @@ last column are from the runs named there.
        ramp (design bench ``ready``, schematic). No reference better than a threshold
        voltage is on the die, so the threshold cannot sit within 1.45 to 1.55 V at every
        corner, and no hold-off counter was added: the supply must reach 1.62 V within the
-       120-clock wait after READY (about 28 mV/us from the threshold at ss_cold). The
+       120-clock wait after READY (about 55 mV/us from the lowest threshold, 1.29 V). The
        datasheet states this; for a slower supply hold EN low until it is up.
      - Design bench ``ready`` at tt, ss_cold and ff_hot; ``startup`` prints ``ready_us``.
        A ramp of 200 us is not simulated.
@@ -438,6 +438,12 @@ last column are from the runs named there.
        highest, is simulated on transistors; every other change is checked in the logic
        bench, where each selects its stored code.
      - ``top``, ``logic``.
+   * - P9
+     - minor
+     - Stored codes are not tracked after DONE; a later supply or temperature move within
+       range can raise the carrier leakage over -45 dBm.
+     - The datasheet asks for EN low and high after any such move.
+     - No CI bench.
 
 Which loop sets each node
 -------------------------
