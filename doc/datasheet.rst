@@ -81,13 +81,14 @@ current runs and VDD is above a detector threshold (1.29 V at ff_hot, 1.37 V at 
 0.35 to 0.5 us while the bias current charges a capacitor from 0 V. With EN tied to VDD
 the calibration therefore starts by itself, under the rule on the supply's rise below.
 
-The supply must reach 1.62 V before the first comparison, 120 clocks (6 us) after READY.
-The detector threshold is set by a transistor threshold, not a band-gap, so it moves with
-the corner; of the thresholds above, the lowest is 1.29 V at ff_hot. You can tie EN to VDD
-only if the supply rises from 1.29 V to 1.62 V within 6 us (about 55 mV/us); otherwise
-hold EN low until VDD has reached 1.62 V. The detector has no hysteresis: a supply dip
-below its threshold resets the logic, DONE falls, and a new calibration starts when the
-supply returns. Turn the LO and IF off whenever DONE is low.
+The supply must be at its final value before the first comparison, 120 clocks (6 us) after
+READY, because each code is found at the supply of its search. The detector threshold is
+set by a transistor threshold, not a band-gap, so it moves with the corner; of the
+thresholds above, the lowest is 1.29 V at ff_hot. You can tie EN to VDD only if the supply
+has settled at its final value within 6 us of passing 1.29 V; otherwise hold EN low until
+VDD has settled. The detector has no hysteresis: a supply dip below its threshold resets
+the logic, DONE falls, and a new calibration starts when the supply returns. Turn the LO
+and IF off whenever DONE is low.
 
 After the release of the reset the logic waits 120 clocks, then searches one trim code for
 each gain step, highest first, and stores it. Each search takes 51 clocks; the steps after

@@ -383,9 +383,10 @@ last column are from the runs named there.
        running and VDD above 1.29 V (ff_hot), 1.37 V (tt) or 1.45 V (ss_cold) on a 20 us
        ramp (design bench ``ready``, schematic). No reference better than a threshold
        voltage is on the die, so the threshold cannot sit within 1.45 to 1.55 V at every
-       corner, and no hold-off counter was added: the supply must reach 1.62 V within the
-       120-clock wait after READY (about 55 mV/us from the lowest threshold, 1.29 V). The
-       datasheet states this; for a slower supply hold EN low until it is up.
+       corner, and no hold-off counter was added: each code is found at the supply of its
+       search, so the supply must have settled at its final value within 6 us (the
+       120-clock wait) of passing the lowest threshold, 1.29 V. The datasheet states this;
+       for a slower supply hold EN low until VDD has settled.
      - Design bench ``ready`` at tt, ss_cold and ff_hot; ``startup`` prints ``ready_us``.
        A ramp of 200 us is not simulated.
    * - P2

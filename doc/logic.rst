@@ -14,9 +14,9 @@ Sequence
 
 1. EN low or READY low resets the logic asynchronously: ``trim`` = 128 (mid-scale, no
    differential current), ``gsel`` = 3 and every other output low. READY comes from the
-   bias block and is high once the supplies are up, so with EN tied high the logic
-   waits for the supply. The release of the reset passes through two flip-flops on
-   ``clk``, so a slow EN or READY edge is safe.
+   bias block and rises once VDD passes the detector threshold, so with EN tied high the
+   supply must follow the datasheet's power-up rule. The release of the reset passes
+   through two flip-flops on ``clk``, so a slow EN or READY edge is safe.
 2. The logic waits 120 clocks with ``done`` low and ``gsel`` = 3. The analog side uses
    the low ``done`` to short its slow bias filters. ``eq`` is high for the first 58 of
    these clocks: with the sense disconnected it samples the static branch voltage, from

@@ -30,5 +30,5 @@ At 0.55 the detector tripped below the start of the bias, so READY followed the 
 0.95 V (ff_hot) to 1.19 V (ss_cold): a slow supply would be calibrated near 1 V. At 0.45 the
 slow corner comes within 10 mV of 1.62 V. The tap of 0.49 keeps 140 mV at ss_cold. With no
 band-gap on the die, the spread of about 0.15 V between the corners stays, and a supply that
-rises from the threshold to 1.62 V more slowly than the 120-clock wait (6 us) must be
-handled by holding EN low (datasheet, *Power-up and calibration*).
+has not settled at its final value within 6 us (the 120-clock wait) of passing the threshold
+must be handled by holding EN low (datasheet, *Power-up and calibration*).
